@@ -1,0 +1,43 @@
+# HUBCAP build and checks
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+SHELL := /bin/bash
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := hubcap_bias hubcap_ota hubcap_cmfb hubcap_cds hubcap_th
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/hubcap.toml
+CORNER ?= tt_27C_1v20
+
+.PHONY: all build netlists seq chain check test clean
+
+all: build chain
+
+include rtl/seq.mk
+
+build: netlists seq
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder, and parallel runs need the undo stack in memory
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist for $*"; exit 1; }
+
+chain: build
+	signoff sim $(CONFIG) chain --corner $(CORNER)
+
+check: build
+	signoff run $(CONFIG)
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	$(MAKE) test
+
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build

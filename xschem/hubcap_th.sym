@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -80 -90 80 -90 80 90 -80 90 -80 -90 {}
+L 4 -100 -70 -80 -70 {}
+L 4 -100 -50 -80 -50 {}
+L 4 -100 -10 -80 -10 {}
+L 4 -100 10 -80 10 {}
+L 4 80 -10 100 -10 {}
+L 4 80 10 100 10 {}
+L 4 -100 50 -80 50 {}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=VDD dir=inout}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=VSS dir=inout}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=INP dir=inout}
+B 5 -102.5 7.5 -97.5 12.5 {name=INN dir=inout}
+B 5 97.5 -12.5 102.5 -7.5 {name=OUTP dir=inout}
+B 5 97.5 7.5 102.5 12.5 {name=OUTN dir=inout}
+B 5 -102.5 47.5 -97.5 52.5 {name=TRK dir=inout}
+T {VDD} -75 -76 0 0 0.2 0.2 {}
+T {VSS} -75 -56 0 0 0.2 0.2 {}
+T {INP} -75 -16 0 0 0.2 0.2 {}
+T {INN} -75 4 0 0 0.2 0.2 {}
+T {OUTP} 75 -16 0 1 0.2 0.2 {}
+T {OUTN} 75 4 0 1 0.2 0.2 {}
+T {TRK} -75 44 0 0 0.2 0.2 {}
+T {@symname} -40 -110 0 0 0.25 0.25 {}
+T {@name} -40 95 0 0 0.25 0.25 {}
