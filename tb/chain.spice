@@ -10,7 +10,9 @@ Rsupply vdd_source vdd_wire 1
 Lsupply vdd_wire vdd 1n
 Vclock clock_source 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)
 Rclock clock_source clk 50
-Venable enable_source 0 pwl(0 0 200n 0 200.5n {vdd})
+* EN starts high for 1 ns: the RTL's registers are unknown at time zero, and
+* only a falling EN resets them, as the power-up state does in the gates.
+Venable enable_source 0 pwl(0 {vdd} 1n {vdd} 1.5n 0 200n 0 200.5n {vdd})
 Renable enable_source en 50
 
 * sequencer RTL, analog chain and sensor
