@@ -17,11 +17,11 @@ L 4 80 10 100 10 {}
 L 4 -100 50 -80 50 {}
 B 5 -102.5 -72.5 -97.5 -67.5 {name=VDD dir=inout}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=VSS dir=inout}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=INP dir=inout}
-B 5 -102.5 7.5 -97.5 12.5 {name=INN dir=inout}
-B 5 97.5 -12.5 102.5 -7.5 {name=OUTP dir=inout}
-B 5 97.5 7.5 102.5 12.5 {name=OUTN dir=inout}
-B 5 -102.5 47.5 -97.5 52.5 {name=TRK dir=inout}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=INP dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=INN dir=in}
+B 5 97.5 -12.5 102.5 -7.5 {name=OUTP dir=out}
+B 5 97.5 7.5 102.5 12.5 {name=OUTN dir=out}
+B 5 -102.5 47.5 -97.5 52.5 {name=TRK dir=in}
 T {VDD} -75 -76 0 0 0.2 0.2 {}
 T {VSS} -75 -56 0 0 0.2 0.2 {}
 T {INP} -75 -16 0 0 0.2 0.2 {}
