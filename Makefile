@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/hubcap.toml
 CORNER ?= tt_27C_1v20
 
-.PHONY: all build netlists seq chain check test clean
+.PHONY: all build netlists schematics seq chain check test clean
 
 all: build chain
 
@@ -19,6 +19,10 @@ include rtl/seq.mk
 build: netlists seq
 
 netlists: $(NETLISTS)
+
+# The OTA and bias schematics are typed out from their device lists
+schematics:
+	python3 scripts/schematic/write.py
 
 # xschem needs its user folder, and parallel runs need the undo stack in memory
 build/netlist/%.spice: xschem/%.sch xschem/%.sym

@@ -1,0 +1,114 @@
+"""Device lists of the OTA and the bias generator, with the reason for each size."""
+
+from schgen import nmos, pmos, cmim, rppd, schematic, symbol
+
+
+def ota(s):
+    pins = [("VDD", "inout"), ("VSS", "inout"), ("INP", "in"), ("INN", "in"), ("OUTP", "out"), ("OUTN", "out"),
+            ("VCMFB", "in"), ("VBP", "in"), ("VBPC", "in"), ("VBNC", "in"), ("PD_B", "in")]
+    W_in, L_in, ng_in = s["in"]
+    inputs = [
+        pmos("M11", "tail", "VBP", "VDD", *s["m11"], comment=s["c_m11"]),
+        pmos("M1", "fold_n", "INP", "tail", W_in, L_in, ng_in, b="tail", comment=s["c_in"]),
+        pmos("M1a", "diode_p", "INP", "tail", W_in, L_in, ng_in, b="tail", comment="k = 1"),
+        pmos("M2", "fold_p", "INN", "tail", W_in, L_in, ng_in, b="tail", comment="matches M1"),
+        pmos("M2a", "diode_n", "INN", "tail", W_in, L_in, ng_in, b="tail", comment="matches M1a"),
+    ]
+    a = s["m3a"]
+    sinks = [
+        nmos("M3a", "src_3a", "diode_n", "VSS", *a, comment=s["c_m3a"]),
+        nmos("M3b", "src_3b", "diode_p", "VSS", *s["m3b"], comment="n = 0.3 of M3a, cross-coupled"),
+        nmos("M3", "fold_n", "diode_n", "VSS", *s["m3"], comment="m = 2"),
+        nmos("M3c", "src_3c", "diode_n", "VSS", *s["m3c"], comment="p = 1"),
+        nmos("M3d", "fold_n", "VCMFB", "VSS", *s["m3d"], comment=s["c_m3d"]),
+        nmos("M4a", "src_4a", "diode_p", "VSS", *a, comment="matches M3a"),
+        nmos("M4b", "src_4b", "diode_n", "VSS", *s["m3b"], comment="matches M3b"),
+        nmos("M4", "fold_p", "diode_p", "VSS", *s["m3"], comment="matches M3"),
+        nmos("M4c", "src_4c", "diode_p", "VSS", *s["m3c"], comment="matches M3c"),
+        nmos("M4d", "fold_p", "VCMFB", "VSS", *s["m3d"], comment="matches M3d"),
+    ]
+    cascodes = [
+        nmos("M5", "OUTN", "VBNC", "fold_n", *s["m5"], comment=s["c_m5"]),
+        nmos("M5a", "diode_n", "VBNC", "src_3a", *s["m5a"], comment="wide-swing diode, gate of M3a on its drain"),
+        nmos("M5b", "diode_n", "VBNC", "src_3b", *s["m5b"], comment="same density as M5"),
+        nmos("M5c", "mirror_p", "VBNC", "src_3c", *s["m5c"], comment="same density as M5"),
+        nmos("M6", "OUTP", "VBNC", "fold_p", *s["m5"], comment="matches M5"),
+        nmos("M6a", "diode_p", "VBNC", "src_4a", *s["m5a"], comment="matches M5a"),
+        nmos("M6b", "diode_p", "VBNC", "src_4b", *s["m5b"], comment="matches M5b"),
+        nmos("M6c", "mirror_n", "VBNC", "src_4c", *s["m5c"], comment="matches M5c"),
+    ]
+    sources = [
+        pmos("M9", "casc_n", "mirror_n", "VDD", *s["m9"], comment=s["c_m9"]),
+        pmos("M7", "OUTN", "VBPC", "casc_n", *s["m7"], comment=s["c_m7"]),
+        pmos("M9b", "casc_9b", "mirror_n", "VDD", *s["m9b"], comment="q = 2.5, M9 over M9b"),
+        pmos("M7b", "mirror_n", "VBPC", "casc_9b", *s["m7b"], comment="wide-swing diode, gate of M9 on its drain"),
+        pmos("M10", "casc_p", "mirror_p", "VDD", *s["m9"], comment="matches M9"),
+        pmos("M8", "OUTP", "VBPC", "casc_p", *s["m7"], comment="matches M7"),
+        pmos("M10b", "casc_10b", "mirror_p", "VDD", *s["m9b"], comment="matches M9b"),
+        pmos("M8b", "mirror_p", "VBPC", "casc_10b", *s["m7b"], comment="matches M7b"),
+    ]
+    power = [
+        pmos("M12", "VBP", "PD_B", "VDD", 1, 0.13, comment="power-down, tail off"),
+        pmos("M13", "mirror_n", "PD_B", "VDD", 1, 0.13, comment="power-down, M9 and M9b off"),
+        pmos("M14", "mirror_p", "PD_B", "VDD", 1, 0.13, comment="power-down, M10 and M10b off"),
+    ]
+    groups = [("input pairs and tail", inputs), ("nMOS sinks", sinks), ("nMOS cascodes", cascodes),
+              ("pMOS sources and cascodes", sources), ("power-down", power)]
+    return pins, groups
+
+
+def bias(s):
+    pins = [("VDD", "inout"), ("VSS", "inout"), ("PD_B", "in"), ("VBP", "out"), ("VBPC", "out"), ("VBNC", "out"),
+            ("VCMB", "out"), ("VICM", "out"), ("VOCM", "out")]
+    core = [
+        nmos("MN1", "bias_n", "bias_n", "VSS", *s["mn1"], comment=s["c_mn1"]),
+        nmos("MN2", "VBP", "bias_n", "degen", *s["mn2"], comment=s["c_mn2"]),
+        rppd("R1", "degen", "VSS", *s["r1"], comment=s["c_r1"]),
+        pmos("MP1", "bias_n", "VBP", "VDD", *s["mp1"], comment=s["c_mp1"]),
+        pmos("MP2", "VBP", "VBP", "VDD", *s["mp1"], comment="diode, sets VBP"),
+    ]
+    branches = [
+        nmos("MN3", "VBPC", "bias_n", "VSS", *s["mn1"], comment="10 uA, copy of MN1"),
+        pmos("MP3", "VBPC", "VBPC", "VDD", *s["mpc"], comment=s["c_mpc"]),
+        pmos("MP4", "VBNC", "VBP", "VDD", *s["mp1"], comment="10 uA, copy of MP2"),
+        nmos("MN4", "VBNC", "VBNC", "VSS", *s["mnc"], comment=s["c_mnc"]),
+        pmos("MP5", "VCMB", "VBP", "VDD", *s["mp1"], comment="10 uA, copy of MP2"),
+        nmos("MN5", "VCMB", "VBNC", "replica", *s["mn5"], comment="replica of M5 at 10 uA"),
+        nmos("MN6", "replica", "VCMB", "VSS", *s["mn6"], comment="replica of M3d at 10 uA, gate is VCMB"),
+    ]
+    startup = [
+        pmos("MP6", "kick", "pd", "VDD", *s["mp6"], comment=s["c_mp6"]),
+        nmos("MN7", "kick", "bias_n", "VSS", *s["mn7"], comment="pulls kick low once MN1 conducts"),
+        nmos("MN8", "VBP", "kick", "VSS", *s["mn8"], comment="pulls VBP down until the loop runs"),
+        nmos("MN9", "kick", "pd", "VSS", 0.5, 0.13, comment="holds kick low in power-down"),
+    ]
+    power = [
+        pmos("MP7", "pd", "PD_B", "VDD", 1, 0.13),
+        nmos("MN10", "pd", "PD_B", "VSS", 0.5, 0.13),
+        pmos("MP8", "VBP", "PD_B", "VDD", 1, 0.13, comment="pMOS gates to VDD"),
+        pmos("MP9", "VBPC", "PD_B", "VDD", 1, 0.13),
+        nmos("MN11", "bias_n", "pd", "VSS", 0.5, 0.13, comment="nMOS gates to VSS"),
+        nmos("MN12", "VBNC", "pd", "VSS", 0.5, 0.13),
+        nmos("MN13", "VCMB", "pd", "VSS", 0.5, 0.13),
+    ]
+    divider = [
+        pmos("MP10", "divider_top", "pd", "VDD", *s["mp10"], comment=s["c_mp10"]),
+        nmos("MN14", "divider_top", "pd", "VSS", 1, 0.13, comment="divider and its capacitors to VSS in power-down"),
+        rppd("R2", "divider_top", "divider_mid", *s["rdiv"], comment=s["c_rdiv"]),
+        rppd("R3", "divider_mid", "VOCM", *s["rdiv"]),
+        rppd("R4", "VOCM", "VICM", *s["rdiv"]),
+        rppd("R5", "VICM", "VSS", *s["rdiv"]),
+        cmim("C1", "divider_top", "VOCM", s["c1"], comment=s["c_c1"]),
+        cmim("C2", "VOCM", "VICM", s["c2"], comment="twice C1"),
+        cmim("C3", "VICM", "VSS", s["c2"], comment="twice C1"),
+    ]
+    groups = [("reference core", core), ("cascode and common-mode bias", branches), ("start-up", startup),
+              ("power-down", power), ("VICM and VOCM", divider)]
+    return pins, groups
+
+
+def write(cell, build, sizes, outdir):
+    pins, groups = build(sizes)
+    title = sizes["title"]
+    open("%s/%s.sch" % (outdir, cell), "w").write(schematic(title, pins, groups))
+    open("%s/%s.sym" % (outdir, cell), "w").write(symbol(pins))

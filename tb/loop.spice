@@ -1,0 +1,144 @@
+HUBCAP loop: differential loop gain at the OTA outputs in SMP and XFER
+
+.include tb/sensor.spice
+
+* supply
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd_wire 1
+Lsupply vdd_wire vdd 1n
+Vlevel level 0 {vdd}
+
+* phases held at DC, set for each run
+Vpower power_source 0 {vdd}
+Rpower power_source pd_b 50
+Vinit init_source 0 0
+Rinit init_source init 50
+Vreset reset_source 0 0
+Rreset reset_source rst 50
+Vsample sample_source 0 0
+Rsample sample_source smp 50
+Vfar far_source 0 0
+Rfar far_source cfv 50
+Vtransfer transfer_source 0 0
+Rtransfer transfer_source xfer 50
+Vtrack track_source 0 0
+Rtrack track_source trk 50
+Vexcite excite_source 0 0
+Rexcite excite_source exc 50
+
+* hubcap_core with the OTA outputs (drivep, driven) apart from their loads (aoutp, aoutn)
+x_bias vdd 0 pd_b vbp vbpc vbnc vcmb vicm vocm hubcap_bias
+x_ota vdd 0 sp sn drivep driven vcmfb vbp vbpc vbnc pd_b hubcap_ota
+x_cmfb vdd 0 aoutp aoutn vcmfb vocm vcmb rst smp xfer init hubcap_cmfb
+x_cds vdd 0 senp senn rot sp sn aoutp aoutn vicm vocm rst smp cfv xfer exc hubcap_cds
+x_th vdd 0 aoutp aoutn outp outn trk hubcap_th
+x_sensor rot senp senn position 0 hubcap_sensor
+Vposition position 0 2
+Cloadp outp 0 1.5p
+Cloadn outn 0 1.5p
+
+* loop break, differential voltage and current injection (Tian)
+Vbreakp aoutp drivep dc 0 ac 0
+Vbreakn aoutn driven dc 0 ac 0 180
+Ibreakp 0 drivep dc 0 ac 0
+Ibreakn 0 driven dc 0 ac 0 180
+
+* DC level of the CMFB
+* With its phases held, the switched-capacitor CMFB leaves VCMFB floating at DC. The servo sets
+* the charge it holds once settled (VCMFB - VCMB = output CM - VOCM), and the 1 GH choke hides it above 100 Hz.
+Eservo servo 0 value={v(vcmb) + (v(aoutp) + v(aoutn)) / 2 - v(vocm)}
+Lservo servo vcmfb 1g
+
+* DC paths
+* The summing nodes and the differential output float at DC in SMP and XFER. Each output reaches
+* the opposite summing node through 100 Mohm and a shift of VOCM - VICM, the charge that Cf and C_LS
+* hold, so the operating point is the settled one. The path fades below 2 kHz.
+* rshunt gives the remaining floating plates (CMFB sharing capacitors, T/H hold) a DC path.
+Eshift_p shift_p 0 value={v(aoutp) - v(vocm) + v(vicm)}
+Rdc_p shift_p sn 100meg noisy=0
+Eshift_n shift_n 0 value={v(aoutn) - v(vocm) + v(vicm)}
+Rdc_n shift_n sp 100meg noisy=0
+.option rshunt=1e12
+
+.save v(level) v(drivep) v(driven) v(aoutp) v(aoutn) i(Vbreakp) i(Vbreakn)
+
+.control
+set num_threads=1
+set failed = 0
+op
+let high = v(level)
+set high = $&high
+
+foreach phase smp xfer
+  strcmp not_sample $phase smp
+  if $not_sample = 0
+    alter Vsample $high
+    alter Vfar $high
+    alter Vtransfer 0
+    alter Vtrack 0
+    alter Vexcite 0
+  else
+    alter Vsample 0
+    alter Vfar 0
+    alter Vtransfer $high
+    alter Vtrack $high
+    alter Vexcite $high
+  end
+
+  * voltage injection
+  alter @Vbreakp[acmag] = 1
+  alter @Vbreakn[acmag] = 1
+  alter @Ibreakp[acmag] = 0
+  alter @Ibreakn[acmag] = 0
+  ac dec 40 10k 10g
+  let voltage_ratio = -(v(drivep) - v(driven)) / (v(aoutp) - v(aoutn))
+  set voltage_plot = $curplot
+
+  * current injection, 2 A differential
+  alter @Vbreakp[acmag] = 0
+  alter @Vbreakn[acmag] = 0
+  alter @Ibreakp[acmag] = 1
+  alter @Ibreakn[acmag] = 1
+  ac dec 40 10k 10g
+  let load_current = i(Vbreakn) - i(Vbreakp)
+  let current_ratio = (2 - load_current) / load_current
+
+  * loop gain from both injections
+  let tv = {$voltage_plot}.voltage_ratio
+  let gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let gain_mag = mag(gain)
+  let gain_phase = cph(gain) * 180 / pi
+  let dc_gain = 0
+  let crossover = -1
+  let phase_at = -1000
+  let dc_gain = gain_mag[0]
+  meas ac crossover when gain_mag=1 fall=1
+  meas ac phase_at find gain_phase at=crossover
+  if dc_gain < 1 or crossover < 0 or phase_at < -999
+    echo "loop: no crossover in $phase"
+    set failed = 1
+  else
+    let margin = 180 + phase_at
+    let crossover_mhz = crossover / 1e6
+    let dc_gain_db = 20 * log10(dc_gain)
+    set pm_{$phase} = $&margin
+    set ugf_{$phase} = $&crossover_mhz
+    echo "$phase: loop gain at 10 kHz $&dc_gain_db dB"
+  end
+end
+
+if $failed > 0
+  quit 1
+end
+let pm_smp_deg = $pm_smp
+let pm_xfer_deg = $pm_xfer
+let pm_deg = min(pm_smp_deg, pm_xfer_deg)
+let ugf_mhz = $ugf_xfer
+let ugf_smp_mhz = $ugf_smp
+echo "pm_deg = $&pm_deg"
+echo "pm_smp_deg = $&pm_smp_deg"
+echo "pm_xfer_deg = $&pm_xfer_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "ugf_smp_mhz = $&ugf_smp_mhz"
+.endc
+.end

@@ -1,0 +1,253 @@
+HUBCAP noise: output noise per sample after double sampling
+
+* This is an estimate from .noise, because ngspice has no periodic noise analysis. Each sampling
+* event is a .noise run with its phases held, the SMP event at the charge that S keeps when SMP
+* falls and the XFER event at the T/H output. Switch resistances in .noise give the sampled kT/C.
+
+.include tb/sensor.spice
+
+* supply
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd_wire 1
+Lsupply vdd_wire vdd 1n
+Vlevel level 0 {vdd}
+Bkelvin kelvin 0 V=temper+273.15
+
+* phases held at DC, set for each run
+Vpower power_source 0 {vdd}
+Rpower power_source pd_b 50
+Vinit init_source 0 0
+Rinit init_source init 50
+Vreset reset_source 0 0
+Rreset reset_source rst 50
+Vsample sample_source 0 0
+Rsample sample_source smp 50
+Vfar far_source 0 0
+Rfar far_source cfv 50
+Vtransfer transfer_source 0 0
+Rtransfer transfer_source xfer 50
+Vtrack track_source 0 0
+Rtrack track_source trk 50
+Vexcite excite_source 0 0
+Rexcite excite_source exc 50
+
+* hubcap_core with probes at the OTA inputs and outputs
+x_bias vdd 0 pd_b vbp vbpc vbnc vcmb vicm vocm hubcap_bias
+x_ota vdd 0 ota_inp ota_inn aoutp aoutn vcmfb vbp vbpc vbnc pd_b hubcap_ota
+x_cmfb vdd 0 aoutp aoutn vcmfb vocm vcmb rst smp xfer init hubcap_cmfb
+x_cds vdd 0 senp senn rot sp sn aoutp aoutn vicm vocm rst smp cfv xfer exc hubcap_cds
+x_th vdd 0 aoutp aoutn outp outn trk hubcap_th
+x_sensor rot senp senn position 0 hubcap_sensor
+Vposition position 0 2
+Cloadp outp 0 1.5p
+Cloadn outn 0 1.5p
+Vgain_p ota_inp sp dc 0 ac 0
+Vgain_n ota_inn sn dc 0 ac 0 180
+Iinject_p 0 aoutp dc 0 ac 0
+Iinject_n 0 aoutn dc 0 ac 0 180
+
+* DC level of the CMFB
+* With its phases held, the switched-capacitor CMFB leaves VCMFB floating at DC. The servo sets
+* the charge it holds once settled (VCMFB - VCMB = output CM - VOCM), and the 1 GH choke hides it above 100 Hz.
+Eservo servo 0 value={v(vcmb) + (v(aoutp) + v(aoutn)) / 2 - v(vocm)}
+Lservo servo vcmfb 1g
+
+* DC paths
+* Each output reaches the opposite summing node through 100 Mohm and a shift of VOCM - VICM,
+* the charge that Cf and C_LS hold, so the operating point is the settled one. The path fades
+* below 2 kHz and makes no noise. rshunt gives the remaining floating plates a DC path.
+Eshift_p shift_p 0 value={v(aoutp) - v(vocm) + v(vicm)}
+Rdc_p shift_p sn 100meg noisy=0
+Eshift_n shift_n 0 value={v(aoutn) - v(vocm) + v(vicm)}
+Rdc_n shift_n sp 100meg noisy=0
+.option rshunt=1e12
+
+* charge kept on S when SMP falls, as the output error it causes in XFER
+* The error at OUTP - OUTN is k (SP - SN) + (far plate to OUTP) - (far plate to OUTN), where
+* k = 1 / beta in XFER. The gain of Escaled is set to k once XFER has been measured.
+Escaled scaled 0 sp sn 1
+Echarge charge scaled x_cds.far_n x_cds.far_p 1
+
+* OTA copy with its outputs held, for its output noise current and transconductance
+* The OTA's share of each event is its short-circuit noise current times the gain from a current
+* at its outputs. An input-referred source would feed S through the gate capacitance above 100 MHz.
+x_bias_copy vdd 0 pd_b copy_vbp copy_vbpc copy_vbnc copy_vcmb copy_vicm copy_vocm hubcap_bias
+x_ota_copy vdd 0 copy_inp copy_inn copy_outp copy_outn copy_vcmfb copy_vbp copy_vbpc copy_vbnc pd_b hubcap_ota
+Ecopy_cmfb copy_vcmfb 0 vcmfb 0 1
+Ecopy_input copy_inn 0 copy_vicm 0 1
+Vcopy_drive copy_inp copy_inn dc 0 ac 0
+Ecopy_level copy_level 0 copy_vocm 0 1
+Vcopy_outp copy_outp copy_level 0
+Vcopy_outn copy_outn copy_level 0
+Bcopy copy_current 0 V=i(Vcopy_outp) - i(Vcopy_outn)
+
+.control
+set num_threads=1
+* KLU breaks .noise, so the default sparse solver stays
+option sparse
+set failed = 0
+op
+let high = v(level)
+set high = $&high
+let kelvin = v(kelvin)
+set kelvin = $&kelvin
+
+* switches whose noise is listed apart
+set switches_cls = ( n.x_cds.xm36.nsg13_lv_nmos n.x_cds.xm44.nsg13_lv_nmos )
+set switches_cf = ( n.x_cds.xm41.nsg13_lv_nmos n.x_cds.xm42.nsg13_lv_pmos n.x_cds.xm49.nsg13_lv_nmos n.x_cds.xm50.nsg13_lv_pmos )
+set switches_th = ( n.x_th.xm7.nsg13_lv_nmos n.x_th.xm8.nsg13_lv_pmos n.x_th.xm11.nsg13_lv_nmos n.x_th.xm12.nsg13_lv_pmos )
+
+* OTA alone
+alter @Vcopy_drive[acmag] = 1
+ac dec 30 1k 10g
+let transconductance = mag(v(copy_current))
+let gm = -1
+meas ac gm find transconductance at=1meg
+if gm < 0
+  echo "noise: OTA copy transconductance not measured"
+  quit 1
+end
+set gm = $&gm
+noise v(copy_current) Vcopy_drive dec 30 1k 10g
+setplot previous
+set ota_plot = $curplot
+let ota_current_psd = onoise_spectrum^2
+let band = (frequency ge 1meg) * (frequency le 100meg)
+let floor = vecmin(inoise_spectrum + (1 - band))
+* input noise density against 16kT/(3 Gm), that of an ideal pair with the same transconductance
+let noise_factor = floor^2 * $gm / (16 / 3 * 1.380649e-23 * $kelvin)
+set noise_factor = $&noise_factor
+alter @Vcopy_drive[acmag] = 0
+
+* CDS weight
+* The two events lie 200 ns apart (SMP falls in cycle 6, TRK in cycle 14), and their difference
+* removes what they share. Each event is weighted by 2 sin^2(pi f 200 ns) below 1.25 MHz, where
+* that weight reaches 1, and by 1 above.
+
+foreach phase xfer smp
+  strcmp not_transfer $phase xfer
+  if $not_transfer = 0
+    alter Vsample 0
+    alter Vfar 0
+    alter Vtransfer $high
+    alter Vtrack $high
+    alter Vexcite $high
+  else
+    alter Vsample $high
+    alter Vfar $high
+    alter Vtransfer 0
+    alter Vtrack 0
+    alter Vexcite 0
+    alter @Escaled[gain] = $beta_inverse
+  end
+
+  * 1 / beta in XFER, from the OTA input
+  if $not_transfer = 0
+    alter @Vgain_p[acmag] = 0.5
+    alter @Vgain_n[acmag] = 0.5
+    ac dec 30 1k 10g
+    let output_gain = mag(v(aoutp) - v(aoutn))
+    let beta_inverse = -1
+    meas ac beta_inverse find output_gain at=300k
+    if beta_inverse < 0
+      echo "noise: XFER noise gain not measured"
+      quit 1
+    end
+    set beta_inverse = $&beta_inverse
+    alter @Vgain_p[acmag] = 0
+    alter @Vgain_n[acmag] = 0
+  end
+
+  * gain from a current at the OTA outputs to the event's output
+  alter @Iinject_p[acmag] = 0.5
+  alter @Iinject_n[acmag] = 0.5
+  ac dec 30 1k 10g
+  if $not_transfer = 0
+    let event_gain = v(outp) - v(outn)
+  else
+    let event_gain = v(charge)
+  end
+  set gain_plot = $curplot
+  alter @Iinject_p[acmag] = 0
+  alter @Iinject_n[acmag] = 0
+
+  * event noise
+  if $not_transfer = 0
+    noise v(outp,outn) Vgain_p dec 30 1k 10g 1
+  else
+    noise v(charge) Vgain_p dec 30 1k 10g 1
+  end
+  set total_plot = $curplot
+  setplot previous
+  let lowband = frequency lt 1.25meg
+  let weight = 2 * sin(pi * frequency * 200n)^2 * lowband + (1 - lowband)
+  let event_power = integ(onoise_spectrum^2 * weight)
+  let ota_power = integ({$ota_plot}.ota_current_psd * mag({$gain_plot}.event_gain)^2 * weight)
+  let event_uv = sqrt(event_power[length(event_power) - 1]) / 1u
+  let ota_uv = sqrt(ota_power[length(ota_power) - 1]) / 1u
+  set event_{$phase} = $&event_uv
+  set ota_{$phase} = $&ota_uv
+
+  * listed switches, from the integrated plot (their noise is white)
+  setplot $total_plot
+  if $not_transfer = 0
+    set groups = ( th )
+  else
+    set groups = ( cls cf )
+  end
+  foreach group $groups
+    strcmp not_cls $group cls
+    strcmp not_cf $group cf
+    set devices = ( $switches_th )
+    if $not_cls = 0
+      set devices = ( $switches_cls )
+    end
+    if $not_cf = 0
+      set devices = ( $switches_cf )
+    end
+    let group_power = 0
+    foreach device $devices
+      foreach source idid igig rgate
+        let part = -1
+        let part = onoise_total_{$device}_{$source}
+        if part < 0
+          echo "noise: no $source noise for $device"
+          set failed = 1
+        else
+          let group_power = group_power + part^2
+        end
+      end
+    end
+    let group_uv = sqrt(group_power) / 1u
+    set term_{$group} = $&group_uv
+  end
+end
+
+if $failed > 0
+  quit 1
+end
+let smp_uv = $event_smp
+let xfer_uv = $event_xfer
+let ota_smp_uv = $ota_smp
+let ota_xfer_uv = $ota_xfer
+let cls_switch_uv = $term_cls
+let cf_switch_uv = $term_cf
+let th_switch_uv = $term_th
+let out_noise_uv = sqrt(smp_uv^2 + xfer_uv^2)
+let rest = out_noise_uv^2 - ota_smp_uv^2 - ota_xfer_uv^2 - cls_switch_uv^2 - cf_switch_uv^2 - th_switch_uv^2
+let other_uv = sqrt(max(rest, 0))
+let noise_factor = $noise_factor
+let beta_xfer = 1 / $beta_inverse
+echo "out_noise_uv = $&out_noise_uv"
+echo "smp_uv = $&smp_uv"
+echo "xfer_uv = $&xfer_uv"
+echo "ota_smp_uv = $&ota_smp_uv"
+echo "ota_xfer_uv = $&ota_xfer_uv"
+echo "cls_switch_uv = $&cls_switch_uv"
+echo "cf_switch_uv = $&cf_switch_uv"
+echo "th_switch_uv = $&th_switch_uv"
+echo "other_uv = $&other_uv"
+echo "noise_factor = $&noise_factor"
+echo "beta_xfer = $&beta_xfer"
+.endc
+.end

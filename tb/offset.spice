@@ -1,0 +1,57 @@
+HUBCAP offset: analog chain at d = 0, phases from the bench
+
+.include spice/hubcap_top.spice
+.include tb/sensor.spice
+
+* supply
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd_wire 1
+Lsupply vdd_wire vdd 1n
+
+* phases
+* Enable lands at 50 ns and the start count ends at 650 ns, as the sequencer does.
+* RST and CFV are each a start-count pulse in series with the frame pulse, so they stay high across 650 ns.
+Vpower power_source 0 pwl(0 0 50n 0 50.5n {vdd})
+Rpower power_source pd_b 50
+Vinit init_source 0 pulse(0 {vdd} 50n 0.5n 0.5n 599.5n 10u)
+Rinit init_source init 50
+Vreset_start reset_start 0 pulse(0 {vdd} 50n 0.5n 0.5n 599.5n 10u)
+Vreset reset_source reset_start pulse(0 {vdd} 650n 0.5n 0.5n 74.5n 400n)
+Rreset reset_source rst 50
+Vsample sample_source 0 pulse(0 {vdd} 725n 0.5n 0.5n 74.5n 400n)
+Rsample sample_source smp 50
+Vfar_start far_start 0 pulse(0 {vdd} 50n 0.5n 0.5n 599.5n 10u)
+Vfar far_source far_start pulse(0 {vdd} 650n 0.5n 0.5n 174.5n 400n)
+Rfar far_source cfv 50
+Vtransfer transfer_source 0 pulse(0 {vdd} 850n 0.5n 0.5n 174.5n 400n)
+Rtransfer transfer_source xfer 50
+Vtrack track_source 0 pulse(0 {vdd} 850n 0.5n 0.5n 149.5n 400n)
+Rtrack track_source trk 50
+Vexcite excite_source 0 pulse(0 {vdd} 850n 0.5n 0.5n 199.5n 400n)
+Rexcite excite_source exc 50
+
+* chain with the sensor at rest and the next stage as load
+x_core vdd 0 senp senn rot outp outn pd_b init rst smp cfv xfer trk exc hubcap_core
+x_sensor rot senp senn position 0 hubcap_sensor
+Vposition position 0 2
+Cloadp outp 0 1.5p
+Cloadn outn 0 1.5p
+
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+
+* three frames, the last sample held from 1.80 us
+tran 0.1n 1.85u
+let vout = v(outp) - v(outn)
+let held = -10
+meas tran held find vout at=1.845u
+if held < -9
+  echo "offset: held sample not measured"
+  quit 1
+end
+let offset_mv = held / 1m
+echo "offset_mv = $&offset_mv"
+.endc
+.end
