@@ -92,7 +92,7 @@ set high = $&high
 let kelvin = v(kelvin)
 set kelvin = $&kelvin
 
-* switches whose noise is listed apart
+* switches listed apart: C_LS to S, Cf far plate to VOCM, T/H
 set switches_cls = ( n.x_cds.xm36.nsg13_lv_nmos n.x_cds.xm44.nsg13_lv_nmos )
 set switches_cf = ( n.x_cds.xm41.nsg13_lv_nmos n.x_cds.xm42.nsg13_lv_pmos n.x_cds.xm49.nsg13_lv_nmos n.x_cds.xm50.nsg13_lv_pmos )
 set switches_th = ( n.x_th.xm7.nsg13_lv_nmos n.x_th.xm8.nsg13_lv_pmos n.x_th.xm11.nsg13_lv_nmos n.x_th.xm12.nsg13_lv_pmos )
