@@ -5,7 +5,7 @@
 x_bias VDD VSS PD_B vbp vbpc vbnc vcmb vicm vocm hubcap_bias
 x_ota VDD VSS sp sn aoutp aoutn vcmfb vbp vbpc vbnc PD_B hubcap_ota
 x_cmfb VDD VSS aoutp aoutn vcmfb vocm vcmb RST SMP XFER INIT hubcap_cmfb
-x_cds VDD VSS SENP SENN ROT sp sn aoutp aoutn vicm vocm RST SMP CFV XFER EXC hubcap_cds
+x_cds VDD VSS SENP SENN ROT sp sn aoutp aoutn vicm vocm RST SMP CFV XFER EXC vbp hubcap_cds
 x_th VDD VSS aoutp aoutn OUTP OUTN TRK hubcap_th
 .ends hubcap_core
 

@@ -30,7 +30,7 @@ Rexcite excite_source exc 50
 x_bias vdd 0 pd_b vbp vbpc vbnc vcmb vicm vocm hubcap_bias
 x_ota vdd 0 sp sn drivep driven vcmfb vbp vbpc vbnc pd_b hubcap_ota
 x_cmfb vdd 0 aoutp aoutn vcmfb vocm vcmb rst smp xfer init hubcap_cmfb
-x_cds vdd 0 senp senn rot sp sn aoutp aoutn vicm vocm rst smp cfv xfer exc hubcap_cds
+x_cds vdd 0 senp senn rot sp sn aoutp aoutn vicm vocm rst smp cfv xfer exc vbp hubcap_cds
 x_th vdd 0 aoutp aoutn outp outn trk hubcap_th
 x_sensor rot senp senn position 0 hubcap_sensor
 Vposition position 0 2

@@ -21,3 +21,51 @@ A first sensor model set the stator charge with a behavioural source, Q = C(posi
 ## Gate-level sequencer is slow in transient
 
 The 58 sg13g2_stdcell cells of the sequencer took 4.5 minutes of one core for 1.6 us at ff_85C_1v32 (scratch run of the generated netlist alone, plain ngspice, 0.1 ns maximum step). Only the power and pdown benches simulate the gates, as the plan intends. The same run gave 0.53 uA of logic current in power-down with CLK running and 29 uA active.
+
+## Reference current twice its design value
+
+The first beta multiplier gave 23 uA instead of 10 uA, and the OTA drew 1 mA, because the rppd resistor was 16 um long. At 31 um (about 8 kohm) the reference gives 10.3 uA at tt_27C_1v20.
+
+## Cascode bias diodes out of range
+
+VBPC sat at 0.06 V and VBNC at 0.75 V in the first operating point. The weak diodes that set them were sized by rule of thumb and were far too weak (pMOS) and too strong (nMOS). They were resized from an operating point, so that M9 and M3 keep about 170 and 180 mV.
+
+## Open-loop bench servo ran away
+
+The common-mode servo of the OTA's open-loop bench was first an ideal integrator. With no DC path it ran to -5800 V in the operating point, and the gate current of the PSP model then set the outputs. The servo is now a proportional source clamped to the rails.
+
+## VCMB replica at old lengths
+
+After M3d moved to L = 2 um and the cascodes to 0.8 um for gain, the replica that makes VCMB still had the old lengths, and the OTA needed VCMFB 38 mV below VCMB. The replica now has the same lengths and current density, and the difference is 7 mV at tt_27C_1v20. Through the gate capacitance of M3d/M4d (about 3 pF on VCMFB) even 7 mV becomes about 37 mV of output common-mode error right after INIT, which the switched-capacitor CMFB removes by two thirds each frame.
+
+## Latch fault too weak at n = 1.5
+
+A planted fault with the cross-coupled pair at n = 1.5 did not latch in the nominal run, because the M5b/M6b cascodes limit the difference between the diode nodes to about 86 mV, below the 100 mV that the startup bench calls latched. The fault patch uses n = 3, which latches by about 230 mV in every mismatch sample.
+
+## CMFB injection moved the output common mode
+
+The first share switches of the CMFB injected about 3 fC onto VCMFB and moved the output common mode by 8 mV. Small switches with half-size dummies on the VCMFB side cut the step between RST and SMP to 0.4 mV.
+
+## CMFB preset left the outputs at the rail
+
+With INIT tying only VCMFB to VCMB, the outputs sat at 0.18 V after the start count. The common-mode loop is open during INIT and its gain is large, so the sense capacitors charged to the railed outputs. During INIT the sense switches now open and the output plates of Cc and Cs go to VOCM, so both start at their nominal charge.
+
+## Slow common-mode recovery after INIT
+
+With Cs = 0.1 pF the output common mode recovered only a quarter of its error each frame. Cs is now 0.5 pF, which removes two thirds each frame.
+
+## Cref edge ahead of the rotor
+
+With equal drivers the Cref edge outran the rotor's RC line, and the summing-node common mode dipped from 305 mV to 42 mV at XFER, which could reach below VSS at a fast corner. The rotor and Cref drivers are now deliberately weak (the Cref driver weaker), which keeps the summing nodes within -27 to +45 mV of their level across the corners.
+
+## Two ports on one net
+
+xschem cannot join two ports of a schematic on one net. It exited with code 10 and left the second port floating. The stator pins now reach the summing nodes through a small rppd resistor (about 50 ohm), which stands for the stator wire.
+
+## Operating point of the loop benches
+
+With the phases held at their levels, the summing nodes, the differential output and VCMFB have no DC path, and every operating point of the loop, cm_loop and noise benches fell back to a transient start with the outputs 70 mV apart. The benches now hold VCMFB through a large inductor from a servo, reach each summing node from the opposite output through 100 Mohm and a level shift, and set a shunt of 1e12 ohm for the remaining floating plates. Every operating point then converges directly.
+
+## OTA noise injected at the wrong node
+
+The noise bench first referred the OTA noise to its input. Above 100 MHz that source reached the summing nodes through the gate capacitance and counted more than the event total. The OTA noise is now injected as a current at its outputs.
