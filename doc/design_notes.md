@@ -69,3 +69,11 @@ With the phases held at their levels, the summing nodes, the differential output
 ## OTA noise injected at the wrong node
 
 The noise bench first referred the OTA noise to its input. Above 100 MHz that source reached the summing nodes through the gate capacitance and counted more than the event total. The OTA noise is now injected as a current at its outputs.
+
+## Summing-node common mode scaled the transfer
+
+The first full chain met its rows at tt_27C_1v20 but was 2.2 % off at ss_0C_1v08 and 3.9 % off at ff_0C_1v32. Cref is cap_cmim and moves with the capacitor corner, while the sensor's 1 pF rest capacitance does not, so up to a tenth of the rest charge was left on the summing nodes at XFER. Their common mode moved by 30 to 40 mV, and the sensor charge VDD (C1 - C2) became (VDD - dVs)(C1 - C2). An input common-mode loop in the CDS network now holds the mean of SP and SN through SMP and XFER, with a trim capacitor of 0.5 pF per side, and dVs stays below 0.6 mV at every corner (scratch frame bench, d = +-0.25 pF). Its offset only shifts the level it holds, so it drops out of the transfer.
+
+## Input common-mode loop too slow and out of range
+
+The loop's first cut settled with a 55 ns time constant and was still moving when the T/H sampled, and at ff_0C_1v32 the trim node fell to 0.12 V, where the second stage loses its gain. A smaller Miller capacitor (0.25 pF), L = 2 um in the mirror and second stage, and Cref raised to 1.03 pF fixed both. The reference node then followed the input pair's tail through the gate capacitance by 18 %, which a 0.5 pF hold capacitor with a dummy on its switch removed. At ss_0C_1v08 the nMOS switch that parks the second stage in RST barely conducted with both ends near 0.5 V, so it became a transmission gate.
