@@ -30,7 +30,7 @@ Vposition pos 0 pwl(0 4 2490n 4 2495n 0 2890n 0 2895n 2 3290n 2 3295n 3 3690n 3 
 Vcf_ramp cf_copy 0 pwl(0 0 10u 10)
 Xcf_copy cf_copy 0 cap_cmim w=25.8u l=25.8u
 
-.save v(outp) v(outn) v(rdy) v(trk) v(en) v(x_sensor.rotor) v(pos) i(Vcf_ramp)
+.save v(outp) v(outn) v(rdy) v(trk) v(en) v(x_sensor.rotor) v(pos) i(Vcf_ramp) v(x_core.sp) v(x_core.sn)
 
 .control
 set num_threads=1
@@ -43,9 +43,10 @@ let cf_value = -cf_current / 1e6
 let vout = v(outp) - v(outn)
 let cf_column = 0 * time + cf_value
 let rotor = v(x_sensor.rotor)
+let scm = (v(x_core.sp) + v(x_core.sn)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata chain.dat vout v(rdy) v(trk) v(en) rotor v(pos) cf_column
+wrdata chain.dat vout v(rdy) v(trk) v(en) rotor v(pos) cf_column scm
 let cf_pf = cf_value * 1e12
 echo "cf_pf = $&cf_pf"
 .endc

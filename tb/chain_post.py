@@ -10,7 +10,7 @@ FULL_SCALE = 0.6
 CYCLE = 25e-9
 UNIT_PF = 0.125
 SETTLE_FRACTION = 1e-3
-COLUMNS = ("time", "vout", "v(rdy)", "v(trk)", "v(en)", "rotor", "v(pos)", "cf_column")
+COLUMNS = ("time", "vout", "v(rdy)", "v(trk)", "v(en)", "rotor", "v(pos)", "cf_column", "scm")
 
 
 class ChainDataError(Exception):
@@ -49,7 +49,8 @@ def crossings(time, signal, level, rising):
 
 
 def held_samples(waves):
-    """One record per falling edge of TRK: hold time, held and ideal outputs, RDY and position."""
+    """One record per falling edge of TRK: hold time, held and ideal outputs, RDY, position and
+    the move of the summing nodes' common mode from before XFER to the hold."""
     time = waves["time"]
     vdd = np.max(waves["v(en)"])
     samples = []
@@ -68,6 +69,7 @@ def held_samples(waves):
             "ideal": ideal,
             "ready": at("v(rdy)", hold + 0.5 * CYCLE) > vdd / 2,
             "position": round(at("v(pos)", hold)),
+            "shift": at("scm", hold) - at("scm", before),
         })
     return samples
 
@@ -91,6 +93,7 @@ def figures(waves):
                if all(abs(samples[later]["held"] - final) <= SETTLE_FRACTION * abs(final)
                       for later in group if later >= index)]
     settle_us = (samples[settled[0]]["hold"] - enable[0]) * 1e6
+    ready_unsettled = settled[0] - group[0]
 
     errors = [abs(samples[index]["held"] - samples[index]["ideal"]) / FULL_SCALE * 100 for index in ready]
     full = [error for index, error in zip(ready, errors) if samples[index]["position"] in (0, 4)]
@@ -100,6 +103,8 @@ def figures(waves):
         "settle_us": settle_us,
         "transfer_error_pct": max(full),
         "function_error_pct": max(errors),
+        "ready_unsettled": ready_unsettled,
+        "summing_shift_mv": max(abs(samples[index]["shift"]) for index in ready) * 1e3,
     }, samples
 
 
@@ -112,7 +117,8 @@ def main():
         return 1
     for sample in samples:
         print(f"# hold {sample['hold'] * 1e6:.3f} us  held {sample['held'] * 1e3:8.2f} mV"
-              f"  ideal {sample['ideal'] * 1e3:8.2f} mV  ready {int(sample['ready'])}")
+              f"  ideal {sample['ideal'] * 1e3:8.2f} mV  ready {int(sample['ready'])}"
+              f"  summing shift {sample['shift'] * 1e3:6.3f} mV")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -16,7 +16,7 @@ ENABLE = 200e-9
 FIRST_FRAME = 855e-9
 
 
-def synthetic(positions, held, ready_from=2, rotor_step=1.2):
+def synthetic(positions, held, ready_from=2, rotor_step=1.2, shifts=None):
     """Waves of a chain run whose T/H output holds the given values, one per frame."""
     frames = len(positions)
     time = np.arange(0, FIRST_FRAME + 16 * CYCLE * frames + 50e-9, 0.5e-9)
@@ -25,6 +25,7 @@ def synthetic(positions, held, ready_from=2, rotor_step=1.2):
     rdy = np.zeros_like(time)
     rotor = np.zeros_like(time)
     pos = np.full_like(time, float(positions[0]))
+    scm = np.full_like(time, VDD / 4)
     for frame, (position, value) in enumerate(zip(positions, held)):
         start = FIRST_FRAME + 16 * CYCLE * frame
         pos[time >= start + 35e-9] = position
@@ -32,11 +33,13 @@ def synthetic(positions, held, ready_from=2, rotor_step=1.2):
         trk[tracking] = VDD
         rotor[(time >= start + 8 * CYCLE) & (time < start + 16 * CYCLE)] = rotor_step
         vout[time >= start + 8 * CYCLE] = value
+        if shifts:
+            scm[(time >= start + 8 * CYCLE) & (time < start + 16 * CYCLE)] = VDD / 4 + shifts[frame]
         if frame >= ready_from:
             rdy[(time >= start + 14 * CYCLE) & (time < start + 15 * CYCLE)] = VDD
     en = np.where(time >= ENABLE, VDD, 0.0)
     return {"time": time, "vout": vout, "v(rdy)": rdy, "v(trk)": trk, "v(en)": en,
-            "rotor": rotor, "v(pos)": pos, "cf_column": np.full_like(time, CF)}
+            "rotor": rotor, "v(pos)": pos, "cf_column": np.full_like(time, CF), "scm": scm}
 
 
 def ideal(position, rotor_step=1.2):
@@ -99,10 +102,25 @@ def test_settling_from_first_ready_sample():
     # the third frame is the first ready one; it is 2 mV out, the fourth is within 0.6 mV
     fourth_hold = FIRST_FRAME + 16 * CYCLE * 3 + 14 * CYCLE
     assert result["settle_us"] == pytest.approx((fourth_hold - ENABLE) * 1e6, abs=1e-3)
+    assert result["ready_unsettled"] == 1
     early = [settled] * 5 + [ideal(0)]
     result, _ = chain_post.figures(synthetic(positions, early))
     third_hold = FIRST_FRAME + 16 * CYCLE * 2 + 14 * CYCLE
     assert result["settle_us"] == pytest.approx((third_hold - ENABLE) * 1e6, abs=1e-3)
+    assert result["ready_unsettled"] == 0
+
+
+def test_summing_shift_worst_in_both_orders():
+    positions = [4, 4, 4, 4, 0, 2, 3, 4]
+    held = [ideal(p) for p in positions]
+    # frames 0 and 1 are not ready, so their large shift is not counted
+    first = [5e-3, 5e-3, 0.2e-3, -0.8e-3, 0.1e-3, 0.0, 0.3e-3, 0.0]
+    second = [5e-3, 5e-3, 0.8e-3, -0.2e-3, 0.1e-3, 0.0, 0.3e-3, 0.0]
+    for shifts in (first, second):
+        result, _ = chain_post.figures(synthetic(positions, held, shifts=shifts))
+        assert result["summing_shift_mv"] == pytest.approx(0.8, rel=1e-3)
+    result, _ = chain_post.figures(synthetic(positions, held))
+    assert result["summing_shift_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_file_round_trip(tmp_path):
