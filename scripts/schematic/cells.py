@@ -1,18 +1,17 @@
 """Device lists of the OTA and the bias generator, with the reason for each size."""
 
-from schgen import nmos, pmos, cmim, rppd, schematic, symbol
+from schgen import nmos, pmos, cmim, rppd, cpara, schematic, symbol
 
 
 def ota(s):
     pins = [("VDD", "inout"), ("VSS", "inout"), ("INP", "in"), ("INN", "in"), ("OUTP", "out"), ("OUTN", "out"),
             ("VCMFB", "in"), ("VBP", "in"), ("VBPC", "in"), ("VBNC", "in"), ("PD_B", "in")]
-    W_in, L_in, ng_in = s["in"]
     inputs = [
         pmos("M11", "tail", "VBP", "VDD", *s["m11"], comment=s["c_m11"]),
-        pmos("M1", "fold_n", "INP", "tail", W_in, L_in, ng_in, b="tail", comment=s["c_in"]),
-        pmos("M1a", "diode_p", "INP", "tail", W_in, L_in, ng_in, b="tail", comment="k = 1"),
-        pmos("M2", "fold_p", "INN", "tail", W_in, L_in, ng_in, b="tail", comment="matches M1"),
-        pmos("M2a", "diode_n", "INN", "tail", W_in, L_in, ng_in, b="tail", comment="matches M1a"),
+        pmos("M1", "fold_n", "INP", "tail", *s["in"], b="tail", comment=s["c_in"]),
+        pmos("M1a", "diode_p", "INP", "tail", *s["in_a"], b="tail", comment=s["c_in_a"]),
+        pmos("M2", "fold_p", "INN", "tail", *s["in"], b="tail", comment="matches M1"),
+        pmos("M2a", "diode_n", "INN", "tail", *s["in_a"], b="tail", comment="matches M1a"),
     ]
     a = s["m3a"]
     sinks = [
@@ -30,7 +29,7 @@ def ota(s):
     cascodes = [
         nmos("M5", "OUTN", "VBNC", "fold_n", *s["m5"], comment=s["c_m5"]),
         nmos("M5a", "diode_n", "VBNC", "src_3a", *s["m5a"], comment="wide-swing diode, gate of M3a on its drain"),
-        nmos("M5b", "diode_n", "VBNC", "src_3b", *s["m5b"], comment="same density as M5"),
+        nmos("M5b", "diode_n", "VBNC", "src_3b", *s["m5b"], comment="wider than its current needs, so that M3b and not its cascode sets n"),
         nmos("M5c", "mirror_p", "VBNC", "src_3c", *s["m5c"], comment="same density as M5"),
         nmos("M6", "OUTP", "VBNC", "fold_p", *s["m5"], comment="matches M5"),
         nmos("M6a", "diode_p", "VBNC", "src_4a", *s["m5a"], comment="matches M5a"),
@@ -40,7 +39,7 @@ def ota(s):
     sources = [
         pmos("M9", "casc_n", "mirror_n", "VDD", *s["m9"], comment=s["c_m9"]),
         pmos("M7", "OUTN", "VBPC", "casc_n", *s["m7"], comment=s["c_m7"]),
-        pmos("M9b", "casc_9b", "mirror_n", "VDD", *s["m9b"], comment="q = 2.5, M9 over M9b"),
+        pmos("M9b", "casc_9b", "mirror_n", "VDD", *s["m9b"], comment="q = 2, M9 over M9b"),
         pmos("M7b", "mirror_n", "VBPC", "casc_9b", *s["m7b"], comment="wide-swing diode, gate of M9 on its drain"),
         pmos("M10", "casc_p", "mirror_p", "VDD", *s["m9"], comment="matches M9"),
         pmos("M8", "OUTP", "VBPC", "casc_p", *s["m7"], comment="matches M7"),
@@ -52,8 +51,19 @@ def ota(s):
         pmos("M13", "mirror_n", "PD_B", "VDD", 1, 0.13, comment="power-down, M9 and M9b off"),
         pmos("M14", "mirror_p", "PD_B", "VDD", 1, 0.13, comment="power-down, M10 and M10b off"),
     ]
+    wires = [
+        cpara("C1", "OUTN", "50f", comment="output wire to the CDS, CMFB and T/H"),
+        cpara("C2", "OUTP", "50f", comment="matches C1"),
+        cpara("C3", "fold_n", "15f", comment="folding node, short wire between M3 and M5"),
+        cpara("C4", "fold_p", "15f", comment="matches C3"),
+        cpara("C5", "diode_n", "15f", comment="diode node across the M3 row"),
+        cpara("C6", "diode_p", "15f", comment="matches C5"),
+        cpara("C7", "mirror_n", "15f", comment="pMOS mirror gate line"),
+        cpara("C8", "mirror_p", "15f", comment="matches C7"),
+        cpara("C9", "tail", "20f", comment="tail node under the common-centroid pair", ground="VDD"),
+    ]
     groups = [("input pairs and tail", inputs), ("nMOS sinks", sinks), ("nMOS cascodes", cascodes),
-              ("pMOS sources and cascodes", sources), ("power-down", power)]
+              ("pMOS sources and cascodes", sources), ("power-down", power), ("estimated wire loads", wires)]
     return pins, groups
 
 
@@ -73,7 +83,7 @@ def bias(s):
         pmos("MP4", "VBNC", "VBP", "VDD", *s["mp1"], comment="10 uA, copy of MP2"),
         nmos("MN4", "VBNC", "VBNC", "VSS", *s["mnc"], comment=s["c_mnc"]),
         pmos("MP5", "VCMB", "VBP", "VDD", *s["mp1"], comment="10 uA, copy of MP2"),
-        nmos("MN5", "VCMB", "VBNC", "replica", *s["mn5"], comment="replica of M5 at 10 uA"),
+        nmos("MN5", "VCMB", "VBNC", "replica", *s["mn5"], comment="replica of M5 at 10 uA, same L as M5"),
         nmos("MN6", "replica", "VCMB", "VSS", *s["mn6"], comment="replica of M3d at 10 uA, gate is VCMB"),
     ]
     startup = [
@@ -102,8 +112,16 @@ def bias(s):
         cmim("C2", "VOCM", "VICM", s["c2"], comment="twice C1"),
         cmim("C3", "VICM", "VSS", s["c2"], comment="twice C1"),
     ]
+    wires = [
+        cpara("C4", "VBP", "30f", comment="bias line to the OTA, CMFB and CDS loop", ground="VDD"),
+        cpara("C5", "VBPC", "30f", comment="cascode bias line", ground="VDD"),
+        cpara("C6", "VBNC", "30f", comment="cascode bias line"),
+        cpara("C7", "VCMB", "20f", comment="CMFB reference line"),
+        cpara("C8", "VICM", "40f", comment="VICM line to every CDS switch"),
+        cpara("C9", "VOCM", "30f", comment="VOCM line to the CMFB"),
+    ]
     groups = [("reference core", core), ("cascode and common-mode bias", branches), ("start-up", startup),
-              ("power-down", power), ("VICM and VOCM", divider)]
+              ("power-down", power), ("VICM and VOCM", divider), ("estimated wire loads", wires)]
     return pins, groups
 
 

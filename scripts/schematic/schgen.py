@@ -110,3 +110,8 @@ def cmim(name, top, bottom, side, comment=""):
 def rppd(name, a, b, w, l, comment=""):
     return (name, "rppd", {"P": a, "M": b},
             {"w": "%ge-6" % w, "l": "%ge-6" % l, "model": "rppd", "body": "VSS", "spiceprefix": "X", "b": 0, "m": 1}, comment)
+
+
+def cpara(name, net, c, comment="", ground="VSS"):
+    """An estimated wire load, the kit's cparasitic from net to ground."""
+    return (name, "cpara", {"c0": net, "c1": ground}, {"model": "cparasitic", "C": c, "spiceprefix": "X"}, comment)
