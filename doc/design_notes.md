@@ -77,3 +77,21 @@ The first full chain met its rows at tt_27C_1v20 but was 2.2 % off at ss_0C_1v08
 ## Input common-mode loop too slow and out of range
 
 The loop's first cut settled with a 55 ns time constant and was still moving when the T/H sampled, and at ff_0C_1v32 the trim node fell to 0.12 V, where the second stage loses its gain. A smaller Miller capacitor (0.25 pF), L = 2 um in the mirror and second stage, and Cref raised to 1.03 pF fixed both. The reference node then followed the input pair's tail through the gate capacitance by 18 %, which a 0.5 pF hold capacitor with a dummy on its switch removed. At ss_0C_1v08 the nMOS switch that parks the second stage in RST barely conducted with both ends near 0.5 V, so it became a transmission gate.
+
+## OTA noise above the limit at the fast hot corner
+
+The first OTA gave 436 uV of output noise at ff_85C_1v32 (367 at tt_27C_1v20), an effective noise factor of 18.7. The M1a path multiplies the noise of its devices, and the input pairs were short (L = 0.13 um class) and carried little current. The input pairs now have L = 0.45 um and 96 uA at gm/Id 16, the M1a pair is half of M1 (k = 2) and the tail carries 287 uA. With the cross-coupled pair first at n = 0.05 the noise fell to 376 uV at ff_85C_1v32 and 318 uV at tt_27C_1v20, but the DC gain fell to 57.9 dB and the held samples were 0.85 % off at tt_27C_1v20. The sizes that stand take n = 0.3 again, with L = 1 um in the nMOS mirrors and 1.6 um in their cascodes: 63.2 dB, 0.53 % at tt_27C_1v20, and 398 uV at ff_85C_1v32, just inside the limit (runs of `signoff sim ... -j 1 --samples 0` on the working tree of 25 December 2026; the CI run's figures are in the results table).
+
+## Wire loads slowed the bias start
+
+With the estimated wire loads on the bias lines (20 to 40 fF each, cap_cpara), the bias came up in 0.20 us instead of 0.04 us at tt_27C_1v20. That is well inside the 24-cycle start count, so nothing was changed; the startup bench reports it as bias_start_us.
+
+## Gain at the output peak at 85 C
+
+At the peak swing of 0.2778 VDD per side, the output stack keeps about 0.29 V for its two devices at ff_85C_1v32 and 0.24 V at ss_85C_1v08, while the 4 Ut + 20 mV rule asks 143 mV for each at 85 C. The differential gain at the peak falls to 39 to 41 dB there, against 62 dB at the centre, and the held sample at +FS is 1.6 % low at ff_85C_1v32. An operating point at the peak (ff_85C_1v32, scratch run) gave gm ro of 2.5 for the nMOS cascode M5 at 128 mV, 3.9 for the pMOS cascode M8 at 115 mV and 5.0 for the sink M3 at 164 mV. Three attempts, each a scratch ota_dc run at tt, ss and ff at 0 and 85 C, did not move the peak gain at ff_85C_1v32 by more than 1.5 dB:
+
+1. Balancing the stack by the weak diodes that set VBNC and VBPC (nMOS diode 1 to 3 um wide, pMOS diode 3 to 6 um): peak 40.0 to 40.9 dB, centre gain down to 55 to 58 dB as the fold node fell.
+2. Twice the width in the CMFB sinks M3d/M4d, the nMOS cascodes and the pMOS cascodes: peak 41.5 dB, centre 62.8 dB, with the fold node 50 mV higher.
+3. The nMOS mirror family M3/M3a/M3b/M3c twice as wide as well, with the cascode bias retuned: peak 38.7 to 42.1 dB, centre 58 to 59 dB.
+
+The cause is the low intrinsic gain of the short sg13_lv devices at 120 to 160 mV of vds when hot, not the split of the headroom. The transfer_error row stays open with its best figure; a fix needs more gain in the output branch than a plain cascode gives at this headroom.
