@@ -8,16 +8,17 @@ Rsupply vdd_source vdd_wire 1
 Lsupply vdd_wire vdd 1n
 Vlevel level 0 {vdd}
 
-* phases held at DC, set for each run
+* phases held at DC, set for each run; the first operating point is taken in RST, where every node
+* of the CDS network and its input common-mode loop has a DC path
 Vpower power_source 0 {vdd}
 Rpower power_source pd_b 50
 Vinit init_source 0 0
 Rinit init_source init 50
-Vreset reset_source 0 0
+Vreset reset_source 0 {vdd}
 Rreset reset_source rst 50
 Vsample sample_source 0 0
 Rsample sample_source smp 50
-Vfar far_source 0 0
+Vfar far_source 0 {vdd}
 Rfar far_source cfv 50
 Vtransfer transfer_source 0 0
 Rtransfer transfer_source xfer 50
@@ -53,24 +54,38 @@ Lservo servo vcmfb 1g
 * The summing nodes and the differential output float at DC in SMP and XFER. Each output reaches
 * the opposite summing node through 100 Mohm and a shift of VOCM - VICM, the charge that Cf and C_LS
 * hold, so the operating point is the settled one. The path fades below 2 kHz.
-* rshunt gives the remaining floating plates (CMFB sharing capacitors, T/H hold) a DC path.
+* rshunt gives the remaining floating plates (CMFB sharing capacitors, T/H hold) a DC path;
+* 10 Gohm draws 0.1 nA at 1 V, and with 1e12 the SMP operating point needed ngspice's
+* transient fallback at the 0 C corners.
 Eshift_p shift_p 0 value={v(aoutp) - v(vocm) + v(vicm)}
 Rdc_p shift_p sn 100meg noisy=0
 Eshift_n shift_n 0 value={v(aoutn) - v(vocm) + v(vicm)}
 Rdc_n shift_n sp 100meg noisy=0
-.option rshunt=1e12
+.option rshunt=1e10
 
-.save v(level) v(drivep) v(driven) v(aoutp) v(aoutn) i(Vbreakp) i(Vbreakn)
+.save v(level) v(drivep) v(driven) v(aoutp) v(aoutn) v(sp) v(sn) i(Vbreakp) i(Vbreakn)
 
 .control
 set num_threads=1
 set failed = 0
+set plot_before = $curplot
 op
+strcmp op_same $curplot $plot_before
+let op_good = 0
+let op_good = (v(aoutp) gt 0.1) & (v(aoutp) lt v(level) - 0.1) & (v(aoutn) gt 0.1) & (v(aoutn) lt v(level) - 0.1) & (v(sp) gt 0) & (v(sp) lt v(level)) & (v(sn) gt 0) & (v(sn) lt v(level))
+if $op_same = 0
+  let op_good = 0
+end
+if op_good = 0
+  echo "loop: operating point in RST failed"
+  quit 1
+end
 let high = v(level)
 set high = $&high
 
 foreach phase smp xfer
   strcmp not_sample $phase smp
+  alter Vreset 0
   if $not_sample = 0
     alter Vsample $high
     alter Vfar $high
@@ -83,6 +98,19 @@ foreach phase smp xfer
     alter Vtransfer $high
     alter Vtrack $high
     alter Vexcite $high
+  end
+
+  set plot_before = $curplot
+  op
+  strcmp op_same $curplot $plot_before
+  let op_good = 0
+  let op_good = (v(aoutp) gt 0.1) & (v(aoutp) lt v(level) - 0.1) & (v(aoutn) gt 0.1) & (v(aoutn) lt v(level) - 0.1) & (v(sp) gt 0) & (v(sp) lt v(level)) & (v(sn) gt 0) & (v(sn) lt v(level))
+  if $op_same = 0
+    let op_good = 0
+  end
+  if op_good = 0
+    echo "loop: operating point of $phase failed"
+    quit 1
   end
 
   * voltage injection

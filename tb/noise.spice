@@ -13,12 +13,13 @@ Lsupply vdd_wire vdd 1n
 Vlevel level 0 {vdd}
 Bkelvin kelvin 0 V=temper+273.15
 
-* phases held at DC, set for each run
+* phases held at DC, set for each run; the first operating point is taken in RST, where every node
+* of the CDS network and its input common-mode loop has a DC path
 Vpower power_source 0 {vdd}
 Rpower power_source pd_b 50
 Vinit init_source 0 0
 Rinit init_source init 50
-Vreset reset_source 0 0
+Vreset reset_source 0 {vdd}
 Rreset reset_source rst 50
 Vsample sample_source 0 0
 Rsample sample_source smp 50
@@ -55,12 +56,14 @@ Lservo servo vcmfb 1g
 * DC paths
 * Each output reaches the opposite summing node through 100 Mohm and a shift of VOCM - VICM,
 * the charge that Cf and C_LS hold, so the operating point is the settled one. The path fades
-* below 2 kHz and makes no noise. rshunt gives the remaining floating plates a DC path.
+* below 2 kHz and makes no noise. rshunt gives the remaining floating plates a DC path;
+* 10 Gohm draws 0.1 nA at 1 V, and with 1e12 the SMP operating point needed ngspice's
+* transient fallback at the 0 C corners.
 Eshift_p shift_p 0 value={v(aoutp) - v(vocm) + v(vicm)}
 Rdc_p shift_p sn 100meg noisy=0
 Eshift_n shift_n 0 value={v(aoutn) - v(vocm) + v(vicm)}
 Rdc_n shift_n sp 100meg noisy=0
-.option rshunt=1e12
+.option rshunt=1e10
 
 * charge kept on S when SMP falls, as the output error it causes in XFER
 * The error at OUTP - OUTN is k (SP - SN) + (far plate to OUTP) - (far plate to OUTN), where
@@ -86,7 +89,18 @@ set num_threads=1
 * KLU breaks .noise, so the default sparse solver stays
 option sparse
 set failed = 0
+set plot_before = $curplot
 op
+strcmp op_same $curplot $plot_before
+let op_good = 0
+let op_good = (v(aoutp) gt 0.1) & (v(aoutp) lt v(level) - 0.1) & (v(aoutn) gt 0.1) & (v(aoutn) lt v(level) - 0.1) & (v(sp) gt 0) & (v(sp) lt v(level)) & (v(sn) gt 0) & (v(sn) lt v(level))
+if $op_same = 0
+  let op_good = 0
+end
+if op_good = 0
+  echo "noise: operating point in RST failed"
+  quit 1
+end
 let high = v(level)
 set high = $&high
 let kelvin = v(kelvin)
@@ -126,6 +140,7 @@ alter @Vcopy_drive[acmag] = 0
 
 foreach phase xfer smp
   strcmp not_transfer $phase xfer
+  alter Vreset 0
   if $not_transfer = 0
     alter Vsample 0
     alter Vfar 0
@@ -139,6 +154,18 @@ foreach phase xfer smp
     alter Vtrack 0
     alter Vexcite 0
     alter @Escaled[gain] = $beta_inverse
+  end
+  set plot_before = $curplot
+  op
+  strcmp op_same $curplot $plot_before
+  let op_good = 0
+  let op_good = (v(aoutp) gt 0.1) & (v(aoutp) lt v(level) - 0.1) & (v(aoutn) gt 0.1) & (v(aoutn) lt v(level) - 0.1) & (v(sp) gt 0) & (v(sp) lt v(level)) & (v(sn) gt 0) & (v(sn) lt v(level))
+  if $op_same = 0
+    let op_good = 0
+  end
+  if op_good = 0
+    echo "noise: operating point of $phase failed"
+    quit 1
   end
 
   * 1 / beta in XFER, from the OTA input

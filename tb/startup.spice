@@ -15,8 +15,15 @@ Renable enable_source pd_b 50
 * VCMFB sits on VCMB because the CMFB is not in this bench, so the output
 * common mode is left free. The inputs rest at VICM, so the diode nodes of
 * the cross-coupled pair must come up equal.
+* A simulation that starts exactly balanced can sit on the unstable balance
+* of a load that would latch, which noise and mismatch tip in silicon. A
+* 20 mV differential kick of 50 ns at the inputs, about what the switches
+* inject, tips it here; a load that does not latch returns to balance.
+Vkick kick 0 pulse(0 20m 300n 1n 1n 50n 10u)
+Ekick_p inp vicm kick 0 0.5
+Ekick_n inn vicm kick 0 -0.5
 x_bias vdd_bias 0 pd_b vbp vbpc vbnc vcmb vicm vocm hubcap_bias
-x_ota vdd_ota 0 vicm vicm outp outn vcmb vbp vbpc vbnc pd_b hubcap_ota
+x_ota vdd_ota 0 inp inn outp outn vcmb vbp vbpc vbnc pd_b hubcap_ota
 Cloadp outp 0 3.5p
 Cloadn outn 0 3.5p
 

@@ -95,3 +95,11 @@ At the peak swing of 0.2778 VDD per side, the output stack keeps about 0.29 V fo
 3. The nMOS mirror family M3/M3a/M3b/M3c twice as wide as well, with the cascode bias retuned: peak 38.7 to 42.1 dB, centre 58 to 59 dB.
 
 The cause is the low intrinsic gain of the short sg13_lv devices at 120 to 160 mV of vds when hot, not the split of the headroom. The transfer_error row stays open with its best figure; a fix needs more gain in the output branch than a plain cascode gives at this headroom.
+
+## Held-phase benches lost their operating point
+
+After the input common-mode loop and the wire loads went in, the noise bench's first operating point at tt_27C_1v20 failed (gmin and source stepping and the transient start all gave up), and the bench went on with the last plot and printed 27 mV of output noise instead of stopping. Its phases started all low, a state the frame never holds, in which the loop's second stage and the summing nodes have no defined level. The cm_loop bench failed the same way in SMP at ff_0C_1v32, and the loop, cm_loop and noise benches reached their SMP operating points at the 0 C corners only through ngspice's transient fallback. The three benches now start in RST, where every node has a DC path, check each operating point they take (the plot must be new, and the outputs and summing nodes inside the rails) and quit with an error where one fails. Their shunt to ground on otherwise floating plates is 10 Gohm in place of 1e12 ohm, which draws 0.1 nA at 1 V; with it every operating point of the three benches converges directly at all five corners (`signoff sim signoff/hubcap.toml BENCH -j 5 --samples 0` for loop, cm_loop and noise, working tree of 25 December 2026). A DC path for the loop's hold node and its trim node, tried first in a scratch run of the loop bench at ss_0C_1v08, did not help. The chain and slew benches still start from the transient fallback at ss_0C_1v08, which signoff reports as a note.
+
+## Latch fault held by the cascodes
+
+The planted fault that makes the cross-coupled pair strong (n = 3) stopped failing no_latch_startup once the OTA was resized: the diode nodes came up equal at every corner. The fault widened M3b/M4b alone, and their cascodes M5b/M6b, sized for n = 0.3, then carried three times their design current and held the cross-coupled current down, so the loop gain of the pair stayed below one. The fault now widens the cascodes with the pair, and the patched copy latches at tt_27C_1v20, ss_0C_1v08 and ff_85C_1v32 (startup bench, `signoff sim` on a patched copy). The startup bench also gives the inputs a 20 mV differential kick of 50 ns after enable, because a simulation that starts exactly balanced can sit on the unstable balance of a latching load; the OTA as designed returns to balance after it at all five corners (`signoff sim signoff/hubcap.toml startup -j 3 --samples 0`, working tree of 25 December 2026).
