@@ -23,7 +23,7 @@ First review
    * - R2
      - The OTA noise lines assumed a folded cascode, while the M1a path multiplies the noise of its devices. The total reached 415 to 510 uV against 400 uV.
      - blocking
-     - Cross-coupled ratio n = 0.3, the XFER event band-limited by the T/H and the SMP event by C_O, the Cf far-plate kT/C counted.
+     - Cross-coupled ratio n = 0.3, input pairs at L = 0.45 um with the M1a pair half of M1 (k = 2), the XFER event band-limited by the T/H and the SMP event by C_O, the Cf far-plate kT/C counted. The output noise is within the limit at every corner, with little margin at ff_85C_1v32.
      - ``noise`` bench at every corner, printing each event.
    * - R3
      - The held-sample error had no line for the T/H pedestal, which reached 0.36 to 0.52% FS with a plain transmission gate.

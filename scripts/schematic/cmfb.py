@@ -8,7 +8,7 @@ ports = [('VDD', 'inout', 'l'), ('VSS', 'inout', 'l'), ('OUTP', 'in', 'l'), ('OU
 
 s = Sheet()
 s.header('cmfb.py', 'Switched-capacitor common-mode feedback', ports)
-s.text('We share Cs with Cc while RST is high and refresh it while XFER is high, so no CMFB switch moves during XFER', -1200, -300)
+s.text('Cs is shared with Cc while RST is high and refreshed while XFER is high, so no CMFB switch moves during XFER', -1200, -300)
 s.text('before the T/H samples. SMP is not used. In INIT the sense switches open, VCMFB goes to VCMB and the output plates', -1200, -280)
 s.text('of Cc and Cs go to VOCM, so both start at their nominal charge and no OTA current flows into VOCM.', -1200, -260)
 s.text('The sense switches close two inverter delays after the preset switches open.', -1200, -240)

@@ -98,7 +98,7 @@ The cause is the low intrinsic gain of the short sg13_lv devices at 120 to 160 m
 
 ## Held-phase benches lost their operating point
 
-After the input common-mode loop and the wire loads went in, the noise bench's first operating point at tt_27C_1v20 failed (gmin and source stepping and the transient start all gave up), and the bench went on with the last plot and printed 27 mV of output noise instead of stopping. Its phases started all low, a state the frame never holds, in which the loop's second stage and the summing nodes have no defined level. The cm_loop bench failed the same way in SMP at ff_0C_1v32, and the loop, cm_loop and noise benches reached their SMP operating points at the 0 C corners only through ngspice's transient fallback. The three benches now start in RST, where every node has a DC path, check each operating point they take (the plot must be new, and the outputs and summing nodes inside the rails) and quit with an error where one fails. Their shunt to ground on otherwise floating plates is 10 Gohm in place of 1e12 ohm, which draws 0.1 nA at 1 V; with it every operating point of the three benches converges directly at all five corners (`signoff sim signoff/hubcap.toml BENCH -j 5 --samples 0` for loop, cm_loop and noise, working tree of 25 December 2026). A DC path for the loop's hold node and its trim node, tried first in a scratch run of the loop bench at ss_0C_1v08, did not help. The chain and slew benches still start from the transient fallback at ss_0C_1v08, which signoff reports as a note.
+After the input common-mode loop and the wire loads went in, the noise bench's first operating point at tt_27C_1v20 failed (gmin and source stepping and the transient start all gave up), and the bench went on with the last plot and printed 27 mV of output noise instead of stopping. Its phases started all low, a state the frame never holds, in which the loop's second stage and the summing nodes have no defined level. The cm_loop bench failed the same way in SMP at ff_0C_1v32, and the loop, cm_loop and noise benches reached their SMP operating points at the 0 C corners only through ngspice's transient fallback. The three benches now start in RST, where every node has a DC path, check each operating point they take (the plot must be new, and the outputs and summing nodes inside the rails) and quit with an error where one fails. Their shunt to ground on otherwise floating plates is 10 Gohm in place of 1e12 ohm, which draws 0.1 nA at 1 V; with it every operating point of the three benches converges directly at all five corners (`signoff sim signoff/hubcap.toml BENCH -j 5 --samples 0` for loop, cm_loop and noise, working tree of 25 December 2026). A DC path for the loop's hold node and its trim node, tried first in a scratch run of the loop bench at ss_0C_1v08, did not help. The chain and slew benches still start from the transient fallback at ss_0C_1v08, which signoff reports as a note: both start in power-down, as the part does, where the summing nodes, the CMFB's capacitors and the T/H hold nodes float by design, and a shunt there would also load the held samples.
 
 ## Latch fault held by the cascodes
 
