@@ -2,7 +2,7 @@
 
 HUBCAP is a switched-capacitor readout for the differential capacitive position sensor of a MEMS tilt mirror, on IHP SG13G2 with sg13_lv devices. It runs from 1.08 to 1.32 V over 0 to 85 C. After each enable it converts the sensor's capacitance difference at 2.5 MS/s into a held differential voltage, VDD (C1 - C2) / Cf, with Cf = 1 pF, so the output is ratiometric to the supply and full scale is 0.6 V at 1.2 V. The first sample that RDY marks comes 1.8 us after EN rises.
 
-The amplifier is the single-stage multi-path OTA of Yavari and Moosazadeh ("A single-stage operational amplifier with enhanced transconductance and slew rate for switched-capacitor circuits", Analog Integrated Circuits and Signal Processing, 2014, section 2). Its split pMOS input pairs drive the nMOS and pMOS current sources through wide-swing cascode mirrors, and a cross-coupled pair with n = 0.3 sits on the diode loads. We use it in place of a folded cascode because every branch carries signal, which gives more transconductance and slew for the same current.
+The amplifier is the single-stage multi-path OTA of Yavari and Moosazadeh ("A single-stage operational amplifier with enhanced transconductance and slew rate for switched-capacitor circuits", Analog Integrated Circuits and Signal Processing, 2014, section 2). Its split pMOS input pairs drive the nMOS and pMOS current sources through wide-swing cascode mirrors, and a cross-coupled pair with n = 0.3 sits on the diode loads. It stands in place of a folded cascode because every branch carries signal, which gives more transconductance and slew for the same current.
 
 ```
               CLK  EN
@@ -22,7 +22,7 @@ The amplifier is the single-stage multi-path OTA of Yavari and Moosazadeh ("A si
 
 ## Operation
 
-A conversion frame is 16 cycles of the 40 MHz clock. During RST the summing nodes and the free plates of the level-shift capacitors C_LS go to VICM (VDD/4) and the outputs are shorted, so the CMFB alone holds them at VOCM. SMP then closes the loop through C_LS and samples the OTA's offset on the summing nodes. At XFER the far plates of Cf move from VOCM to the outputs and the rotor steps from VSS to VDD, so the charge difference of the sensor lands on Cf with the offset and its low-frequency noise removed. The track-and-hold follows the outputs for 150 ns and holds the result for the next stage. Cref, 1 pF per side and driven opposite to the rotor, takes back the common-mode charge of the sensor's rest capacitance.
+A conversion frame is 16 cycles of the 40 MHz clock. During RST the summing nodes and the free plates of the level-shift capacitors C_LS go to VICM (VDD/4) and the outputs are shorted, so the CMFB alone holds them at VOCM. SMP then closes the loop through C_LS and samples the OTA's offset on the summing nodes. At XFER the far plates of Cf move from VOCM to the outputs and the rotor steps from VSS to VDD, so the charge difference of the sensor lands on Cf with the offset and its low-frequency noise removed. The track-and-hold follows the outputs for 150 ns and holds the result for the next stage. Cref, 1.03 pF per side and driven opposite to the rotor, takes back the common-mode charge of the sensor's rest capacitance. Cref is a MIM capacitor and follows the capacitor corner while the sensor does not, so an input common-mode loop in the CDS network compares the mean of the summing nodes with a copy of VICM and drives the far plates of two 0.5 pF trim capacitors through SMP and XFER; it holds the summing nodes' common mode through the transfer. It takes its current from the bias line VBP, a port the CDS block has beyond the plan's table.
 
 | Cycle | 0-2 | 3-5 | 6 | 7 | 8-13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|
@@ -50,9 +50,38 @@ EN gates the clock through one sg13g2_and2_1 ahead of every flop and clears ever
 
 ## Results
 
-The results table is that of the CI run named in the datasheet section below. Every figure comes from the schematic (no layout has been drawn yet), and each row is judged at the corners tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32. Rows not yet met stand in `signoff/pending` with their best figure.
+The table below is the specification table (spec/table.md) of `signoff run signoff/hubcap.toml`, run by `.ci/run` on a clean clone of commit 10bf600 on 25 December 2026; that run ended SIGNOFF OPEN. Every figure comes from the schematic (no layout has been drawn yet; the estimated wire loads are in as cap_cpara, and the junction areas of every device reach the simulator through the kit's device wrappers), and each row is judged at the corners tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32. Rows not yet met stand in `signoff/pending` with their best figure.
 
-RESULTS
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Enable to a held sample within 0.1% of its final value | at most 2 | 1.805 | us | tt_27C_1v20 | 1.805 | 1.805 | met on the schematic |
+| Error against the ideal charge transfer at the end of the transfer phase, % of FS | at most 0.5 | 1.601 | % | ff_85C_1v32 | 0.3671 | 1.601 | missed on the schematic |
+| Closed-loop phase margin at the real feedback factor | at least 55 | 64.574 | deg | ff_85C_1v32 | 64.574 | 72.143 | met on the schematic |
+| Cross-coupled load latched after start-up (1 = latched) | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met on the schematic |
+| Cross-coupled load latched after start-up, 30 mismatch samples | at most 0 | 0 |  | tt_27C_1v20 sample 1 | 0 | 0 | met on the schematic |
+| Differential slew rate | at least 60 | 37.218 | V/us | ss_0C_1v08 | 37.218 | 78.257 | missed on the schematic |
+| Output noise per sample after double sampling, rms, from .noise and sampled kT/C | at most 400 | 397.49 | uV | ff_85C_1v32 | 298.67 | 397.49 | met on the schematic |
+| Active supply current, sequencer included | at most 0.8 | 0.65404 | mA | tt_27C_1v20 | 0.65404 | 0.65404 | met on the schematic |
+| Power-down supply current, sequencer included, clock running | at most 5 | 1.4114 | uA | ff_85C_1v32 | 1.4114 | 1.4114 | met on the schematic |
+| Open-loop DC gain | at least 66 | 61.293 | dB | ss_85C_1v08 | 61.293 | 64.298 | missed on the schematic (stretch) |
+| Closed-loop phase margin, stretch | at least 62 | 64.574 | deg | ff_85C_1v32 | 64.574 | 72.143 | met on the schematic (stretch) |
+| Differential output offset after double sampling, no trim, sigma of 30 mismatch samples | no limit | 0.56045 | mV | tt_27C_1v20, sigma of 30 samples | 0.56045 | 0.56045 | measured on the schematic (stretch) |
+| Worst held-sample error over the position sweep, typical corner | at most 2 | 0.5333 | % | tt_27C_1v20 | 0.5333 | 0.5333 | met on the schematic |
+| Worst held-sample error over the position sweep | at most 2 | 1.601 | % | ff_85C_1v32 | 0.3671 | 1.601 | met on the schematic |
+| Common-mode feedback loop phase margin | at least 55 | 62.943 | deg | ss_0C_1v08 | 62.943 | 76.301 | met on the schematic |
+| Enable to every bias current within 2% of its final value | at most 1 | 0.28519 | us | ss_85C_1v08 | 0.14235 | 0.28519 | met on the schematic |
+| Model against transistors, settled held output, % of FS | at most 0.1 |  | % |  |  |  | not measured |
+| Self-checking sequencer bench, failed checks | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Project bound, second reading S1: move of the summing nodes' common mode at XFER | at most 0.6 | 1.423 | mV | ss_85C_1v08 | 0.6525 | 1.423 | missed on the schematic (stretch) |
+| Project bound, second reading S3: samples marked by RDY before the chain has settled | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met on the schematic (stretch) |
+| Project bound, second reading S2: time constant of the track-and-hold | at most 7 | 4.6433 | ns | ss_0C_1v08 | 1.6522 | 4.6433 | met on the schematic (stretch) |
+| Project rule: least vds in the output stack at the peak swing, less 4 Ut + 20 mV | at least 0 | -71.979 | mV | ss_85C_1v08 | -71.979 | -0.11234 | missed on the schematic (stretch) |
+
+The last four rows are the project's own. Three are bounds from the second reading of the plan (S1 to S3 of the design review), each gated by a goal of the same figure; the summing-node bound is missed and listed. The fourth prints the design review's headroom rule for the output stack, which is missed at every corner and listed. The chain and slew benches start in power-down, where some nodes float by design, and their first operating point at ss_0C_1v08 comes from ngspice's transient fallback, which signoff reports as a note.
 
 ## Building and checking
 

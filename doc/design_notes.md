@@ -72,7 +72,7 @@ The noise bench first referred the OTA noise to its input. Above 100 MHz that so
 
 ## Summing-node common mode scaled the transfer
 
-The first full chain met its rows at tt_27C_1v20 but was 2.2 % off at ss_0C_1v08 and 3.9 % off at ff_0C_1v32. Cref is cap_cmim and moves with the capacitor corner, while the sensor's 1 pF rest capacitance does not, so up to a tenth of the rest charge was left on the summing nodes at XFER. Their common mode moved by 30 to 40 mV, and the sensor charge VDD (C1 - C2) became (VDD - dVs)(C1 - C2). An input common-mode loop in the CDS network now holds the mean of SP and SN through SMP and XFER, with a trim capacitor of 0.5 pF per side, and dVs stays below 0.6 mV at every corner (scratch frame bench, d = +-0.25 pF). Its offset only shifts the level it holds, so it drops out of the transfer.
+The first full chain met its rows at tt_27C_1v20 but was 2.2 % off at ss_0C_1v08 and 3.9 % off at ff_0C_1v32. Cref is cap_cmim and moves with the capacitor corner, while the sensor's 1 pF rest capacitance does not, so up to a tenth of the rest charge was left on the summing nodes at XFER. Their common mode moved by 30 to 40 mV, and the sensor charge VDD (C1 - C2) became (VDD - dVs)(C1 - C2). An input common-mode loop in the CDS network now holds the mean of SP and SN through SMP and XFER, with a trim capacitor of 0.5 pF per side, and dVs stays below 0.6 mV at every corner (scratch frame bench, d = +-0.25 pF). Its offset only shifts the level it holds, so it drops out of the transfer. The chain bench, whose post script takes the move over its whole position sweep, gives 0.65 to 1.42 mV in the CI run of the results table, so the project's 0.6 mV bound from the scratch figure is missed and listed; at most 0.13 % of the transfer comes from it.
 
 ## Input common-mode loop too slow and out of range
 
