@@ -59,7 +59,7 @@ First review
      - A whole-chain transient with the sequencer as transistors takes 20 to 37 minutes a corner.
      - serious
      - The chain runs the sequencer's RTL in d_cosim; the gates run only in ``power`` and ``pdown``.
-     - CPU time of each bench, recorded in the datasheet from the CI run.
+     - The wall time of each bench's runs, recorded in HUBCAP (the project's front page), section Building and checking, from the CI run of its results table; the datasheet will carry it too.
    * - R10
      - SMP had no consumer and the ends of the offset sample were unordered.
      - minor

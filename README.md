@@ -95,6 +95,25 @@ The project needs the machine's EDA image: xschem, ngspice 45, Icarus Verilog 13
 
 CI runs `.ci/run`, which installs its packages and calls `make check`.
 
+Wall time of each bench's runs in the CI run of 10bf600, one ngspice thread a run, from the times of each run's files (several runs share the 8 cores, so a run's CPU time is at most its wall time):
+
+| Bench | Runs | Each run | All runs |
+|---|---|---|---|
+| chain | 5 | 98 to 106 s | 506 s |
+| power (gate-level sequencer) | 1 | 1032 s | 1032 s |
+| pdown (gate-level sequencer) | 1 | 133 s | 133 s |
+| offset | 30 | 39 to 62 s | 1464 s |
+| startup | 35 | 7 to 14 s | 341 s |
+| slew | 5 | 39 to 46 s | 211 s |
+| th | 5 | 15 to 21 s | 93 s |
+| noise | 5 | 7.5 to 8.5 s | 40 s |
+| cm_loop | 5 | 6 to 10 s | 39 s |
+| loop | 5 | 5 to 6.5 s | 30 s |
+| ota_dc | 5 | 3 to 4 s | 17 s |
+| ota_ac | 5 | 0.8 to 0.9 s | 4 s |
+
+The whole signoff run took about 20 minutes.
+
 ## Files
 
 | Path | Contents |
