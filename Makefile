@@ -20,7 +20,7 @@ build: netlists seq
 
 netlists: $(NETLISTS)
 
-# The OTA and bias schematics are typed out from their device lists
+# The OTA, bias, CDS and CMFB schematics are typed out from their device lists
 schematics:
 	python3 scripts/schematic/write.py
 

@@ -1,6 +1,29 @@
 """Device lists of the OTA and the bias generator, with the reason for each size."""
 
-from schgen import nmos, pmos, cmim, rppd, cpara, schematic, symbol
+from sheet import Sheet, symbol
+
+
+# Each device is a function that places it on a sheet at (x, y), so the sheet writer alone types
+# out devices, labels and notes for every block.
+def nmos(name, d, g, s, w, l, ng=1, comment=None, b="VSS"):
+    return lambda sheet, x, y: sheet.nmos(name, x, y, d, g, s, b, w, l, ng, comment)
+
+
+def pmos(name, d, g, s, w, l, ng=1, comment=None, b="VDD"):
+    return lambda sheet, x, y: sheet.pmos(name, x, y, d, g, s, b, w, l, ng, comment)
+
+
+def cmim(name, top, bottom, side, comment=None):
+    return lambda sheet, x, y: sheet.cmim(name, x, y, top, bottom, side, comment)
+
+
+def rppd(name, a, b, w, l, comment=None):
+    return lambda sheet, x, y: sheet.rppd(name, x, y, a, b, "VSS", w, l, comment)
+
+
+def cpara(name, net, c, comment=None, ground="VSS"):
+    """An estimated wire load, the kit's cparasitic from net to ground."""
+    return lambda sheet, x, y: sheet.cpara(name, x, y, net, ground, c, comment)
 
 
 def ota(s):
@@ -127,6 +150,9 @@ def bias(s):
 
 def write(cell, build, sizes, outdir):
     pins, groups = build(sizes)
-    title = sizes["title"]
-    open("%s/%s.sch" % (outdir, cell), "w").write(schematic(title, pins, groups))
-    open("%s/%s.sym" % (outdir, cell), "w").write(symbol(pins))
+    ports = [(name, direction, "r" if direction == "out" else "l") for name, direction in pins]
+    sheet = Sheet()
+    sheet.header("write.py from sizes.py", sizes["title"], ports)
+    sheet.columns(groups)
+    sheet.save("%s/%s.sch" % (outdir, cell))
+    symbol("%s/%s.sym" % (outdir, cell), ports)

@@ -1,6 +1,11 @@
 """Text xschem schematics: devices with their pin labels and notes."""
 
 
+def num(value):
+    """A size as xschem and the netlist show it: 1 rather than 1.0."""
+    return '%g' % value if isinstance(value, (int, float)) else value
+
+
 class Sheet:
     def __init__(self):
         self.lines = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
@@ -25,15 +30,15 @@ class Sheet:
         self.npin += 1
         self.lines.append(f'C {{{kind}.sym}} {x} {y} 0 0 {{name=p{self.npin} lab={net}}}')
     def nmos(self, name, x, y, d, g, s, b, w, l, ng=1, note=None):
-        self.lines.append(f'C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} {y} 0 0 {{name={name} l={l}u w={w}u ng={ng} m=1 model=sg13_lv_nmos spiceprefix=X}}')
+        self.lines.append(f'C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} {y} 0 0 {{name={name} l={num(l)}u w={num(w)}u ng={ng} m=1 model=sg13_lv_nmos spiceprefix=X}}')
         self.lab(x+20, y-30, d); self.lab(x-20, y, g, True); self.lab(x+20, y+30, s); self.lab(x+20, y, b)
         if note: self.text(note, x+40, y-10)
     def pmos(self, name, x, y, d, g, s, b, w, l, ng=1, note=None):
-        self.lines.append(f'C {{sg13g2_pr/sg13_lv_pmos.sym}} {x} {y} 0 0 {{name={name} l={l}u w={w}u ng={ng} m=1 model=sg13_lv_pmos spiceprefix=X}}')
+        self.lines.append(f'C {{sg13g2_pr/sg13_lv_pmos.sym}} {x} {y} 0 0 {{name={name} l={num(l)}u w={num(w)}u ng={ng} m=1 model=sg13_lv_pmos spiceprefix=X}}')
         self.lab(x+20, y-30, s); self.lab(x-20, y, g, True); self.lab(x+20, y+30, d); self.lab(x+20, y, b)
         if note: self.text(note, x+40, y-10)
     def cmim(self, name, x, y, plus, minus, side, note=None):
-        self.lines.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={side}e-6 l={side}e-6 m=1 spiceprefix=X}}')
+        self.lines.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={num(side)}e-6 l={num(side)}e-6 m=1 spiceprefix=X}}')
         self.lab(x, y-30, plus); self.lab(x, y+30, minus)
         if note: self.text(note, x+20, y-10)
     def cpara(self, name, x, y, a, b, c, note=None):
@@ -41,9 +46,16 @@ class Sheet:
         self.lab(x, y-30, a); self.lab(x, y+30, b)
         if note: self.text(note, x+20, y-10)
     def rppd(self, name, x, y, p, m, body, w, l, note=None):
-        self.lines.append(f'C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={w}e-6 l={l}e-6 model=rppd body={body} spiceprefix=X b=0 m=1}}')
+        self.lines.append(f'C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={num(w)}e-6 l={num(l)}e-6 model=rppd body={body} spiceprefix=X b=0 m=1}}')
         self.lab(x, y-30, p); self.lab(x, y+30, m)
         if note: self.text(note, x+20, y-10)
+    def columns(self, groups, x0=-200, pitch=700, top=-440, step=120):
+        """One column a group under its heading; each device is a function placing it at (sheet, x, y)."""
+        for column, (heading, devices) in enumerate(groups):
+            x = x0 + pitch * column
+            self.heading(heading, x, top - 80)
+            for row, place in enumerate(devices):
+                place(self, x, top + step * row)
     def save(self, path):
         open(path, 'w').write('\n'.join(self.lines) + '\n')
 
