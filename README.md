@@ -1,6 +1,6 @@
 # HUBCAP
 
-HUBCAP is a switched-capacitor readout for the differential capacitive position sensor of a MEMS tilt mirror, on IHP SG13G2 with sg13_lv devices. It runs from 1.08 to 1.32 V over 0 to 85 C. After each enable it converts the sensor's capacitance difference at 2.5 MS/s into a held differential voltage, VDD (C1 - C2) / Cf, with Cf = 1 pF, so the output is ratiometric to the supply and full scale is 0.6 V at 1.2 V. The first sample that RDY marks comes 1.8 us after EN rises.
+HUBCAP is a switched-capacitor readout for the differential capacitive position sensor of a MEMS tilt mirror, on IHP SG13G2 with sg13_lv devices. It runs from 1.08 to 1.32 V over 0 to 85 C. After each enable it converts the sensor's capacitance difference at 2.5 MS/s into a held differential voltage, VDD (C1 - C2) / Cf, with Cf = 1 pF, so the output is ratiometric to the supply and full scale is 0.6 V at 1.2 V. The first sample that RDY marks comes 1.8 us after EN rises (settle_time in the results table below).
 
 The amplifier is the single-stage multi-path OTA of Yavari and Moosazadeh ("A single-stage operational amplifier with enhanced transconductance and slew rate for switched-capacitor circuits", Analog Integrated Circuits and Signal Processing, 2014, section 2). Its split pMOS input pairs drive the nMOS and pMOS current sources through wide-swing cascode mirrors, and a cross-coupled pair with n = 0.3 sits on the diode loads. It stands in place of a folded cascode because every branch carries signal, which gives more transconductance and slew for the same current.
 
@@ -19,34 +19,6 @@ The amplifier is the single-stage multi-path OTA of Yavari and Moosazadeh ("A si
   ROT  <---| C_O, drivers  |         +-----+   VCMFB      +-------+
            +---------------+
 ```
-
-## Operation
-
-A conversion frame is 16 cycles of the 40 MHz clock. During RST the summing nodes and the free plates of the level-shift capacitors C_LS go to VICM (VDD/4) and the outputs are shorted, so the CMFB alone holds them at VOCM. SMP then closes the loop through C_LS and samples the OTA's offset on the summing nodes. At XFER the far plates of Cf move from VOCM to the outputs and the rotor steps from VSS to VDD, so the charge difference of the sensor lands on Cf with the offset and its low-frequency noise removed. The track-and-hold follows the outputs for 150 ns and holds the result for the next stage. Cref, 1.03 pF per side and driven opposite to the rotor, takes back the common-mode charge of the sensor's rest capacitance. Cref is a MIM capacitor and follows the capacitor corner while the sensor does not, so an input common-mode loop in the CDS network compares the mean of the summing nodes with a copy of VICM and drives the far plates of two 0.5 pF trim capacitors through SMP and XFER; it holds the summing nodes' common mode through the transfer. It takes its current from the bias line VBP, a port the CDS block has beyond the plan's table.
-
-| Cycle | 0-2 | 3-5 | 6 | 7 | 8-13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|
-| RST | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| SMP | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
-| CFV | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
-| XFER | 0 | 0 | 0 | 0 | 1 | 1 | 0 |
-| TRK | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
-| EXC | 0 | 0 | 0 | 0 | 1 | 1 | 1 |
-| RDY | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
-
-EN gates the clock through one sg13g2_and2_1 ahead of every flop and clears every flop when low. After two cycles of synchronisation the sequencer raises PD_B and holds RST and INIT for a 24-cycle start count, during which the bias settles and the CMFB is preset. RDY stays low in the first two frames after each enable, so its first pulse marks a settled sample.
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V, analog and logic (the benches feed the logic through its own branch, VDDD) |
-| CLK | input | 40 MHz frame clock |
-| EN | input | enable; low is power-down with the clock running |
-| SENP, SENN | inout | sensor stators, C1 on SENP |
-| ROT | output | sensor rotor drive |
-| OUTP, OUTN | output | held differential output, each side around VOCM |
-| RDY | output | a settled sample is held |
 
 ## Results
 
@@ -82,6 +54,34 @@ The table below is the specification table (spec/table.md) of `signoff run signo
 | Project rule: least vds in the output stack at the peak swing, less 4 Ut + 20 mV | at least 0 | -71.979 | mV | ss_85C_1v08 | -71.979 | -0.11234 | missed on the schematic (stretch) |
 
 The last four rows are the project's own. Three are bounds from the second reading of the plan (S1 to S3 of the design review), each gated by a goal of the same figure; the summing-node bound is missed and listed. The fourth prints the design review's headroom rule for the output stack, which is missed at every corner and listed. The chain and slew benches start in power-down, where some nodes float by design, and their first operating point at ss_0C_1v08 comes from ngspice's transient fallback, which signoff reports as a note.
+
+## Operation
+
+A conversion frame is 16 cycles of the 40 MHz clock. During RST the summing nodes and the free plates of the level-shift capacitors C_LS go to VICM (VDD/4) and the outputs are shorted, so the CMFB alone holds them at VOCM. SMP then closes the loop through C_LS and samples the OTA's offset on the summing nodes. At XFER the far plates of Cf move from VOCM to the outputs and the rotor steps from VSS to VDD, so the charge difference of the sensor lands on Cf with the offset and its low-frequency noise removed. The track-and-hold follows the outputs for 150 ns and holds the result for the next stage. Cref, 1.03 pF per side and driven opposite to the rotor, takes back the common-mode charge of the sensor's rest capacitance. Cref is a MIM capacitor and follows the capacitor corner while the sensor does not, so an input common-mode loop in the CDS network compares the mean of the summing nodes with a copy of VICM and drives the far plates of two 0.5 pF trim capacitors through SMP and XFER; it holds the summing nodes' common mode through the transfer. It takes its current from the bias line VBP, a port the CDS block has beyond the plan's table.
+
+| Cycle | 0-2 | 3-5 | 6 | 7 | 8-13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|
+| RST | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| SMP | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
+| CFV | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
+| XFER | 0 | 0 | 0 | 0 | 1 | 1 | 0 |
+| TRK | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
+| EXC | 0 | 0 | 0 | 0 | 1 | 1 | 1 |
+| RDY | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
+
+EN gates the clock through one sg13g2_and2_1 ahead of every flop and clears every flop when low. After two cycles of synchronisation the sequencer raises PD_B and holds RST and INIT for a 24-cycle start count, during which the bias settles and the CMFB is preset. RDY stays low in the first two frames after each enable, so its first pulse marks a settled sample.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, analog and logic (the benches feed the logic through its own branch, VDDD) |
+| CLK | input | 40 MHz frame clock |
+| EN | input | enable; low is power-down with the clock running |
+| SENP, SENN | inout | sensor stators, C1 on SENP |
+| ROT | output | sensor rotor drive |
+| OUTP, OUTN | output | held differential output, each side around VOCM |
+| RDY | output | a settled sample is held |
 
 ## Building and checking
 

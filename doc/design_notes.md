@@ -103,3 +103,7 @@ After the input common-mode loop and the wire loads went in, the noise bench's f
 ## Latch fault held by the cascodes
 
 The planted fault that makes the cross-coupled pair strong (n = 3) stopped failing no_latch_startup once the OTA was resized: the diode nodes came up equal at every corner. The fault widened M3b/M4b alone, and their cascodes M5b/M6b, sized for n = 0.3, then carried three times their design current and held the cross-coupled current down, so the loop gain of the pair stayed below one. The fault now widens the cascodes with the pair, and the patched copy latches at tt_27C_1v20, ss_0C_1v08 and ff_85C_1v32 (startup bench, `signoff sim` on a patched copy). The startup bench also gives the inputs a 20 mV differential kick of 50 ns after enable, because a simulation that starts exactly balanced can sit on the unstable balance of a latching load; the OTA as designed returns to balance after it at all five corners (`signoff sim signoff/hubcap.toml startup -j 3 --samples 0`, working tree of 25 December 2026).
+
+## Goals on bench figures never ran
+
+The first goals of the second reading bounded chain.summing_shift_mv, chain.ready_unsettled and th.tau_ns directly. A goal reads only the run's row figures, so all three failed with "this run measured no figure", and the th bench was not run at all because no row used it. Each case now has a stretch row of its own that measures it at every corner, and the goal bounds that row's figure (spec.summing_shift, spec.ready_unsettled, spec.th_pole); the bounds are the same as before. The output-stack headroom rule got a stretch row too, so that the ota_dc bench runs in CI.
