@@ -2,7 +2,8 @@
 // The clock is gated with EN by one kit AND2 at the port, so nothing toggles in
 // power-down, and EN low clears every flop. Two flops synchronise EN, then a
 // 24-cycle start count holds reset and presets the CMFB, and 16-cycle frames of
-// reset, sample and transfer follow. Every output comes straight from a flop.
+// reset, sample and transfer follow. The last four cycles of the transfer are the
+// level shift (LSH). Every output comes straight from a flop.
 
 `timescale 1ns/1ps
 
@@ -15,6 +16,7 @@ module hubcap_seq (
     output reg  SMP,
     output reg  CFV,
     output reg  XFER,
+    output reg  LSH,
     output reg  TRK,
     output reg  EXC,
     output reg  RDY
@@ -84,6 +86,7 @@ module hubcap_seq (
             SMP  <= 1'b0;
             CFV  <= 1'b0;
             XFER <= 1'b0;
+            LSH  <= 1'b0;
             TRK  <= 1'b0;
             EXC  <= 1'b0;
             RDY  <= 1'b0;
@@ -94,6 +97,7 @@ module hubcap_seq (
             SMP  <= running && cycle_next >= 4'd3 && cycle_next <= 4'd5;
             CFV  <= !running || cycle_next <= 4'd6;
             XFER <= running && cycle_next >= 4'd8 && cycle_next <= 4'd14;
+            LSH  <= running && cycle_next >= 4'd11 && cycle_next <= 4'd14;
             TRK  <= running && cycle_next >= 4'd8 && cycle_next <= 4'd13;
             EXC  <= running && cycle_next[3];
             RDY  <= stage_next == STAGE_SETTLED && cycle_next == 4'd14;

@@ -1,7 +1,7 @@
 # sequencer: Icarus image for d_cosim and the sg13g2_stdcell netlist
 
 STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
-SEQ_PINS := CLK EN PD_B INIT RST SMP CFV XFER TRK EXC RDY
+SEQ_PINS := CLK EN PD_B INIT RST SMP CFV XFER LSH TRK EXC RDY
 
 seq: build/seq/hubcap_seq.vvp build/netlist/hubcap_seq.spice
 

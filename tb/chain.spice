@@ -16,8 +16,8 @@ Venable enable_source 0 pwl(0 {vdd} 1n {vdd} 1.5n 0 200n 0 200.5n {vdd})
 Renable enable_source en 50
 
 * sequencer RTL, analog chain and sensor
-x_seq vdd 0 clk en pd_b init rst smp cfv xfer trk exc rdy hubcap_seq_rtl
-x_core vdd 0 senp senn rot outp outn pd_b init rst smp cfv xfer trk exc hubcap_core
+x_seq vdd 0 clk en pd_b init rst smp cfv xfer lsh trk exc rdy hubcap_seq_rtl
+x_core vdd 0 senp senn rot outp outn pd_b init rst smp cfv xfer lsh trk exc hubcap_core
 x_sensor rot senp senn pos 0 hubcap_sensor
 Cloadp outp 0 1.5p
 Cloadn outn 0 1.5p

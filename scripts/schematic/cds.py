@@ -4,8 +4,9 @@ from sheet import Sheet, symbol
 
 ports = [('VDD', 'inout', 'l'), ('VSS', 'inout', 'l'), ('SENP', 'inout', 'l'), ('SENN', 'inout', 'l'),
          ('ROT', 'out', 'r'), ('SP', 'inout', 'r'), ('SN', 'inout', 'r'), ('OUTP', 'inout', 'r'), ('OUTN', 'inout', 'r'),
-         ('VICM', 'in', 'l'), ('VOCM', 'in', 'l'), ('RST', 'in', 'l'), ('SMP', 'in', 'l'), ('CFV', 'in', 'l'),
-         ('XFER', 'in', 'l'), ('EXC', 'in', 'l'), ('VBP', 'in', 'l')]
+         ('LOADP', 'inout', 'r'), ('LOADN', 'inout', 'r'), ('VICM', 'in', 'l'), ('VOCM', 'in', 'l'), ('VBP', 'in', 'l'),
+         ('RST', 'in', 'l'), ('SMP', 'in', 'l'), ('CFV', 'in', 'l'), ('XFER', 'in', 'l'), ('LSH', 'in', 'l'),
+         ('EXC', 'in', 'l')]
 
 s = Sheet()
 s.header('cds.py', 'CDS network with sensor drive', ports)
@@ -47,7 +48,7 @@ s.cpara('C2', 1200, 200, 'cref_drive', 'VSS', '30f', 'Cref drive wire')
 # summing nodes
 positive_names = []
 
-def side(x, sum_node, stator, far, free, out_own, out_far, rname, first):
+def side(x, sum_node, stator, far, free, out_far, load_far, bottom, rname, first):
     names = []
     def device():
         name = mname()
@@ -79,24 +80,24 @@ def side(x, sum_node, stator, far, free, out_own, out_far, rname, first):
     s.cpara(f'C{14 if first else 24}', x, 1700, free, 'VSS', '20f', 'C_LS free plate wire' if first else 'matches C14')
 
     s.heading(f'{tag} far plate', x + 600, 360)
-    s.nmos(device(), x + 600, 460, far, 'transfer', out_far, 'VSS', 10, 0.25, 2,
+    s.nmos(device(), x + 600, 460, far, 'transfer', load_far, 'VSS', 10, 0.25, 2,
            note('L 0.25u for low threshold, with the pMOS 1.0k worst at ss 0C, pole with 0.76 pF above 200 MHz'))
-    s.pmos(device(), x + 600, 600, out_far, 'transfer_b', far, 'VDD', 30, 0.25, 6,
+    s.pmos(device(), x + 600, 600, load_far, 'transfer_b', far, 'VDD', 30, 0.25, 6,
            note('three times the nMOS because the pMOS limits below VOCM'))
     s.nmos(device(), x + 600, 740, far, 'park', 'VOCM', 'VSS', 5, 0.25, 1,
            note('far plate to VOCM, 2.0k worst at ss 0C, only sees VOCM'))
     s.pmos(device(), x + 600, 880, 'VOCM', 'park_b', far, 'VDD', 15, 0.25, 3, note('three times the nMOS, as in the XFER switch'))
     s.cpara(f'C{15 if first else 25}', x + 600, 1020, far, 'VSS', '20f', 'far plate wire' if first else 'matches C15')
-    s.cmim(f'C{16 if first else 26}', x + 600, 1160, out_far, 'VSS', 31.62,
-           'C_O, 1.5 pF, keeps the OTA load nearly the same in every phase' if first else 'matches C16')
+    s.cmim(f'C{16 if first else 26}', x + 600, 1160, out_far, bottom, 31.62,
+           'C_O, 1.5 pF, loads the output in RST and SMP only, for the SMP loop and its noise' if first else 'matches C16')
     s.cpara(f'C{17 if first else 27}', x + 600, 1300, out_far, 'VSS', '50f', 'output wire' if first else 'matches C17')
 
     if first:
         positive_names.extend(names)
 
 # The Cf and C_LS on SP cross to OUTN, those on SN to OUTP.
-side(-800, 'SP', 'SENP', 'far_p', 'free_p', 'OUTP', 'OUTN', 'R1', True)
-side(400, 'SN', 'SENN', 'far_n', 'free_n', 'OUTN', 'OUTP', 'R2', False)
+side(-800, 'SP', 'SENP', 'far_p', 'free_p', 'OUTN', 'LOADN', 'bottom_n', 'R1', True)
+side(400, 'SN', 'SENN', 'far_n', 'free_n', 'OUTP', 'LOADP', 'bottom_p', 'R2', False)
 
 s.heading('Output short', 1600, 360)
 s.nmos(mname(), 1600, 460, 'OUTP', 'reset', 'OUTN', 'VSS', 12, 0.25, 2,
@@ -135,6 +136,75 @@ s.cmim('C31', 2600, 580, 'hold', 'VSS', 18.26, 'holds the reference, 0.5 pF agai
 s.cmim('C32', 2200, 300, 'SP', 'trim', 18.26, 'trim, 0.5 pF, the smallest for which the trim swing stays within 0.24 to 0.80 V at every corner')
 s.cmim('C33', 2200, 440, 'SN', 'trim', 18.26, 'matches C32')
 s.cpara('C34', 3000, 580, 'trim', 'VSS', '20f', 'trim node wire')
+
+
+# Level shift phases
+# The estimate phase is the complement of LSH. A four-inverter delay and a NOR and NAND pair make it
+# break before make at both edges, about three gate delays apart, so O, Y and VOCM never meet.
+def nand(x, y, a, b, out, w):
+    middle = f'{out}_stack'
+    s.pmos(mname(), x, y, out, a, 'VDD', 'VDD', w, 0.13)
+    s.pmos(mname(), x, y + 100, out, b, 'VDD', 'VDD', w, 0.13)
+    s.nmos(mname(), x, y + 200, out, a, middle, 'VSS', w, 0.13)
+    s.nmos(mname(), x, y + 300, middle, b, 'VSS', 'VSS', w, 0.13)
+
+def nor(x, y, a, b, out, w):
+    middle = f'{out}_stack'
+    s.pmos(mname(), x, y, middle, a, 'VDD', 'VDD', 2 * w, 0.13)
+    s.pmos(mname(), x, y + 100, out, b, middle, 'VDD', 2 * w, 0.13)
+    s.nmos(mname(), x, y + 200, out, a, 'VSS', 'VSS', w / 2, 0.13)
+    s.nmos(mname(), x, y + 300, out, b, 'VSS', 'VSS', w / 2, 0.13)
+
+s.heading('LSH buffers and non-overlap', 3600, -500)
+inverter((mname(), mname()), 3600, -400, 'LSH', 'shift_b0', 1, 0.5, note='small load on the sequencer wire')
+inverter((mname(), mname()), 3600, -160, 'shift_b0', 'shift_early', 2, 1, note='drives the gates and the delay line')
+delay = ['shift_early', 'shift_d1', 'shift_d2', 'shift_d3', 'shift_late']
+for index in range(4):
+    inverter((mname(), mname()), 4000, -400 + 240 * index, delay[index], delay[index + 1], 1, 0.5,
+             note='delay line, the break-before-make gap' if index == 0 else None)
+nor(4400, -400, 'shift_early', 'shift_late', 'estimate_raw', 2)
+inverter((mname(), mname()), 4400, 80, 'estimate_raw', 'estimate_raw_b', 4, 2, 2, 1, 'predriver')
+inverter((mname(), mname()), 4400, 320, 'estimate_raw_b', 'estimate', 24, 12, 6, 3,
+         'about 0.7 pF of join, dummy and VOCM switch gates')
+inverter((mname(), mname()), 4400, 560, 'estimate', 'estimate_b', 24, 12, 6, 3, 'same drive as the estimate buffer')
+nand(4800, -400, 'shift_early', 'shift_late', 'shift_raw_b', 2)
+inverter((mname(), mname()), 4800, 80, 'shift_raw_b', 'shift', 8, 4, 2, 1, 'about 0.2 pF of plate switch gates')
+inverter((mname(), mname()), 4800, 320, 'shift', 'shift_b', 8, 4, 2, 1, 'same drive as the shift buffer')
+
+# Correlated level shifting
+# Outside LSH each load node Y is joined to its OTA output O and C_CLS holds Y - VOCM. In LSH the
+# bottom plate moves from VOCM to O, so the loop drives O back near VOCM while Y keeps the estimate.
+def level_shift(x, out, load, plate, first):
+    tag = 'positive' if first else 'negative'
+    same = None if first else 'matches the positive side'
+    s.heading(f'{tag} level shift', x, 360)
+    s.nmos(mname(), x, 460, out, 'estimate', load, 'VSS', 40, 0.25, 8,
+           'Y-O join, 250 ohm worst at ss 0C against about 5 pF on Y' if first else same)
+    s.pmos(mname(), x, 600, load, 'estimate_b', out, 'VDD', 120, 0.25, 24,
+           'three times the nMOS, as every output-level gate' if first else same)
+    s.nmos(mname(), x, 740, load, 'estimate_b', load, 'VSS', 20, 0.25, 4,
+           'dummy, half of the join, takes back its charge on Y' if first else same)
+    s.pmos(mname(), x, 880, load, 'estimate', load, 'VDD', 60, 0.25, 12, same)
+    s.cmim(f'C{40 if first else 50}', x, 1020, load, plate, 25.8,
+           'C_CLS, 1.0 pF, k = 0.19 against about 4.4 pF on Y' if first else same)
+    s.nmos(mname(), x + 400, 460, plate, 'estimate', 'VOCM', 'VSS', 10, 0.25, 2,
+           'bottom plate to VOCM, 1.0k worst, pole with C_CLS above 150 MHz' if first else same)
+    s.pmos(mname(), x + 400, 600, 'VOCM', 'estimate_b', plate, 'VDD', 30, 0.25, 6, same)
+    s.nmos(mname(), x + 400, 740, plate, 'shift', out, 'VSS', 10, 0.25, 2,
+           'bottom plate to O in LSH, same size' if first else same)
+    s.pmos(mname(), x + 400, 880, out, 'shift_b', plate, 'VDD', 30, 0.25, 6, same)
+    s.cpara(f'C{41 if first else 51}', x, 1160, load, 'VSS', '60f', 'Y wire to Cf, T/H and the next stage' if first else same)
+    s.cpara(f'C{42 if first else 52}', x + 400, 1020, plate, 'VSS', '20f', 'C_CLS plate wire' if first else same)
+
+level_shift(5200, 'OUTP', 'LOADP', 'plate_p', True)
+level_shift(6000, 'OUTN', 'LOADN', 'plate_n', False)
+
+# Switched C_O
+# The bottom plates of C_O sit at VSS, so plain nMOS switches take C_O out after SMP and the
+# transfer does not carry it.
+s.heading('C_O switches', 6800, 360)
+s.nmos(mname(), 6800, 460, 'bottom_p', 'park', 'VSS', 'VSS', 4, 0.13, 1, '150 ohm at full gate drive')
+s.nmos(mname(), 6800, 600, 'bottom_n', 'park', 'VSS', 'VSS', 4, 0.13, 1, 'matches the positive side')
 
 
 def write(outdir):
