@@ -1,5 +1,20 @@
 * HUBCAP readout, levels above the leaf cells
 
+* estimated wires between the blocks, until the core is drawn
+.subckt hubcap_wires VDD VSS AOUTP AOUTN LOADP LOADN VBP VICM VOCM RST SMP XFER LSH
+x_outp AOUTP VSS cparasitic C=40f
+x_outn AOUTN VSS cparasitic C=40f
+x_loadp LOADP VSS cparasitic C=40f
+x_loadn LOADN VSS cparasitic C=40f
+x_vbp VBP VDD cparasitic C=40f
+x_vicm VICM VSS cparasitic C=30f
+x_vocm VOCM VSS cparasitic C=30f
+x_rst RST VSS cparasitic C=30f
+x_smp SMP VSS cparasitic C=30f
+x_xfer XFER VSS cparasitic C=30f
+x_lsh LSH VSS cparasitic C=30f
+.ends hubcap_wires
+
 * analog chain, phases as ports
 * O (aoutp, aoutn) is the OTA output and Y (loadp, loadn) the load node that C_CLS shifts.
 .subckt hubcap_core VDD VSS SENP SENN ROT OUTP OUTN PD_B INIT RST SMP CFV XFER LSH TRK EXC
@@ -9,18 +24,7 @@ x_cmfb VDD VSS aoutp aoutn vcmfb vocm vcmb RST SMP XFER INIT hubcap_cmfb
 x_cds VDD VSS SENP SENN ROT sp sn aoutp aoutn loadp loadn vicm vocm vbp RST SMP CFV XFER LSH EXC hubcap_cds
 x_th VDD VSS loadp loadn OUTP OUTN TRK hubcap_th
 
-* estimated wires between the blocks
-x_wire_op aoutp VSS cparasitic C=40f
-x_wire_on aoutn VSS cparasitic C=40f
-x_wire_lp loadp VSS cparasitic C=40f
-x_wire_ln loadn VSS cparasitic C=40f
-x_wire_vbp vbp VDD cparasitic C=40f
-x_wire_vicm vicm VSS cparasitic C=30f
-x_wire_vocm vocm VSS cparasitic C=30f
-x_wire_rst RST VSS cparasitic C=30f
-x_wire_smp SMP VSS cparasitic C=30f
-x_wire_xfer XFER VSS cparasitic C=30f
-x_wire_lsh LSH VSS cparasitic C=30f
+x_wires VDD VSS aoutp aoutn loadp loadn vbp vicm vocm RST SMP XFER LSH hubcap_wires
 .ends hubcap_core
 
 * whole IP with the synthesised sequencer

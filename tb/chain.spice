@@ -5,7 +5,9 @@ HUBCAP chain: wake, convert and hold over a position sweep
 .include tb/sensor.spice
 
 * supply and clocks
-Vsupply vdd_source 0 {vdd}
+* The supply ramps up in 20 ns with EN low, as at power-on. A DC operating point of the
+* powered-down part, where the summing nodes and hold plates float, fails at ss_0C_1v08.
+Vsupply vdd_source 0 pwl(0 0 20n {vdd})
 Rsupply vdd_source vdd_wire 1
 Lsupply vdd_wire vdd 1n
 Vclock clock_source 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)

@@ -1,5 +1,6 @@
-HUBCAP cm_loop: common-mode loop gain at the CMFB output in RST, SMP and XFER
+HUBCAP cm_loop: common-mode loop gain at the CMFB output in RST, SMP, the estimate and LSH
 
+.include spice/hubcap_top.spice
 .include tb/sensor.spice
 
 * supply
@@ -22,6 +23,8 @@ Vfar far_source 0 {vdd}
 Rfar far_source cfv 50
 Vtransfer transfer_source 0 0
 Rtransfer transfer_source xfer 50
+Vshift shift_source 0 0
+Rshift shift_source lsh 50
 Vtrack track_source 0 0
 Rtrack track_source trk 50
 Vexcite excite_source 0 0
@@ -31,10 +34,10 @@ Rexcite excite_source exc 50
 x_bias vdd 0 pd_b vbp vbpc vbnc vcmb vicm vocm hubcap_bias
 x_ota vdd 0 sp sn aoutp aoutn load vbp vbpc vbnc pd_b hubcap_ota
 x_cmfb vdd 0 aoutp aoutn drive vocm vcmb rst smp xfer init hubcap_cmfb
-x_cds vdd 0 senp senn rot sp sn aoutp aoutn vicm vocm rst smp cfv xfer exc vbp hubcap_cds
-x_th vdd 0 aoutp aoutn outp outn trk hubcap_th
-x_sensor rot senp senn position 0 hubcap_sensor
-Vposition position 0 2
+x_cds vdd 0 senp senn rot sp sn aoutp aoutn loadp loadn vicm vocm vbp rst smp cfv xfer lsh exc hubcap_cds
+x_th vdd 0 loadp loadn outp outn trk hubcap_th
+x_wires vdd 0 aoutp aoutn loadp loadn vbp vicm vocm rst smp xfer lsh hubcap_wires
+x_sensor rot senp senn 0 hubcap_sensor_fixed d=0
 Cloadp outp 0 1.5p
 Cloadn outn 0 1.5p
 
@@ -59,6 +62,9 @@ Eshift_p shift_p 0 value={v(aoutp) - v(vocm) + v(vicm)}
 Rdc_p shift_p sn 100meg noisy=0
 Eshift_n shift_n 0 value={v(aoutn) - v(vocm) + v(vicm)}
 Rdc_n shift_n sp 100meg noisy=0
+* In LSH the load nodes float at DC too. At d = 0 the estimate sits at VOCM, so Y settles on O.
+Rdc_loadp aoutp loadp 100meg noisy=0
+Rdc_loadn aoutn loadn 100meg noisy=0
 .option rshunt=1e10
 
 .save v(level) v(drive) v(load) v(aoutp) v(aoutn) v(sp) v(sn) i(Vbreak)
@@ -81,15 +87,20 @@ end
 let high = v(level)
 set high = $&high
 
-foreach phase rst smp xfer
+foreach phase rst smp estimate shift
   strcmp not_reset $phase rst
   strcmp not_sample $phase smp
+  strcmp not_shift $phase shift
   alter Vreset 0
   alter Vsample 0
   alter Vfar 0
   alter Vtransfer 0
+  alter Vshift 0
   alter Vtrack 0
   alter Vexcite 0
+  if $not_shift = 0
+    alter Vshift $high
+  end
   if $not_reset = 0
     alter Vreset $high
     alter Vfar $high
@@ -160,11 +171,13 @@ if $failed > 0
 end
 let pm_rst_deg = $pm_rst
 let pm_smp_deg = $pm_smp
-let pm_xfer_deg = $pm_xfer
-let pm_deg = min(pm_rst_deg, min(pm_smp_deg, pm_xfer_deg))
+let pm_estimate_deg = $pm_estimate
+let pm_shift_deg = $pm_shift
+let pm_deg = min(min(pm_rst_deg, pm_smp_deg), min(pm_estimate_deg, pm_shift_deg))
 echo "pm_deg = $&pm_deg"
 echo "pm_rst_deg = $&pm_rst_deg"
 echo "pm_smp_deg = $&pm_smp_deg"
-echo "pm_xfer_deg = $&pm_xfer_deg"
+echo "pm_estimate_deg = $&pm_estimate_deg"
+echo "pm_shift_deg = $&pm_shift_deg"
 .endc
 .end

@@ -38,3 +38,17 @@ Cn4 n4 statn 0.125p
 .model unit3 sw vt=2.5 vh=0.1 ron=1 roff=1e13
 .model unit4 sw vt=3.5 vh=0.1 ron=1 roff=1e13
 .ends hubcap_sensor
+
+* The same sensor with fixed capacitors, for .ac and .noise, where ngspice opens every sw switch.
+* D is C1 - 1 pF, from -0.25 to 0.25 pF.
+.subckt hubcap_sensor_fixed ROT SENP SENN VSS d=0
+Rrot ROT rotor 100
+Crot rotor VSS 1p
+Rsp SENP statp 100
+Rsn SENN statn 100
+Cwp SENP VSS 0.5p
+Cwn SENN VSS 0.5p
+Cx statp statn 20f
+C1 rotor statp {1p + d}
+C2 rotor statn {1p - d}
+.ends hubcap_sensor_fixed

@@ -89,7 +89,7 @@ def side(x, sum_node, stator, far, free, out_far, load_far, bottom, rname, first
     s.pmos(device(), x + 600, 880, 'VOCM', 'park_b', far, 'VDD', 15, 0.25, 3, note('three times the nMOS, as in the XFER switch'))
     s.cpara(f'C{15 if first else 25}', x + 600, 1020, far, 'VSS', '20f', 'far plate wire' if first else 'matches C15')
     s.cmim(f'C{16 if first else 26}', x + 600, 1160, out_far, bottom, 31.62,
-           'C_O, 1.5 pF, loads the output in RST and SMP only, for the SMP loop and its noise' if first else 'matches C16')
+           'C_O, 1.5 pF, loads the output outside XFER, for the SMP loop and its noise' if first else 'matches C16')
     s.cpara(f'C{17 if first else 27}', x + 600, 1300, out_far, 'VSS', '50f', 'output wire' if first else 'matches C17')
 
     if first:
@@ -200,11 +200,11 @@ level_shift(5200, 'OUTP', 'LOADP', 'plate_p', True)
 level_shift(6000, 'OUTN', 'LOADN', 'plate_n', False)
 
 # Switched C_O
-# The bottom plates of C_O sit at VSS, so plain nMOS switches take C_O out after SMP and the
-# transfer does not carry it.
+# The bottom plates of C_O sit at VSS, so plain nMOS switches take C_O out for the transfer. They
+# stay closed outside XFER, so no plate floats in power-down.
 s.heading('C_O switches', 6800, 360)
-s.nmos(mname(), 6800, 460, 'bottom_p', 'park', 'VSS', 'VSS', 4, 0.13, 1, '150 ohm at full gate drive')
-s.nmos(mname(), 6800, 600, 'bottom_n', 'park', 'VSS', 'VSS', 4, 0.13, 1, 'matches the positive side')
+s.nmos(mname(), 6800, 460, 'bottom_p', 'transfer_b', 'VSS', 'VSS', 4, 0.13, 1, '150 ohm at full gate drive')
+s.nmos(mname(), 6800, 600, 'bottom_n', 'transfer_b', 'VSS', 'VSS', 4, 0.13, 1, 'matches the positive side')
 
 
 def write(outdir):
