@@ -185,8 +185,8 @@ def level_shift(x, out, load, plate, first):
     s.nmos(mname(), x, 740, load, 'estimate_b', load, 'VSS', 20, 0.25, 4,
            'dummy, half of the join, takes back its charge on Y' if first else same)
     s.pmos(mname(), x, 880, load, 'estimate', load, 'VDD', 60, 0.25, 12, same)
-    s.cmim(f'C{40 if first else 50}', x, 1020, load, plate, 25.8,
-           'C_CLS, 1.0 pF, k = 0.19 against about 4.4 pF on Y' if first else same)
+    s.cmim(f'C{40 if first else 50}', x, 1020, load, plate, 18.26,
+           'C_CLS, 0.5 pF, k = 0.1 against about 4.5 pF on Y, small for slew' if first else same)
     s.nmos(mname(), x + 400, 460, plate, 'estimate', 'VOCM', 'VSS', 10, 0.25, 2,
            'bottom plate to VOCM, 1.0k worst, pole with C_CLS above 150 MHz' if first else same)
     s.pmos(mname(), x + 400, 600, 'VOCM', 'estimate_b', plate, 'VDD', 30, 0.25, 6, same)

@@ -2,17 +2,17 @@
 
 OTA = dict(
     title="Multi-path OTA",
-    m11=(145, 0.5, 29), c_m11="287 uA tail, 29 times MP2 of the bias",
-    **{"in": (140, 0.45, 28)}, c_in="97 uA at gm/Id 17 (tt), L 0.45u for less flicker and gate noise",
-    in_a=(70, 0.45, 14), c_in_a="k = 2, the M1a path carries the noisy current gain",
-    m3a=(14, 1.0, 4), c_m3a="36 uA (tt), L 1u for output resistance of the M3 copy and the sinks",
-    m3b=(4.2, 1.0, 1), m3=(28, 1.0, 8), m3c=(14, 1.0, 4),
-    m3d=(91, 2, 13), c_m3d="97 uA (tt), long L for output resistance",
-    m5=(52.8, 1.6, 8), c_m5="73 uA at gm/Id 14 (tt), wide for headroom",
-    m5a=(26.4, 1.6, 4), m5b=(4.8, 1.6, 1), m5c=(26.4, 1.6, 4),
-    m9=(88, 0.4, 10), c_m9="73 uA at gm/Id 16 (tt), short L keeps the node C pole high",
-    m9b=(44, 0.4, 5),
-    m7=(88, 0.4, 10), c_m7="73 uA at gm/Id 16 (tt)", m7b=(44, 0.4, 5),
+    m11=(180, 0.5, 36), c_m11="360 uA tail, 36 times MP2 of the bias, sized for slew into the transfer load",
+    **{"in": (170, 0.45, 34)}, c_in="120 uA at gm/Id 17 (tt), L 0.45u for less flicker and gate noise",
+    in_a=(85, 0.45, 17), c_in_a="k = 2, the M1a path carries the noisy current gain",
+    m3a=(17.5, 1.0, 5), c_m3a="45 uA (tt), L 1u for output resistance of the M3 copy and the sinks",
+    m3b=(5.25, 1.0, 1), m3=(35, 1.0, 10), m3c=(17.5, 1.0, 5),
+    m3d=(112, 2, 16), c_m3d="120 uA (tt), long L for output resistance",
+    m5=(66, 1.6, 10), c_m5="91 uA at gm/Id 14 (tt), wide for headroom",
+    m5a=(33, 1.6, 5), m5b=(6, 1.6, 1), m5c=(33, 1.6, 5),
+    m9=(105.6, 0.4, 12), c_m9="91 uA at gm/Id 16 (tt), short L keeps the node C pole high",
+    m9b=(52.8, 0.4, 6),
+    m7=(105.6, 0.4, 12), c_m7="91 uA at gm/Id 16 (tt)", m7b=(52.8, 0.4, 6),
 )
 BIAS = dict(
     title="Bias generator",
