@@ -58,16 +58,22 @@ Lservo servo drive 1g
 * rshunt gives the remaining floating plates (CMFB sharing capacitors, T/H hold) a DC path;
 * 10 Gohm draws 0.1 nA at 1 V, and with 1e12 the SMP operating point needed ngspice's
 * transient fallback at the 0 C corners.
-Eshift_p shift_p 0 value={v(aoutp) - v(vocm) + v(vicm)}
+Eshift_p shift_p 0 value={v(aoutp) - v(vocm) + v(vicm) + 0.1 * (v(x_cds.trim) - v(park))}
 Rdc_p shift_p sn 100meg noisy=0
-Eshift_n shift_n 0 value={v(aoutn) - v(vocm) + v(vicm)}
+Eshift_n shift_n 0 value={v(aoutn) - v(vocm) + v(vicm) + 0.1 * (v(x_cds.trim) - v(park))}
 Rdc_n shift_n sp 100meg noisy=0
 * In LSH the load nodes float at DC too. At d = 0 the estimate sits at VOCM, so Y settles on O.
 Rdc_loadp aoutp loadp 100meg noisy=0
 Rdc_loadn aoutn loadn 100meg noisy=0
+* The input common-mode loop closes through the trim capacitors only by charge, so at DC the
+* shift paths also carry a tenth of the trim node's move from its RST park level (Vpark, set
+* from the RST operating point), about the share of C_trim in the summing node, and the hold
+* node of its reference follows VICM through 100 Mohm, as sampled in RST.
+Vpark park 0 0.45
+Rdc_hold vicm x_cds.hold 100meg noisy=0
 .option rshunt=1e10
 
-.save v(level) v(drive) v(load) v(aoutp) v(aoutn) v(sp) v(sn) i(Vbreak)
+.save v(level) v(drive) v(load) v(aoutp) v(aoutn) v(sp) v(sn) i(Vbreak) v(x_cds.trim)
 
 .control
 set num_threads=1
@@ -77,6 +83,7 @@ op
 strcmp op_same $curplot $plot_before
 let op_good = 0
 let op_good = (v(aoutp) gt 0.1) & (v(aoutp) lt v(level) - 0.1) & (v(aoutn) gt 0.1) & (v(aoutn) lt v(level) - 0.1) & (v(sp) gt 0) & (v(sp) lt v(level)) & (v(sn) gt 0) & (v(sn) lt v(level))
+let op_good = op_good & (v(x_cds.trim) gt 0.1) & (v(x_cds.trim) lt v(level) - 0.1)
 if $op_same = 0
   let op_good = 0
 end
@@ -86,6 +93,8 @@ if op_good = 0
 end
 let high = v(level)
 set high = $&high
+let park = v(x_cds.trim)
+alter Vpark $&park
 
 foreach phase rst smp estimate shift
   strcmp not_reset $phase rst
@@ -120,6 +129,7 @@ foreach phase rst smp estimate shift
   strcmp op_same $curplot $plot_before
   let op_good = 0
   let op_good = (v(aoutp) gt 0.1) & (v(aoutp) lt v(level) - 0.1) & (v(aoutn) gt 0.1) & (v(aoutn) lt v(level) - 0.1) & (v(sp) gt 0) & (v(sp) lt v(level)) & (v(sn) gt 0) & (v(sn) lt v(level))
+  let op_good = op_good & (v(x_cds.trim) gt 0.1) & (v(x_cds.trim) lt v(level) - 0.1)
   if $op_same = 0
     let op_good = 0
   end

@@ -68,14 +68,20 @@ Lservo servo vcmfb 1g
 * 2 kHz and make no noise. rshunt gives the remaining floating plates a DC path; 10 Gohm draws
 * 0.1 nA at 1 V, and with 1e12 the SMP operating point needed ngspice's transient fallback.
 Vhalf half 0 0
-Eshift_p shift_p 0 value={v(loadp) - v(vocm) - v(half) + v(vicm)}
+Eshift_p shift_p 0 value={v(loadp) - v(vocm) - v(half) + v(vicm) + 0.1 * (v(x_cds.trim) - v(park))}
 Rdc_p shift_p sn 100meg noisy=0
-Eshift_n shift_n 0 value={v(loadn) - v(vocm) + v(half) + v(vicm)}
+Eshift_n shift_n 0 value={v(loadn) - v(vocm) + v(half) + v(vicm) + 0.1 * (v(x_cds.trim) - v(park))}
 Rdc_n shift_n sp 100meg noisy=0
 Eload_p level_p 0 value={v(aoutp) + v(half)}
 Rdc_loadp level_p loadp 100meg noisy=0
 Eload_n level_n 0 value={v(aoutn) - v(half)}
 Rdc_loadn level_n loadn 100meg noisy=0
+* The input common-mode loop closes through the trim capacitors only by charge, so at DC the
+* shift paths also carry a tenth of the trim node's move from its RST park level (Vpark, set
+* from the RST operating point), about the share of C_trim in the summing node, and the hold
+* node of its reference follows VICM through 100 Mohm, as sampled in RST.
+Vpark park 0 0.45
+Rdc_hold vicm x_cds.hold 100meg noisy=0
 .option rshunt=1e10
 
 * charge kept on S when SMP falls, as the output error it causes in XFER
@@ -143,11 +149,13 @@ foreach name zero plus minus
   alter Vtrack 0
   alter Vexcite 0
   alter Vhalf 0
+  alter Vpark 0.45
   set plot_before = $curplot
   op
   strcmp op_same $curplot $plot_before
   let op_good = 0
   let op_good = (v(aoutp) gt 0.1) & (v(aoutp) lt v(level) - 0.1) & (v(aoutn) gt 0.1) & (v(aoutn) lt v(level) - 0.1) & (v(sp) gt 0) & (v(sp) lt v(level)) & (v(sn) gt 0) & (v(sn) lt v(level))
+  let op_good = op_good & (v(x_cds.trim) gt 0.1) & (v(x_cds.trim) lt v(level) - 0.1)
   if $op_same = 0
     let op_good = 0
   end
@@ -155,6 +163,8 @@ foreach name zero plus minus
     echo "noise: operating point in RST failed at $name"
     quit 1
   end
+  let park = v(x_cds.trim)
+  alter Vpark $&park
 
   * OTA alone, once
   if $first = 1
@@ -212,6 +222,7 @@ foreach name zero plus minus
     strcmp op_same $curplot $plot_before
     let op_good = 0
     let op_good = (v(aoutp) gt 0.1) & (v(aoutp) lt v(level) - 0.1) & (v(aoutn) gt 0.1) & (v(aoutn) lt v(level) - 0.1) & (v(sp) gt 0) & (v(sp) lt v(level)) & (v(sn) gt 0) & (v(sn) lt v(level))
+    let op_good = op_good & (v(x_cds.trim) gt 0.1) & (v(x_cds.trim) lt v(level) - 0.1)
     if $op_same = 0
       let op_good = 0
     end

@@ -1,0 +1,174 @@
+HUBCAP icm_loop: loop gain of the input common-mode loop in SMP, the estimate and LSH
+
+* tb/icm_loop.py puts the sign-off header, the cells with the loop opened at the trim node,
+* and the position parameter position_d ahead of this deck.
+.include spice/hubcap_top.spice
+.include tb/sensor.spice
+
+* supply
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd_wire 1
+Lsupply vdd_wire vdd 1n
+Vlevel level 0 {vdd}
+Vposition position 0 {position_d * 1e12}
+
+* phases held at DC, set for each run, starting in RST
+Vpower power_source 0 {vdd}
+Rpower power_source pd_b 50
+Vinit init_source 0 0
+Rinit init_source init 50
+Vreset reset_source 0 {vdd}
+Rreset reset_source rst 50
+Vsample sample_source 0 0
+Rsample sample_source smp 50
+Vfar far_source 0 {vdd}
+Rfar far_source cfv 50
+Vtransfer transfer_source 0 0
+Rtransfer transfer_source xfer 50
+Vshift shift_source 0 0
+Rshift shift_source lsh 50
+Vtrack track_source 0 0
+Rtrack track_source trk 50
+Vexcite excite_source 0 0
+Rexcite excite_source exc 50
+
+* hubcap_core
+x_bias vdd 0 pd_b vbp vbpc vbnc vcmb vicm vocm hubcap_bias
+x_ota vdd 0 sp sn aoutp aoutn vcmfb vbp vbpc vbnc pd_b hubcap_ota
+x_cmfb vdd 0 aoutp aoutn vcmfb vocm vcmb rst smp xfer init hubcap_cmfb
+x_cds vdd 0 senp senn rot sp sn aoutp aoutn loadp loadn vicm vocm vbp rst smp cfv xfer lsh exc hubcap_cds
+x_th vdd 0 loadp loadn outp outn trk hubcap_th
+x_wires vdd 0 aoutp aoutn loadp loadn vbp vicm vocm rst smp xfer lsh hubcap_wires
+x_sensor rot senp senn 0 hubcap_sensor_fixed d={position_d}
+Cloadp outp 0 1.5p
+Cloadn outn 0 1.5p
+
+* DC level of the CMFB, held by a servo behind 1 GH
+Eservo servo 0 value={v(vcmb) + (v(aoutp) + v(aoutn)) / 2 - v(vocm)}
+Lservo servo vcmfb 1g
+
+* DC paths
+* Each load node reaches the opposite summing node through 100 Mohm and the shift that Cf and
+* C_LS hold, less half the held output (Vhalf, zero outside XFER). In LSH the load nodes reach O
+* through 100 Mohm and the charge of C_CLS. rshunt gives the other floating plates a path.
+* The input common-mode loop closes through the trim capacitors only by charge, so at DC the
+* shift paths also carry a tenth of the trim node's move from its RST park level (Vpark, set
+* from the RST operating point), about the share of C_trim in the summing node, and the hold
+* node of its reference follows VICM through 100 Mohm, as sampled in RST.
+Vhalf half 0 0
+Vpark park 0 0.45
+Rdc_hold vicm x_cds.hold 100meg noisy=0
+Eshift_p shift_p 0 value={v(loadp) - v(vocm) - v(half) + v(vicm) + 0.1 * (v(x_cds.trim) - v(park))}
+Rdc_p shift_p sn 100meg noisy=0
+Eshift_n shift_n 0 value={v(loadn) - v(vocm) + v(half) + v(vicm) + 0.1 * (v(x_cds.trim) - v(park))}
+Rdc_n shift_n sp 100meg noisy=0
+Eload_p level_p 0 value={v(aoutp) + v(half)}
+Rdc_loadp level_p loadp 100meg noisy=0
+Eload_n level_n 0 value={v(aoutn) - v(half)}
+Rdc_loadn level_n loadn 100meg noisy=0
+.option rshunt=1e10
+
+.control
+set num_threads=1
+set failed = 0
+set plot_before = $curplot
+op
+strcmp op_same $curplot $plot_before
+let op_good = 0
+let op_good = (v(aoutp) gt 0.1) & (v(aoutp) lt v(level) - 0.1) & (v(aoutn) gt 0.1) & (v(aoutn) lt v(level) - 0.1) & (v(sp) gt 0) & (v(sp) lt v(level)) & (v(sn) gt 0) & (v(sn) lt v(level))
+if $op_same = 0
+  let op_good = 0
+end
+if op_good = 0
+  echo "icm_loop: operating point in RST failed"
+  quit 1
+end
+let high = v(level)
+set high = $&high
+let park = v(x_cds.trim)
+alter Vpark $&park
+
+foreach phase smp estimate shift
+  strcmp is_sample $phase smp
+  strcmp is_shift $phase shift
+  alter Vreset 0
+  if $is_sample = 0
+    alter Vsample $high
+    alter Vfar $high
+  else
+    alter Vsample 0
+    alter Vfar 0
+    alter Vtransfer $high
+    alter Vtrack $high
+    alter Vexcite $high
+    let half = v(level) * v(position)
+    alter Vhalf $&half
+  end
+  if $is_shift = 0
+    alter Vshift $high
+  end
+
+  set plot_before = $curplot
+  op
+  strcmp op_same $curplot $plot_before
+  let op_good = 0
+  let op_good = (v(aoutp) gt 0.1) & (v(aoutp) lt v(level) - 0.1) & (v(aoutn) gt 0.1) & (v(aoutn) lt v(level) - 0.1) & (v(sp) gt 0) & (v(sp) lt v(level)) & (v(sn) gt 0) & (v(sn) lt v(level))
+  let op_good = op_good & (v(x_cds.trim) gt 0.1) & (v(x_cds.trim) lt v(level) - 0.1)
+  if $op_same = 0
+    let op_good = 0
+  end
+  if op_good = 0
+    echo "icm_loop: operating point of $phase failed"
+    quit 1
+  end
+
+  * voltage injection
+  alter @v.x_cds.vicm_break[acmag] = 1
+  alter @i.x_cds.iicm_break[acmag] = 0
+  ac dec 40 1k 10g
+  let voltage_ratio = -v(x_cds.trim) / v(x_cds.trim_load)
+  set voltage_plot = $curplot
+
+  * current injection
+  alter @v.x_cds.vicm_break[acmag] = 0
+  alter @i.x_cds.iicm_break[acmag] = 1
+  ac dec 40 1k 10g
+  let load_current = -i(v.x_cds.vicm_break)
+  let current_ratio = (1 - load_current) / load_current
+  alter @i.x_cds.iicm_break[acmag] = 0
+
+  * loop gain from both injections
+  let tv = {$voltage_plot}.voltage_ratio
+  let gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let gain_mag = mag(gain)
+  let gain_phase = cph(gain) * 180 / pi
+  let dc_gain = gain_mag[0]
+  let crossover = -1
+  let phase_at = -1000
+  meas ac crossover when gain_mag=1 fall=1
+  meas ac phase_at find gain_phase at=crossover
+  if dc_gain < 1 or crossover < 0 or phase_at < -999
+    echo "icm_loop: no crossover in $phase"
+    set failed = 1
+  else
+    let margin = 180 + phase_at
+    let crossover_mhz = crossover / 1e6
+    let dc_gain_db = 20 * log10(dc_gain)
+    set pm_{$phase} = $&margin
+    echo "$phase: loop gain at 1 kHz $&dc_gain_db dB, crossover $&crossover_mhz MHz, margin $&margin"
+  end
+end
+
+if $failed > 0
+  quit 1
+end
+let pm_smp_deg = $pm_smp
+let pm_estimate_deg = $pm_estimate
+let pm_shift_deg = $pm_shift
+let pm_deg = min(pm_smp_deg, min(pm_estimate_deg, pm_shift_deg))
+echo "pm_deg = $&pm_deg"
+echo "pm_smp_deg = $&pm_smp_deg"
+echo "pm_estimate_deg = $&pm_estimate_deg"
+echo "pm_shift_deg = $&pm_shift_deg"
+.endc
+.end
