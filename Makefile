@@ -15,6 +15,7 @@ CORNER ?= tt_27C_1v20
 all: build chain
 
 include rtl/seq.mk
+include layout/layout.mk
 
 build: netlists seq
 

@@ -74,19 +74,8 @@ def ota(s):
         pmos("M13", "mirror_n", "PD_B", "VDD", 1, 0.13, comment="power-down, M9 and M9b off"),
         pmos("M14", "mirror_p", "PD_B", "VDD", 1, 0.13, comment="power-down, M10 and M10b off"),
     ]
-    wires = [
-        cpara("C1", "OUTN", "50f", comment="output wire to the CDS, CMFB and T/H"),
-        cpara("C2", "OUTP", "50f", comment="matches C1"),
-        cpara("C3", "fold_n", "15f", comment="folding node, short wire between M3 and M5"),
-        cpara("C4", "fold_p", "15f", comment="matches C3"),
-        cpara("C5", "diode_n", "15f", comment="diode node across the M3 row"),
-        cpara("C6", "diode_p", "15f", comment="matches C5"),
-        cpara("C7", "mirror_n", "15f", comment="pMOS mirror gate line"),
-        cpara("C8", "mirror_p", "15f", comment="matches C7"),
-        cpara("C9", "tail", "20f", comment="tail node under the common-centroid pair", ground="VDD"),
-    ]
     groups = [("input pairs and tail", inputs), ("nMOS sinks", sinks), ("nMOS cascodes", cascodes),
-              ("pMOS sources and cascodes", sources), ("power-down", power), ("estimated wire loads", wires)]
+              ("pMOS sources and cascodes", sources), ("power-down", power)]
     return pins, groups
 
 
