@@ -7,6 +7,7 @@ namespace eval draw {
     variable ports {}
     variable wide {}
     variable apart {}
+    variable obstacles {}
     variable tracks [dict create]
     variable grid 0.005
 }
@@ -58,12 +59,18 @@ proc draw::array {name w l overlap fingers {options {}}} {
     }
     set strips [strip_nets $name $overlap $fingers]
     dict set arrays $name [dict create w $w l $l overlap $overlap fingers $fingers \
-        type $type bulk $bulk strips $strips options $options]
+        type $type bulk $bulk strips $strips options $options kind mos]
 }
 
 # Strip nets from left to right. Overlap 0: two strips per finger, drain left on even
 # fingers as the generator draws them. Overlap 1: nf + 1 shared strips, each finger turned
 # so that it meets its neighbour on a common net.
+# A MIM capacitor of side w, top plate first
+proc draw::cap {name w top bottom} {
+    variable arrays
+    dict set arrays $name [dict create kind cap w $w top $top bottom $bottom]
+}
+
 proc draw::strip_nets {name overlap fingers} {
     variable devices
     set strips {}
@@ -141,6 +148,7 @@ proc draw::unique {items} {
 proc draw::down_nets {name} {
     variable arrays
     set a [dict get $arrays $name]
+    if {[dict get $a kind] eq "cap"} {return [list [dict get $a top] [dict get $a bottom]]}
     return [unique [concat [dict get $a strips] [list [dict get $a bulk]]]]
 }
 
@@ -148,6 +156,7 @@ proc draw::up_nets {name} {
     variable arrays
     variable devices
     set nets {}
+    if {[dict get $arrays $name kind] eq "cap"} {return {}}
     foreach finger [dict get $arrays $name fingers] {
         lappend nets [dict get $devices $finger g]
     }
@@ -158,6 +167,15 @@ proc draw::up_nets {name} {
 proc draw::generate {name x y} {
     variable arrays
     set a [dict get $arrays $name]
+    if {[dict get $a kind] eq "cap"} {
+        set y [expr {$y + 3.5}]
+        box values [snap $x] [snap $y] [snap $x] [snap $y]
+        magic::gencell sg13g2::cap_cmim $name w [dict get $a w] l [dict get $a w]
+        set fixed [cellname property [instance list celldef $name] FIXED_BBOX]
+        dict set arrays $name box [list $x $y [expr {$x + [lindex $fixed 2] - [lindex $fixed 0]}] \
+            [expr {$y + [lindex $fixed 3] - [lindex $fixed 1]}]]
+        return
+    }
     set nf [llength [dict get $a fingers]]
     set device [expr {[dict get $a type] eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     box values [snap $x] [snap $y] [snap $x] [snap $y]
@@ -178,7 +196,8 @@ proc draw::label_at {name label} {
 # Pins of a generated array: gate pads and strips as {x y net}. The generator draws the
 # gate pads without vias, so that the bottom pads stay clear of the strip stubs, and
 # build gives the pads their metal1 and the top ones a via1. Strip vias cover 80% of
-# the finger, which leaves room for the gate via above them.
+# the finger, which leaves room for the gate via above them. Fingers too short for that
+# take viasrc 0, and build puts one strip via a little below their middle.
 proc draw::pins {name} {
     variable arrays
     variable devices
@@ -237,6 +256,7 @@ proc draw::build {cell} {
     set y 0.0
     set tracks [dict create]
     set pins {}
+    set plates {}
     for {set r 0} {$r <= $count} {incr r} {
         lassign [lindex $channels $r] up down
         set y [expr {$y + $channel_margin}]
@@ -261,10 +281,21 @@ proc draw::build {cell} {
             set x [expr {$x2 + $array_gap}]
         }
         foreach name $names {
-            lassign [pins $name] gates strips
             lassign [dict get $arrays $name box] x1 y1 x2 y2
+            if {[dict get $arrays $name kind] eq "cap"} {
+                lappend plates [list $name $r]
+                continue
+            }
+            lassign [pins $name] gates strips
+            set own [expr {[dict exists [dict get $arrays $name options] viasrc] \
+                && [dict get $arrays $name options viasrc] == 0}]
             foreach pin $strips {
                 lassign $pin px py net
+                if {$own} {
+                    rect metal1 [expr {$px - 0.145}] [expr {$py - 0.165}] [expr {$px + 0.145}] [expr {$py + 0.165}]
+                    rect via1 [expr {$px - 0.1}] [expr {$py - 0.16}] [expr {$px + 0.1}] [expr {$py + 0.04}]
+                    set py [expr {$py + 0.085}]
+                }
                 lappend pins [list $px $py "$r:down:$net"]
             }
             lappend pins [list $x1 [expr {$y1 + 0.3}] "$r:down:[dict get $arrays $name bulk]" 0.145]
@@ -283,6 +314,9 @@ proc draw::build {cell} {
     select clear
     foreach pin $pins {
         stub {*}$pin
+    }
+    foreach plate $plates {
+        plates {*}$plate
     }
     trunks
     labels
@@ -306,6 +340,40 @@ proc draw::stub {x y key {width 0.1}} {
     dict set tracks $key xs $xs
 }
 
+# Capacitor plates reach the channel below in metal4. The bottom plate takes a metal5 tab
+# with a via4 well clear of the MIM edge. The top plate comes out in TopMetal1 past the
+# bottom plate and goes down by TopVia1 to a metal5 island.
+proc draw::plates {name r} {
+    variable arrays
+    variable obstacles
+    lassign [dict get $arrays $name box] x1 y1 x2 y2
+    set bx [expr {$x1 + 1.5}]
+    rect metal5 [expr {$bx - 0.5}] [expr {$y1 - 1.7}] [expr {$bx + 0.5}] [expr {$y1 + 0.3}]
+    rect via4 [expr {$bx - 0.3}] [expr {$y1 - 1.6}] [expr {$bx + 0.3}] [expr {$y1 - 1.0}]
+    plate_strap $bx [expr {$y1 - 0.95}] "$r:down:[dict get $arrays $name bottom]"
+
+    set tx [expr {$x2 - 2.0}]
+    rect metal6 [expr {$tx - 1.0}] [expr {$y1 - 3.4}] [expr {$tx + 1.0}] [expr {$y1 + 2.0}]
+    rect metal5 [expr {$tx - 0.6}] [expr {$y1 - 3.1}] [expr {$tx + 0.6}] [expr {$y1 - 1.9}]
+    rect via5 [expr {$tx - 0.4}] [expr {$y1 - 2.9}] [expr {$tx + 0.4}] [expr {$y1 - 2.1}]
+    rect via4 [expr {$tx - 0.3}] [expr {$y1 - 2.8}] [expr {$tx + 0.3}] [expr {$y1 - 2.2}]
+    plate_strap $tx [expr {$y1 - 2.15}] "$r:down:[dict get $arrays $name top]"
+}
+
+proc draw::plate_strap {x y key} {
+    variable tracks
+    variable obstacles
+    set t [dict get $tracks $key]
+    set ty [dict get $t y]
+    set half [expr {[net_width [dict get $t net]] / 2.0}]
+    rect metal4 [expr {$x - 0.3}] [expr {$ty - $half}] [expr {$x + 0.3}] $y
+    rect via3 [expr {$x - 0.25}] [expr {$ty - $half + 0.05}] [expr {$x + 0.25}] [expr {$ty + $half - 0.05}]
+    set xs [dict get $tracks $key xs]
+    lappend xs [expr {$x - 0.3}] [expr {$x + 0.3}]
+    dict set tracks $key xs $xs
+    lappend obstacles [list $x 0.6 [expr {$ty - $half}] $y]
+}
+
 # Each net on more than one track gets a metal4 trunk. Trunks take the free slot nearest
 # to the mean of their pins, on a fixed pitch, so no two trunks overlap.
 proc draw::trunks {} {
@@ -321,7 +389,8 @@ proc draw::trunks {} {
         }
         dict lappend nets [dict get $t net] $key
     }
-    set placed {}
+    variable obstacles
+    set placed $obstacles
     set trunk_slots [dict create]
     foreach net [lsort [dict keys $nets]] {
         set keys [dict get $nets $net]
@@ -397,13 +466,35 @@ proc draw::labels {} {
                     break
                 }
             }
-            if {!$found} {error "port $net has no wire"}
+            # A port that the schematic leaves unconnected gets a pad of its own, left of the rows
+            if {!$found} {
+                set x -3.0
+                set y [expr {2.0 * $index}]
+                rect metal3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+            }
             set layer metal3
         }
         box values [snap [expr {$x - 0.05}]] [snap [expr {$y - 0.05}]] [snap [expr {$x + 0.05}]] [snap [expr {$y + 0.05}]]
         label $net c $layer
         port make $index
     }
+}
+
+# Magic's DRC count for the log, then the cells and the GDS
+proc draw::finish {cell} {
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    set errors 0
+    foreach {why boxes} [drc listall why] {
+        puts "magic drc: [llength $boxes] x $why, first at [lindex $boxes 0]"
+        incr errors [llength $boxes]
+    }
+    puts "magic drc: $errors errors"
+    writeall force
+    gds write ../$cell.gds
+    quit -noprompt
 }
 
 # Blocks of each couple spread evenly along a row, by the position each block would take

@@ -127,16 +127,4 @@ set draw::apart {{fold_n fold_p} {diode_n diode_p} {INP INN} {mirror_n mirror_p}
 draw::port VDD VSS INP INN OUTP OUTN VCMFB VBP VBPC VBNC PD_B
 draw::build hubcap_ota
 
-drc on
-select top cell
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] {
-    puts "magic drc: [llength $boxes] x $why"
-    incr errors [llength $boxes]
-}
-puts "magic drc: $errors errors"
-writeall force
-gds write ../hubcap_ota.gds
-quit -noprompt
+draw::finish hubcap_ota

@@ -81,8 +81,6 @@ def side(x, out, plate, top, bottom, caps, first):
     nmos(1960, 'VCMFB', 'share_b', 'VCMFB', 0.5, 0.13, 'dummy, half of the share switch, takes back its charge on VCMFB')
     gate(2100, top, 'VOCM', 'refresh', 'refresh_b', 1, 1, 1, 'same size as the share switch', 'same as the nMOS')
     nmos(2380, bottom, 'refresh', 'VCMB', 1, 0.13, 'nMOS alone at the VCMB level')
-    cap('cpara', 2520, top, 'VSS', '10f', 'Cs plate wire')
-    cap('cpara', 2640, bottom, 'VSS', '10f', 'Cs plate wire')
     if first:
         positive_names.extend(names)
 
@@ -92,7 +90,6 @@ side(1000, 'OUTN', 'plate_n', 'sense_n', 'hold_n', ('C5', 'C6', 'C7', 'C8'), Fal
 s.heading('Preset', 1600, 600)
 s.nmos(mname(), 1600, 700, 'VCMFB', 'preset', 'VCMB', 'VSS', 1, 0.13, 1, 'ties VCMFB to VCMB during the start count')
 s.nmos(mname(), 1600, 840, 'VCMFB', 'preset_b', 'VCMFB', 'VSS', 0.5, 0.13, 1, 'dummy, half of the preset switch')
-s.cpara('C9', 1600, 980, 'VCMFB', 'VSS', '30f', 'VCMFB wire to the OTA')
 
 
 def write(outdir):
