@@ -14,3 +14,11 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@grep -q "^magic drc: 0 errors" build/layout/$*.log && test -s $@ \
 	  || { grep -i "error\|magic drc" build/layout/$*.log | head -20; echo "no clean layout for $*"; rm -f $@; exit 1; }
+
+# The picture in doc/ needs KLayout's Python module
+PYTHON_EXE ?= python3
+
+.PHONY: layout-png
+
+layout-png: $(LAYOUTS)
+	$(PYTHON_EXE) doc/plot_layout.py
