@@ -252,7 +252,7 @@ proc draw::build {cell} {
         lappend channels [list [order [unique $up]] [order [unique $down]]]
     }
 
-    # Rows bottom to top, from x = 0
+    # Rows bottom to top, each centred on x = 0
     set y 0.0
     set tracks [dict create]
     set pins {}
@@ -280,6 +280,14 @@ proc draw::build {cell} {
             set top [expr {max($top, $y2)}]
             set x [expr {$x2 + $array_gap}]
         }
+        set shift [snap [expr {-($x - $array_gap) / 2.0}]]
+        foreach name $names {
+            select cell $name
+            move e $shift
+            lassign [dict get $arrays $name box] x1 y1 x2 y2
+            dict set arrays $name box [list [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2]
+        }
+        select clear
         foreach name $names {
             lassign [dict get $arrays $name box] x1 y1 x2 y2
             if {[dict get $arrays $name kind] eq "cap"} {
@@ -468,8 +476,11 @@ proc draw::labels {} {
             }
             # A port that the schematic leaves unconnected gets a pad of its own, left of the rows
             if {!$found} {
-                set x -3.0
-                set y [expr {2.0 * $index}]
+                select top cell
+                lassign [box values] left bottom
+                select clear
+                set x [expr {$left - 2.0}]
+                set y [expr {$bottom + 2.0 * $index}]
                 rect metal3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
             }
             set layer metal3
@@ -561,7 +572,9 @@ proc draw::interdigitate {couples dummy} {
 # Common centroid over two rows of separate unit fingers. Couples are {A B units}: each
 # row holds half of each device in ABBA quads, mirror-symmetric about the middle, with a
 # spare AB at the very middle. The second row is the first with A and B exchanged, so
-# every A sits where a B sits in the other row. One shorted dummy closes each end.
+# every A sits where a B sits in the other row. Two shorted dummies close each end:
+# the generator turns every other finger, and an even start lets each drain face a
+# drain of its own device.
 proc draw::centroid_rows {couples dummy} {
     set blocks {}
     set middle {}
@@ -575,7 +588,7 @@ proc draw::centroid_rows {couples dummy} {
         dict set swap $a $b
         dict set swap $b $a
     }
-    set first [concat [list $dummy] [mirrored $blocks $middle] [list $dummy]]
+    set first [concat [list $dummy $dummy] [mirrored $blocks $middle] [list $dummy $dummy]]
     set second {}
     foreach unit $first {
         lappend second [dict get $swap $unit]

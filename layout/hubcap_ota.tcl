@@ -82,7 +82,7 @@ draw::device dummy_tail pmos tail tail tail tail
 draw::device dummy_vss nmos VSS VSS VSS VSS
 draw::device dummy_vdd pmos VDD VDD VDD VDD
 
-# Input pairs: common centroid over two rows, one shorted dummy at each end
+# Input pairs: common centroid over two rows, two shorted dummies at each end
 lassign [draw::centroid_rows [list [list M1 M2 $pair_units] [list M1a M2a $pair_a_units]] dummy_tail] pair_top pair_bottom
 draw::array pair_top $pair_w $pair_l 0 $pair_top
 draw::array pair_bottom $pair_w $pair_l 0 $pair_bottom
@@ -115,12 +115,12 @@ foreach name {M12 M13 M14} {
 # Rows from the bottom
 draw::row cm
 draw::row sinks cross
-draw::row casc_5c casc_5a casc_5b casc_5 casc_6 casc_6b casc_6a casc_6c
-draw::row pcasc_7b pcasc_7 pcasc_8 pcasc_8b
-draw::row switch_M13 sources switch_M14
 draw::row pair_bottom
 draw::row pair_top
 draw::row tail switch_M12
+draw::row casc_5c casc_5a casc_5b casc_5 casc_6 casc_6b casc_6a casc_6c
+draw::row pcasc_7b pcasc_7 pcasc_8 pcasc_8b
+draw::row switch_M13 sources switch_M14
 
 set draw::wide [dict create VDD 0.8 VSS 0.8 tail 0.6]
 set draw::apart {{fold_n fold_p} {diode_n diode_p} {INP INN} {mirror_n mirror_p} {OUTN OUTP} {casc_n casc_p}}
