@@ -62,15 +62,15 @@ proc draw::array {name w l overlap fingers {options {}}} {
         type $type bulk $bulk strips $strips options $options kind mos]
 }
 
-# Strip nets from left to right. Overlap 0: two strips per finger, drain left on even
-# fingers as the generator draws them. Overlap 1: nf + 1 shared strips, each finger turned
-# so that it meets its neighbour on a common net.
 # A MIM capacitor of side w, top plate first
 proc draw::cap {name w top bottom} {
     variable arrays
     dict set arrays $name [dict create kind cap w $w top $top bottom $bottom]
 }
 
+# Strip nets from left to right. Overlap 0: two strips per finger, drain left on even
+# fingers as the generator draws them. Overlap 1: nf + 1 shared strips, each finger turned
+# so that it meets its neighbour on a common net.
 proc draw::strip_nets {name overlap fingers} {
     variable devices
     set strips {}
@@ -163,7 +163,8 @@ proc draw::up_nets {name} {
     return [unique $nets]
 }
 
-# Generate an array with its lower-left guard ring corner at (x, y)
+# Generate an array with its lower-left guard ring corner at (x, y). A capacitor sits
+# 3.5 um higher, which leaves room below it for the plate connections.
 proc draw::generate {name x y} {
     variable arrays
     set a [dict get $arrays $name]
@@ -306,7 +307,11 @@ proc draw::build {cell} {
                 }
                 lappend pins [list $px $py "$r:down:$net"]
             }
+
+            # Bulk from the via strip on the left side of the guard ring
             lappend pins [list $x1 [expr {$y1 + 0.3}] "$r:down:[dict get $arrays $name bulk]" 0.145]
+
+            # Gate pads as the generator draws them with vias, the via on the top one only
             set pad [expr {max(0.215, [dict get $arrays $name l] / 2.0 - 0.06)}]
             foreach pin $gates {
                 lassign $pin px py net
@@ -353,7 +358,6 @@ proc draw::stub {x y key {width 0.1}} {
 # bottom plate and goes down by TopVia1 to a metal5 island.
 proc draw::plates {name r} {
     variable arrays
-    variable obstacles
     lassign [dict get $arrays $name box] x1 y1 x2 y2
     set bx [expr {$x1 + 1.5}]
     rect metal5 [expr {$bx - 0.5}] [expr {$y1 - 1.7}] [expr {$bx + 0.5}] [expr {$y1 + 0.3}]
@@ -387,8 +391,8 @@ proc draw::plate_strap {x y key} {
 proc draw::trunks {} {
     variable tracks
     variable trunk_pitch
-    variable ports
     variable trunk_slots
+    variable obstacles
     set nets [dict create]
     dict for {key t} $tracks {
         if {[llength [dict get $t xs]] == 0} {
@@ -397,7 +401,6 @@ proc draw::trunks {} {
         }
         dict lappend nets [dict get $t net] $key
     }
-    variable obstacles
     set placed $obstacles
     set trunk_slots [dict create]
     foreach net [lsort [dict keys $nets]] {
@@ -437,6 +440,7 @@ proc draw::trunks {} {
             }
             if {$free} break
         }
+        if {!$free} {error "no free trunk slot for $net"}
         lappend placed [list $x $width $ylo $yhi]
         dict set trunk_slots $net [list $x $ylo $yhi $width]
         rect metal4 [expr {$x - $width / 2.0}] $ylo [expr {$x + $width / 2.0}] $yhi

@@ -1,6 +1,6 @@
 # The switched-capacitor CMFB, drawn from the kit's MOS and MIM generators
 
-# Unit fingers: width and length in um, by group
+# Unit fingers of the schematic's devices: width and length in um, by group
 set logic_l 0.13
 set logic_wp 2
 set logic_wp_first 1

@@ -1,6 +1,7 @@
 # The multi-path OTA, drawn from unit fingers of the kit's MOS generator
 
-# Unit fingers: width and length in um, finger count per device
+# Unit fingers of the schematic's devices: width and length in um, finger count per
+# device. Each width is the schematic's w over its ng, so the units add up to w.
 set pair_w 5
 set pair_l 0.45
 set pair_units 28
@@ -34,6 +35,7 @@ set switch_l 0.13
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout draw.tcl]
+
 # Generated cells go to a folder of their own, which starts empty
 set work [file join $root build layout hubcap_ota]
 file delete -force $work
@@ -107,6 +109,7 @@ foreach {name device units} [list pcasc_7b M7b $pcasc_b_units pcasc_7 M7 $pcasc_
     pcasc_8 M8 $pcasc_units pcasc_8b M8b $pcasc_b_units] {
     draw::array $name $source_w $source_l 1 [lrepeat $units $device]
 }
+
 # Half-length strip vias leave room for the gate via on these short fingers
 foreach name {M12 M13 M14} {
     draw::array switch_$name $switch_w $switch_l 1 [list $name] {viasrc 50 viadrn 50}
