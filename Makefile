@@ -17,7 +17,7 @@ all: build chain
 include rtl/seq.mk
 include layout/layout.mk
 
-build: netlists seq
+build: netlists seq layout
 
 netlists: $(NETLISTS)
 
