@@ -57,11 +57,11 @@ Ibreakn 0 driven dc 0 ac 0 180
 Eservo servo 0 value={v(vcmb) + (v(aoutp) + v(aoutn)) / 2 - v(vocm)}
 Lservo servo vcmfb 1g
 
-* DC paths of the summing nodes, through 100 Mohm and the shift that Cf holds
+* DC paths of the summing nodes, through 10 Mohm and the shift that Cf holds
 Eshift_p shift_p 0 value={v(loadp) - v(vocm) + v(vicm)}
-Rdc_p shift_p sn 100meg noisy=0
+Rdc_p shift_p sn 10meg noisy=0
 Eshift_n shift_n 0 value={v(loadn) - v(vocm) + v(vicm)}
-Rdc_n shift_n sp 100meg noisy=0
+Rdc_n shift_n sp 10meg noisy=0
 .option rshunt=1e10
 
 .save v(level) v(drivep) v(driven) v(aoutp) v(aoutn) v(sp) v(sn) i(Vbreakp) i(Vbreakn)

@@ -53,24 +53,25 @@ Lservo servo drive 1g
 
 * DC paths
 * The summing nodes and the differential output float at DC in SMP and XFER. Each output reaches
-* the opposite summing node through 100 Mohm and a shift of VOCM - VICM, the charge that Cf and C_LS
-* hold, so the operating point is the settled one. The path fades below 2 kHz.
+* the opposite summing node through 10 Mohm and a shift of VOCM - VICM, the charge that Cf and C_LS
+* hold, so the operating point is the settled one. The path fades above 5 kHz and still carries
+* the nA of gate and junction leakage of the summing nodes.
 * rshunt gives the remaining floating plates (CMFB sharing capacitors, T/H hold) a DC path;
 * 10 Gohm draws 0.1 nA at 1 V, and with 1e12 the SMP operating point needed ngspice's
 * transient fallback at the 0 C corners.
 Eshift_p shift_p 0 value={v(aoutp) - v(vocm) + v(vicm) + 0.1 * (v(x_cds.trim) - v(park))}
-Rdc_p shift_p sn 100meg noisy=0
+Rdc_p shift_p sn 10meg noisy=0
 Eshift_n shift_n 0 value={v(aoutn) - v(vocm) + v(vicm) + 0.1 * (v(x_cds.trim) - v(park))}
-Rdc_n shift_n sp 100meg noisy=0
+Rdc_n shift_n sp 10meg noisy=0
 * In LSH the load nodes float at DC too. At d = 0 the estimate sits at VOCM, so Y settles on O.
-Rdc_loadp aoutp loadp 100meg noisy=0
-Rdc_loadn aoutn loadn 100meg noisy=0
+Rdc_loadp aoutp loadp 10meg noisy=0
+Rdc_loadn aoutn loadn 10meg noisy=0
 * The input common-mode loop closes through the trim capacitors only by charge, so at DC the
 * shift paths also carry a tenth of the trim node's move from its RST park level (Vpark, set
 * from the RST operating point), about the share of C_trim in the summing node, and the hold
-* node of its reference follows VICM through 100 Mohm, as sampled in RST.
+* node of its reference follows VICM through 10 Mohm, as sampled in RST.
 Vpark park 0 0.45
-Rdc_hold vicm x_cds.hold 100meg noisy=0
+Rdc_hold vicm x_cds.hold 10meg noisy=0
 .option rshunt=1e10
 
 .save v(level) v(drive) v(load) v(aoutp) v(aoutn) v(sp) v(sn) i(Vbreak) v(x_cds.trim)

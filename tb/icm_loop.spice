@@ -48,24 +48,25 @@ Eservo servo 0 value={v(vcmb) + (v(aoutp) + v(aoutn)) / 2 - v(vocm)}
 Lservo servo vcmfb 1g
 
 * DC paths
-* Each load node reaches the opposite summing node through 100 Mohm and the shift that Cf and
+* Each load node reaches the opposite summing node through 10 Mohm and the shift that Cf and
 * C_LS hold, less half the held output (Vhalf, zero outside XFER). In LSH the load nodes reach O
-* through 100 Mohm and the charge of C_CLS. rshunt gives the other floating plates a path.
+* through 10 Mohm and the charge of C_CLS. rshunt gives the other floating plates a path.
 * The input common-mode loop closes through the trim capacitors only by charge, so at DC the
 * shift paths also carry a tenth of the trim node's move from its RST park level (Vpark, set
 * from the RST operating point), about the share of C_trim in the summing node, and the hold
-* node of its reference follows VICM through 100 Mohm, as sampled in RST.
+* node of its reference follows VICM through 10 Mohm, as sampled in RST. The DC path reads the
+* trim node on the load side of the break, so that both paths are opened together.
 Vhalf half 0 0
 Vpark park 0 0.45
-Rdc_hold vicm x_cds.hold 100meg noisy=0
-Eshift_p shift_p 0 value={v(loadp) - v(vocm) - v(half) + v(vicm) + 0.1 * (v(x_cds.trim) - v(park))}
-Rdc_p shift_p sn 100meg noisy=0
-Eshift_n shift_n 0 value={v(loadn) - v(vocm) + v(half) + v(vicm) + 0.1 * (v(x_cds.trim) - v(park))}
-Rdc_n shift_n sp 100meg noisy=0
+Rdc_hold vicm x_cds.hold 10meg noisy=0
+Eshift_p shift_p 0 value={v(loadp) - v(vocm) - v(half) + v(vicm) + 0.1 * (v(x_cds.trim_load) - v(park))}
+Rdc_p shift_p sn 10meg noisy=0
+Eshift_n shift_n 0 value={v(loadn) - v(vocm) + v(half) + v(vicm) + 0.1 * (v(x_cds.trim_load) - v(park))}
+Rdc_n shift_n sp 10meg noisy=0
 Eload_p level_p 0 value={v(aoutp) + v(half)}
-Rdc_loadp level_p loadp 100meg noisy=0
+Rdc_loadp level_p loadp 10meg noisy=0
 Eload_n level_n 0 value={v(aoutn) - v(half)}
-Rdc_loadn level_n loadn 100meg noisy=0
+Rdc_loadn level_n loadn 10meg noisy=0
 .option rshunt=1e10
 
 .control

@@ -61,27 +61,27 @@ Eservo servo 0 value={v(vcmb) + (v(aoutp) + v(aoutn)) / 2 - v(vocm)}
 Lservo servo vcmfb 1g
 
 * DC paths
-* Each load node reaches the opposite summing node through 100 Mohm and a shift of VOCM - VICM,
+* Each load node reaches the opposite summing node through 10 Mohm and a shift of VOCM - VICM,
 * the charge that Cf and C_LS hold, less half the held output, so the operating point is the
-* settled one. In LSH the load nodes float as well and reach O through 100 Mohm, shifted by half
+* settled one. In LSH the load nodes float as well and reach O through 10 Mohm, shifted by half
 * the held output, the charge of C_CLS. Vhalf is that half, zero outside LSH. The paths fade below
-* 2 kHz and make no noise. rshunt gives the remaining floating plates a DC path; 10 Gohm draws
+* 5 kHz and make no noise. rshunt gives the remaining floating plates a DC path; 10 Gohm draws
 * 0.1 nA at 1 V, and with 1e12 the SMP operating point needed ngspice's transient fallback.
 Vhalf half 0 0
 Eshift_p shift_p 0 value={v(loadp) - v(vocm) - v(half) + v(vicm) + 0.1 * (v(x_cds.trim) - v(park))}
-Rdc_p shift_p sn 100meg noisy=0
+Rdc_p shift_p sn 10meg noisy=0
 Eshift_n shift_n 0 value={v(loadn) - v(vocm) + v(half) + v(vicm) + 0.1 * (v(x_cds.trim) - v(park))}
-Rdc_n shift_n sp 100meg noisy=0
+Rdc_n shift_n sp 10meg noisy=0
 Eload_p level_p 0 value={v(aoutp) + v(half)}
-Rdc_loadp level_p loadp 100meg noisy=0
+Rdc_loadp level_p loadp 10meg noisy=0
 Eload_n level_n 0 value={v(aoutn) - v(half)}
-Rdc_loadn level_n loadn 100meg noisy=0
+Rdc_loadn level_n loadn 10meg noisy=0
 * The input common-mode loop closes through the trim capacitors only by charge, so at DC the
 * shift paths also carry a tenth of the trim node's move from its RST park level (Vpark, set
 * from the RST operating point), about the share of C_trim in the summing node, and the hold
-* node of its reference follows VICM through 100 Mohm, as sampled in RST.
+* node of its reference follows VICM through 10 Mohm, as sampled in RST.
 Vpark park 0 0.45
-Rdc_hold vicm x_cds.hold 100meg noisy=0
+Rdc_hold vicm x_cds.hold 10meg noisy=0
 .option rshunt=1e10
 
 * charge kept on S when SMP falls, as the output error it causes in XFER
