@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/hubcap.toml
 CORNER ?= tt_27C_1v20
 
-.PHONY: all build netlists schematics seq chain check test clean
+.PHONY: all build netlists schematics seq chain check test crossings mismatch clean
 
 all: build chain
 
@@ -34,6 +34,15 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 chain: build
 	signoff sim $(CONFIG) chain --corner $(CORNER)
+
+# Block benches and the chain at the corner crossings, outside CI; the table lands in doc/
+crossings: build
+	signoff sim tb/crossings.toml chain loop cm_loop icm_loop ota_dc slew th -j 4 --samples 0 --out build/crossings; \
+	  status=$$?; python3 scripts/crossings_table.py build/crossings/spec/table.md && exit $$status
+
+# The chain at typical with 10 fixed-seed mismatch samples, outside CI
+mismatch: build
+	signoff sim tb/mismatch.toml chain -j 4 --samples 10 --out build/mismatch
 
 check: build
 	signoff run $(CONFIG)

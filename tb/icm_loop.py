@@ -51,10 +51,25 @@ def figures(log):
     for line in log.splitlines():
         match = FIGURE.match(line.strip())
         if match:
-            found[match.group(1)] = float(match.group(2))
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                fail(f"unreadable figure: {line.strip()}")
     if "pm_deg" not in found:
         fail("no phase margin in the ngspice output")
     return found
+
+
+def worst(runs):
+    """The least of each margin over the positions' runs."""
+    keys = ("pm_deg", "pm_smp_deg", "pm_estimate_deg", "pm_shift_deg")
+    least = {}
+    for key in keys:
+        values = [run[key] for run in runs if key in run]
+        if len(values) != len(runs) or not values:
+            fail(f"{key} missing")
+        least[key] = min(values)
+    return least
 
 
 def main():
@@ -72,7 +87,7 @@ def main():
     shutil.copy(kit, folder / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2")
 
-    worst = {}
+    runs = []
     for name, position in POSITIONS.items():
         deck = [body[0], f".include {header}", f".include {cells}", f".param position_d = {position:g}"]
         deck += [line.replace(".include ", f".include {root}/", 1) if line.startswith(".include ") else line
@@ -84,14 +99,10 @@ def main():
         (folder / f"icm_loop_{name}.log").write_text(run.stdout + run.stderr)
         if run.returncode != 0:
             fail(f"ngspice failed at {name}, see {folder}/icm_loop_{name}.log")
-        for key, value in figures(run.stdout).items():
-            worst[key] = min(value, worst.get(key, value))
-        print(f"{name}: " + ", ".join(f"{key} {value:.2f}" for key, value in figures(run.stdout).items()))
-    for key in ("pm_deg", "pm_smp_deg", "pm_estimate_deg", "pm_shift_deg"):
-        if key not in worst:
-            fail(f"{key} missing")
-        print(f"{key} = {worst[key]:.4g}")
-
+        runs.append(figures(run.stdout))
+        print(f"{name}: " + ", ".join(f"{key} {value:.2f}" for key, value in runs[-1].items()))
+    for key, value in worst(runs).items():
+        print(f"{key} = {value:.4g}")
 
 if __name__ == "__main__":
     main()

@@ -1,0 +1,75 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("icm_loop", ROOT / "tb" / "icm_loop.py")
+icm_loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(icm_loop)
+
+CELLS = (ROOT / "tests" / "cases" / "icm_cells.spice").read_text()
+
+
+def subckt(text, name):
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    end = next(i for i in range(start, len(lines)) if lines[i].startswith(".ends"))
+    return lines[start:end + 1]
+
+
+def test_trim_capacitors_move_to_the_load_side():
+    cds = subckt(icm_loop.open_loop(CELLS), "hubcap_cds")
+    assert "XC32 SP trim_load cap_cmim w=18.26e-6 l=18.26e-6 m=1" in cds
+    assert "XC33 SN trim_load cap_cmim w=18.26e-6 l=18.26e-6 m=1" in cds
+    assert "Vicm_break trim_load trim dc 0 ac 0" in cds
+    assert "Iicm_break 0 trim dc 0 ac 0" in cds
+
+
+def test_driver_side_keeps_the_amplifier_and_miller_capacitor():
+    cds = subckt(icm_loop.open_loop(CELLS), "hubcap_cds")
+    assert any(line.startswith("XM60 trim ") for line in cds)
+    assert any(line.startswith("XC30 loop_first trim ") for line in cds)
+    assert any(line.startswith("XC34 trim ") for line in cds)
+
+
+def test_other_cells_untouched():
+    assert subckt(icm_loop.open_loop(CELLS), "hubcap_th") == subckt(CELLS, "hubcap_th")
+
+
+def test_one_trim_capacitor_missing_fails():
+    cut = CELLS.replace("XC33 SN trim cap_cmim w=18.26e-6 l=18.26e-6 m=1\n", "")
+    with pytest.raises(SystemExit):
+        icm_loop.open_loop(cut)
+
+
+def test_no_cds_fails():
+    with pytest.raises(SystemExit):
+        icm_loop.open_loop("\n".join(subckt(CELLS, "hubcap_th")))
+
+
+def test_figures_read_and_worst_taken():
+    log = "smp: loop gain\npm_deg = 71.5\npm_smp_deg = 80\npm_estimate_deg = 71.5\npm_shift_deg = 75\n"
+    assert icm_loop.figures(log) == {"pm_deg": 71.5, "pm_smp_deg": 80.0, "pm_estimate_deg": 71.5, "pm_shift_deg": 75.0}
+
+
+def test_garbled_output_fails():
+    with pytest.raises(SystemExit):
+        icm_loop.figures("pm_deg = nothing\n")
+    with pytest.raises(SystemExit):
+        icm_loop.figures("icm_loop: no crossover in smp\n")
+
+
+def test_worst_is_the_least_in_either_order():
+    low = {"pm_deg": 60.0, "pm_smp_deg": 70.0, "pm_estimate_deg": 60.0, "pm_shift_deg": 65.0}
+    high = {"pm_deg": 62.0, "pm_smp_deg": 66.0, "pm_estimate_deg": 72.0, "pm_shift_deg": 62.0}
+    expected = {"pm_deg": 60.0, "pm_smp_deg": 66.0, "pm_estimate_deg": 60.0, "pm_shift_deg": 62.0}
+    assert icm_loop.worst([low, high]) == expected
+    assert icm_loop.worst([high, low]) == expected
+
+
+def test_a_run_without_a_margin_fails():
+    partial = {"pm_deg": 60.0, "pm_smp_deg": 70.0, "pm_estimate_deg": 60.0}
+    full = {"pm_deg": 62.0, "pm_smp_deg": 66.0, "pm_estimate_deg": 72.0, "pm_shift_deg": 62.0}
+    with pytest.raises(SystemExit):
+        icm_loop.worst([full, partial])

@@ -107,3 +107,36 @@ The planted fault that makes the cross-coupled pair strong (n = 3) stopped faili
 ## Goals on bench figures never ran
 
 The first goals of the second reading bounded chain.summing_shift_mv, chain.ready_unsettled and th.tau_ns directly. A goal reads only the run's row figures, so all three failed with "this run measured no figure", and the th bench was not run at all because no row used it. Each case now has a stretch row of its own that measures it at every corner, and the goal bounds that row's figure (spec.summing_shift, spec.ready_unsettled, spec.th_pole); the bounds are the same as before. The output-stack headroom rule got a stretch row too, so that the ota_dc bench runs in CI.
+
+## Level shifting: operating point of the chain at ss_0C_1v08
+
+With C_CLS and its switches in the CDS network, the chain's first operating point at ss_0C_1v08 failed outright: gmin stepping, source stepping and the transient start all gave up, where the first cut had still reached a point through the transient start. The chain starts in power-down, where the summing nodes, the Cf far plates and the T/H hold plates float by design. The chain and slew benches now ramp the supply from zero in 20 ns with EN low, as at power-on, so the first point is the trivial one at zero supply and every node then follows its own charge. The first frame comes 200 ns later, so the ramp costs nothing. The bottom plates of C_O are switched to VSS outside XFER rather than only during CFV, so that they do not float either.
+
+## Slew with level shifting
+
+The first cut with level shifting gave 56 V/us at tt_27C_1v20 on the slew bench. In the estimate phase the OTA drives the T/H (2 pF hold and the 1.5 pF next stage behind its switch), Cf in series with the summing node, C_CLS to VOCM, the CMFB and the wiring, about 6 pF a side, and the input pair is only partly steered by the 0.13 V step at the summing nodes, so the slope is set partly by slewing and partly by the loop's bandwidth. Three changes, each run at tt_27C_1v20 and ss_0C_1v08 on the slew bench, raised it: every OTA branch scaled by 1.25 at the same current density (tail 360 uA, 66.5 V/us at tt), C_CLS cut from 1.0 to 0.5 pF (72.7 V/us), and the T/H hold capacitor cut from 2 to 1 pF. The last one was kept out of the first plan because the hold capacitor band-limits the OTA's noise in the transfer, but with level shifting the output noise stood at 312 uV at ff_85C_1v32 with 2 pF, so there is room for it. The slow corners stay below the row while the bias still follows the beta multiplier's current (45 V/us at ss_0C_1v08 with 2 pF).
+
+## Input common-mode loop railed in the held-phase benches
+
+In the loop, cm_loop and noise benches the input common-mode loop sat at a rail in SMP and XFER. Its reference node is sampled on a capacitor in RST and floats afterwards, so the 10 Gohm shunt pulled it to ground at DC, and the trim capacitors close the loop only by charge, so at DC the loop was open. Its noise term read 3.5 uV instead of 37 uV at tt_27C_1v20. The benches now give the reference node a 10 Mohm path to VICM, add a tenth of the trim node's move from its RST park level to the summing nodes' DC paths (about the share of C_trim in the summing node), and check that the trim node is inside the rails in every operating point.
+
+## Summing-node leakage with the extracted OTA
+
+Once the OTA was extracted, the operating point of SMP in the loop bench put the summing nodes 130 mV below the level of their DC path and the trim node at the rail. About 1.3 nA of gate and junction leakage flowed from the summing nodes, which a 100 Mohm path cannot carry. The DC paths of the held-phase benches are now 10 Mohm; with the summing nodes' 4.5 pF they still fade above about 4 kHz, far below every crossover and inside the CDS weight of the noise bench.
+
+## Loop gain of the input common-mode loop read low
+
+The first icm_loop runs gave a loop gain of -10 dB at 1 kHz rising to 34 dB at 100 kHz. The bench's DC path from the trim node to the summing nodes read the trim node on the driver side of the break, so it stayed closed while the capacitive path was opened, and at low frequency the measurement saw the loop through that path alone. The DC path now reads the load side of the break, and the loop gain is 37.5 dB at 1 kHz with a crossover of 6 to 7.5 MHz.
+
+## Layout patterns and the scaled OTA
+
+The layout script places each input pair in two rows, the second the mirror of the first, so each pair needs an even unit count, and only one couple of the interdigitated mirror row may have an odd finger count. Scaling the OTA by 1.25 gave 34 and 17 pair units and 10, 5 and 5 mirror fingers, which the script refused. The pairs are 32 and 16 units of 5 um, and the mirrors keep 8, 4 and 4 fingers of 4.375 um.
+
+## Drawing the OTA and CMFB
+
+Four faults were met while the layout script took shape, each found by the kit's DRC deck, LVS or the extracted netlist.
+
+1. Magic's `load -force` read the previous run's cells from the build folder, so every device appeared twice. Each script now empties its own build folder first.
+2. The kit's MOS generator with `botc 0` and a guard ring puts the ring's implant too close to the gate (pSD.i, pSD.j). The script uses `botc 1 viagate 0` and draws the gate pad metal and via itself.
+3. On short fingers the gate via sat too close to the Metal2 of the source and drain strips. The strip vias now cover 80% of the finger (50% at 1 um), and at 0.5 um the script places its own via below the middle.
+4. The generator turns every other finger, and with one dummy at each end of the pair rows the drains of M1 and M2 faced each other, which put 55 fF between the fold nodes. Two dummies at each end let each drain face its own device, and the coupling fell to 2.3 fF (loop phase margin at ff_85C_1v32 from 62.0 to 63.5 degrees, scratch runs on the extracted OTA before its rescale).
