@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Held samples of the chain bench, against the ideal charge transfer."""
 
+import argparse
 import os
 import sys
 
@@ -8,9 +9,18 @@ import numpy as np
 
 FULL_SCALE = 0.6
 CYCLE = 25e-9
+FRAME = 16 * CYCLE
 UNIT_PF = 0.125
 SETTLE_FRACTION = 1e-3
 COLUMNS = ("time", "vout", "v(rdy)", "v(trk)", "v(en)", "rotor", "v(pos)", "cf_column", "scm")
+
+# position of every held sample that the chain bench drives, in sensor units (4 is +FS)
+SWEEP = (4, 4, 4, 4, 0, 2, 3, 4)
+
+# The output is read in the hold before XFER falls at cycle 15 and releases Cf. The reference for
+# the rotor step and the summing nodes is cycle 7.5, after CFV opens and before XFER and EXC rise.
+READ_DELAY = 0.6 * CYCLE
+REFERENCE_LEAD = 6.5 * CYCLE
 
 
 class ChainDataError(Exception):
@@ -35,6 +45,8 @@ def read_waves(path):
         raise ChainDataError(f"{path} is short or ragged")
     if not np.all(np.isfinite(table)):
         raise ChainDataError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(table[:, header.index("time")]) < 0):
+        raise ChainDataError(f"{path} has time running backwards")
     return {name: table[:, header.index(name)] for name in COLUMNS}
 
 
@@ -55,8 +67,8 @@ def held_samples(waves):
     vdd = np.max(waves["v(en)"])
     samples = []
     for hold in crossings(time, waves["v(trk)"], vdd / 2, rising=False):
-        read = hold + 0.6 * CYCLE
-        before = hold - 6.5 * CYCLE
+        read = hold + READ_DELAY
+        before = hold - REFERENCE_LEAD
         if read > time[-1] or before < time[0]:
             continue
         at = lambda name, when: float(np.interp(when, time, waves[name]))
@@ -74,44 +86,74 @@ def held_samples(waves):
     return samples
 
 
+def error_pct(sample):
+    return abs(sample["held"] - sample["ideal"]) / FULL_SCALE * 100
+
+
+def check_frames(samples, positions):
+    found = tuple(sample["position"] for sample in samples)
+    if found != tuple(positions):
+        raise ChainDataError(f"held samples at positions {found}, expected {tuple(positions)}")
+    holds = np.array([sample["hold"] for sample in samples])
+    if np.any(np.abs(np.diff(holds) - FRAME) > CYCLE / 4):
+        raise ChainDataError("held samples are not one frame apart")
+
+
+def enable_edge(waves, first_hold):
+    rising = crossings(waves["time"], waves["v(en)"], np.max(waves["v(en)"]) / 2, rising=True)
+    rising = rising[rising < first_hold]
+    if len(rising) == 0:
+        raise ChainDataError("no enable edge before the first held sample")
+    return rising[-1]
+
+
 def figures(waves):
     samples = held_samples(waves)
-    enable = crossings(waves["time"], waves["v(en)"], np.max(waves["v(en)"]) / 2, rising=True)
+    check_frames(samples, SWEEP)
+    enable = enable_edge(waves, samples[0]["hold"])
     ready = [index for index, sample in enumerate(samples) if sample["ready"]]
-    if len(enable) == 0 or not ready:
-        raise ChainDataError("no enable edge or no ready sample")
+    if not ready:
+        raise ChainDataError("no ready sample")
 
-    # settling on the first run of equal positions that holds a ready sample
-    first = ready[0]
-    group = [first]
-    while group[-1] + 1 < len(samples) and samples[group[-1] + 1]["position"] == samples[first]["position"]:
-        group.append(group[-1] + 1)
-    if len(group) < 2:
-        raise ChainDataError("the first ready sample has no later sample at the same position")
-    final = samples[group[-1]]["held"]
-    settled = [index for index in group
-               if all(abs(samples[later]["held"] - final) <= SETTLE_FRACTION * abs(final)
-                      for later in group if later >= index)]
-    settle_us = (samples[settled[0]]["hold"] - enable[0]) * 1e6
-    ready_unsettled = settled[0] - group[0]
+    # settling from the first ready sample, against the last +FS sample of the run
+    full = [index for index in range(ready[0], len(samples)) if samples[index]["position"] == 4]
+    if not full or full[0] != ready[0]:
+        raise ChainDataError("the first ready sample is not at +FS")
+    final = samples[full[-1]]["held"]
+    band = SETTLE_FRACTION * abs(final)
+    settled = next(index for index in full
+                   if all(abs(samples[later]["held"] - final) <= band for later in full if later >= index))
+    settle_us = (samples[settled]["hold"] - enable) * 1e6
+    ready_unsettled = sum(1 for index in ready if index < settled)
 
-    errors = [abs(samples[index]["held"] - samples[index]["ideal"]) / FULL_SCALE * 100 for index in ready]
-    full = [error for index, error in zip(ready, errors) if samples[index]["position"] in (0, 4)]
-    if not full:
-        raise ChainDataError("no ready sample at full scale")
+    errors = [error_pct(samples[index]) for index in ready]
+    at_full_scale = [error for index, error in zip(ready, errors) if samples[index]["position"] in (0, 4)]
     return {
         "settle_us": settle_us,
-        "transfer_error_pct": max(full),
+        "transfer_error_pct": max(at_full_scale),
         "function_error_pct": max(errors),
         "ready_unsettled": ready_unsettled,
         "summing_shift_mv": max(abs(samples[index]["shift"]) for index in ready) * 1e3,
     }, samples
 
 
-def main():
+def first_frame(waves):
+    """Held-sample error of a run that converts one frame at +FS."""
+    samples = held_samples(waves)
+    check_frames(samples, (4,))
+    return {"held_error_pct": error_pct(samples[0])}, samples
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waves", nargs="?", default="chain.dat")
+    parser.add_argument("--first-frame", action="store_true",
+                        help="judge the single +FS frame of the power bench")
+    options = parser.parse_args(arguments)
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    judge = first_frame if options.first_frame else figures
     try:
-        result, samples = figures(read_waves(os.path.join(folder, "chain.dat")))
+        result, samples = judge(read_waves(os.path.join(folder, options.waves)))
     except ChainDataError as error:
         print(f"chain_post: {error}", file=sys.stderr)
         return 1
