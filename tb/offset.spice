@@ -42,11 +42,19 @@ Cloadn outn 0 1.5p
 .control
 set num_threads=1
 
-* three frames, the last sample held from 1.80 us
-tran 0.1n 1.85u
+* A failed operating point stops the run: the transient start that ngspice falls back to
+* by default would hide it.
+optran 1 1 1 0 1n 0
+
+* three frames, the last sample held from 1.80 us and read before XFER releases Cf at 1.825 us
+tran 0.1n 1.82u
+if length(time) < 10
+  echo "offset: transient did not run"
+  quit 1
+end
 let vout = v(outp) - v(outn)
 let held = -10
-meas tran held find vout at=1.845u
+meas tran held find vout at=1.815u
 if held < -9
   echo "offset: held sample not measured"
   quit 1
