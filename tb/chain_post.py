@@ -22,15 +22,18 @@ SWEEP = (4, 4, 4, 4, 0, 2, 3, 4)
 READ_DELAY = 0.6 * CYCLE
 REFERENCE_LEAD = 6.5 * CYCLE
 
+# the power bench probes TRK inside hubcap_top
+POWER_NAMES = {"v(x_top.trk)": "v(trk)"}
+
 
 class ChainDataError(Exception):
     pass
 
 
-def read_waves(path):
+def read_waves(path, names=None):
     try:
         with open(path) as handle:
-            header = handle.readline().split()
+            header = [(names or {}).get(name, name) for name in handle.readline().split()]
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise ChainDataError(f"cannot read {path}: {error}")
@@ -151,9 +154,9 @@ def main(arguments=None):
                         help="judge the single +FS frame of the power bench")
     options = parser.parse_args(arguments)
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    judge = first_frame if options.first_frame else figures
+    judge, names = (first_frame, POWER_NAMES) if options.first_frame else (figures, None)
     try:
-        result, samples = judge(read_waves(os.path.join(folder, options.waves)))
+        result, samples = judge(read_waves(os.path.join(folder, options.waves), names))
     except ChainDataError as error:
         print(f"chain_post: {error}", file=sys.stderr)
         return 1

@@ -88,9 +88,9 @@ def thinned(waves, until=None):
     return table
 
 
-def write(path, table):
+def write(path, table, columns=COLUMNS):
     with open(path, "w") as handle:
-        handle.write(" ".join(COLUMNS) + "\n")
+        handle.write(" ".join(columns) + "\n")
         np.savetxt(handle, table, fmt="%.9e")
 
 
@@ -107,8 +107,10 @@ def write_cases(folder=CASES):
     renamed = [lines[0].replace("v(trk)", "v(track)")] + lines[1:]
     (folder / "chain_renamed.dat").write_text("\n".join(renamed) + "\n")
 
+    # the power bench names TRK by its node inside hubcap_top
     frame = synthetic((4,), [ideal(4) - 0.0018], ready_from=99)
-    write(folder / "power_frame.dat", thinned(frame))
+    power_columns = [name.replace("v(trk)", "v(x_top.trk)") for name in COLUMNS]
+    write(folder / "power_frame.dat", thinned(frame), power_columns)
 
 
 if __name__ == "__main__":

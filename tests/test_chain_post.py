@@ -208,10 +208,16 @@ def test_main_fails_on_a_cut_file(monkeypatch, capsys):
 
 # first frame of the power bench
 
-def test_first_frame_error():
-    result, samples = chain_post.first_frame(chain_post.read_waves(CASES / "power_frame.dat"))
+def test_first_frame_error(monkeypatch, capsys):
+    waves = chain_post.read_waves(CASES / "power_frame.dat", chain_post.POWER_NAMES)
+    result, samples = chain_post.first_frame(waves)
     assert len(samples) == 1
     assert result["held_error_pct"] == pytest.approx(0.3, rel=1e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    assert chain_post.main(["--first-frame", "power_frame.dat"]) == 0
+    assert "held_error_pct = 0.3" in capsys.readouterr().out
+    with pytest.raises(chain_post.ChainDataError):
+        chain_post.read_waves(CASES / "power_frame.dat")
 
 
 def test_first_frame_needs_one_full_scale_frame(tmp_path):
