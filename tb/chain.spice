@@ -33,10 +33,15 @@ Vcf_ramp cf_copy 0 pwl(0 0 10u 10)
 Xcf_copy cf_copy 0 cap_cmim w=25.8u l=25.8u
 
 .save v(outp) v(outn) v(rdy) v(trk) v(en) v(x_sensor.rotor) v(pos) i(Vcf_ramp) v(x_core.sp) v(x_core.sn)
++ v(x_core.aoutp) v(x_core.aoutn)
 
 .control
 set num_threads=1
-tran 0.2n 4.03u
+* Each clock edge rings the 1 nH supply wire at about 7 GHz, and at the default truncation
+* tolerance those rings set most time steps. trtol=100 with 2 ns steps moved no held sample by
+* more than 10 uV against the default in a scratch run at tt_27C_1v20, at a third of the time.
+option trtol=100
+tran 2n 4.03u
 if length(time) < 10
   quit 1
 end
@@ -51,5 +56,16 @@ set wr_vecnames
 wrdata chain.dat vout v(rdy) v(trk) v(en) rotor v(pos) cf_column scm
 let cf_pf = cf_value * 1e12
 echo "cf_pf = $&cf_pf"
+
+* OTA output at the end of the last level shift, at +FS: what the estimate left, over k
+let ota_out = v(x_core.aoutp) - v(x_core.aoutn)
+let ota_level = -10
+meas tran ota_level find ota_out at=4u
+if ota_level < -9
+  echo "chain: OTA output level not measured"
+  quit 1
+end
+let ota_level_mv = ota_level * 1e3
+echo "ota_level_mv = $&ota_level_mv"
 .endc
 .end

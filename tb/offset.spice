@@ -25,13 +25,15 @@ Vfar far_source far_start pulse(0 {vdd} 650n 0.5n 0.5n 174.5n 400n)
 Rfar far_source cfv 50
 Vtransfer transfer_source 0 pulse(0 {vdd} 850n 0.5n 0.5n 174.5n 400n)
 Rtransfer transfer_source xfer 50
+Vshift shift_source 0 pulse(0 {vdd} 925n 0.5n 0.5n 99.5n 400n)
+Rshift shift_source lsh 50
 Vtrack track_source 0 pulse(0 {vdd} 850n 0.5n 0.5n 149.5n 400n)
 Rtrack track_source trk 50
 Vexcite excite_source 0 pulse(0 {vdd} 850n 0.5n 0.5n 199.5n 400n)
 Rexcite excite_source exc 50
 
 * chain with the sensor at rest and the next stage as load
-x_core vdd 0 senp senn rot outp outn pd_b init rst smp cfv xfer trk exc hubcap_core
+x_core vdd 0 senp senn rot outp outn pd_b init rst smp cfv xfer lsh trk exc hubcap_core
 x_sensor rot senp senn position 0 hubcap_sensor
 Vposition position 0 2
 Cloadp outp 0 1.5p
