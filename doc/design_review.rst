@@ -98,3 +98,126 @@ Second reading
      - serious
      - RDY is held low in the first two frames after each enable, and the settling time is taken at the first sample that RDY marks.
      - ``chain`` at every corner: ``settle_us``, and ``ready_unsettled`` in the project's row of that name and its goal. The sequencer bench's check of it comes later and is listed.
+
+Review at the first landing
+---------------------------
+
+The first chain, with all five blocks as transistors and the sequencer's RTL in d_cosim, was read as netlists, benches and waveforms, with scratch runs of its own benches. The architecture changed after it (correlated level shifting, a constant-current bias, C_O switched out of the transfer), and the changed plan was read once more (P1 to P4 below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - F1
+     - Held samples 0.37 to 1.60% FS off against 0.5%, 90 to 97% of it static: the loop gain fell from 45 dB at the centre to 26 dB at the peak, where the output cascodes leave saturation.
+     - blocking
+     - Correlated level shifting. C_CLS (0.5 pF a side) sits between the OTA output O and the load node Y, with a join switch (half-size dummy on its Y side) and two bottom-plate switches a side, and a new sequencer phase LSH in cycles 11 to 14. The CDS block makes the estimate phase as the break-before-make complement of LSH. The OTA ends each transfer near VOCM, and the estimate's error is divided by 1 + k A beta.
+     - ``chain`` (``transfer_error_pct``, ``ota_level_mv``) at every corner on the extracted OTA, ``loop`` in SMP, the estimate and LSH, and ``make crossings``.
+   * - F2
+     - ngspice opens a ``sw`` switch in .ac and .noise, so the loop, cm_loop and noise benches simulated 0.75 pF stators.
+     - blocking
+     - The held-phase benches use ``hubcap_sensor_fixed``, fixed capacitors for each position, and the noise bench runs d = 0 and +-FS and takes the worst.
+     - ``noise`` (``out_noise_zero_uv``, ``out_noise_plus_uv``, ``out_noise_minus_uv``), ``loop``, ``cm_loop``, ``icm_loop`` at every corner.
+   * - F3
+     - The bias was a beta multiplier, whose output-branch current spread from 50 to 114 uA over the corners.
+     - serious
+     - A constant-current reference whose resistor's temperature coefficient cancels the mobility's, with every branch current held within +-15% of typical.
+     - ``bias`` bench at every corner, in the project's row ``bias_tail`` and its goal.
+   * - F4
+     - 37 V/us at ss_0C_1v08: about 150 uA a side into 6.9 pF, and the bench's 20 to 80% window fell on the T/H's charge-sharing jump at TRK.
+     - serious
+     - C_O is switched out for the transfer, C_CLS is 0.5 pF and the T/H hold capacitor 1 pF, the OTA is scaled to a 360 uA tail, and the bias no longer falls at the slow corners. The slew bench reads the part of the step that the OTA drives, from zero to +FS, and stops unless the held -FS and +FS are within 10% of the ideal transfer.
+     - ``slew`` at every corner on the extracted OTA.
+   * - F5
+     - The input common-mode loop had no stability row and its noise was not counted.
+     - serious
+     - Its own bench, which opens the loop at the trim node, with a project row of at least 55 degrees; its noise is a printed term of the noise bench. Its loop gain is 37.5 dB, and most of the summing-node move that the chain reports is the VOCM switch's kick at the start of cycle 7, which the loop is still removing at the reference instant (P4).
+     - ``icm_loop`` at every corner (project row ``icm_phase_margin`` and its goal), ``noise`` (``icm_loop_uv``), ``chain`` (``summing_shift_mv``, listed).
+   * - F6
+     - settle_us compared the first RDY sample with the next frame only, so it equalled the first RDY time by construction.
+     - serious
+     - Settling is judged against the last +FS sample of the run, and every later +FS sample must stay within 0.1%.
+     - Tests of the chain post script (a 0.4% FS tail decaying with 2 us gives 3.805 us), ``chain``.
+   * - F7
+     - The start-up bench ran without the CMFB and bias loads, and called the load latched only above 100 mV, while a latched load can sit at 86 mV.
+     - serious
+     - The bench runs hubcap_core from zero state with every bias line loaded, and calls the load latched above a threshold set between the healthy and the latched split, in the nominal and the 30 mismatch runs.
+     - ``startup`` at every corner and with 30 mismatch samples (``latched``, ``split_mv``); the planted fault ``cross_coupled_strong``.
+   * - F8
+     - chain_post passed a chain.dat cut at 2.7 us, and its tests passed with the read instant moved.
+     - serious
+     - Every held sample of the sweep is required in order and one frame apart. The synthetic waves slope during tracking and step at the TRK fall, so a read instant or reference moved by a cycle fails a test.
+     - Tests of the chain post script (cut, garbled and renamed files in ``tests/cases``).
+   * - F9
+     - Power-down was measured only from a DC point with EN low from time zero.
+     - serious
+     - The pdown bench converts two frames, drops EN with CLK running and averages a late window whose two halves must agree within 1%.
+     - ``pdown`` at ff_85C_1v32.
+   * - F10
+     - The gate-level sequencer never ran a conversion that was judged.
+     - minor
+     - The power bench, cut to one frame after the start count, judges its held sample with the chain post script.
+     - ``power`` (project row ``gate_level_transfer``).
+   * - F11
+     - The top level had no wire loads between blocks.
+     - minor
+     - ``hubcap_wires`` in spice/hubcap_top.spice loads the OTA outputs, the load nodes, VBP, VICM, VOCM and the phase lines; the OTA and CMFB carry their extracted wiring.
+     - ``chain``, ``loop`` and every bench that builds hubcap_core.
+   * - F12
+     - A 50 ohm rppd joins SENP to SP because xschem cannot join two ports on one net.
+     - minor
+     - Accepted as the stator wire's stand-in, said so beside it in the CDS sheet.
+     - Netlist read.
+   * - F13
+     - The offset row printed sigma only.
+     - minor
+     - Mean and 3 sigma rows beside the sigma row, on the same 30 samples.
+     - ``offset`` (project rows ``offset_mean`` and ``offset_3sigma``).
+   * - F14
+     - The schematics are typed out as grids of labelled devices, hard to read as circuits.
+     - minor
+     - Allowed with the writer committed beside them; drawing the sheets in signal order is not done yet.
+     - Read.
+   * - F15
+     - The design notes gave the pMOS cascodes L = 0.8 um while the netlist has 0.4 um.
+     - minor
+     - The notes and the device table follow the netlist (sizes in scripts/schematic/sizes.py).
+     - Read.
+
+Second reading of the revised plan
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - P1
+     - The level shift divides the estimate's error by 1 + k A beta, not by a second A beta, and O ends e/k from VOCM.
+     - serious
+     - C_CLS sized from k and the estimate's load. The held samples are 0.07 to 0.12% FS off at the five corners, and O sits 18 mV from VOCM after the last level shift at +FS at tt_27C_1v20.
+     - ``chain`` (``transfer_error_pct``, ``ota_level_mv``), ``loop`` in LSH.
+   * - P2
+     - The Y-O join switch leaves half its channel charge on Y when it opens.
+     - serious
+     - A half-size dummy on the join's Y side.
+     - ``chain`` at +-FS at ff_85C_1v32.
+   * - P3
+     - The slew stays below 60 V/us with the landed OTA even with a constant bias.
+     - blocking
+     - As F4. The T/H hold capacitor was cut after all, to 1 pF: with level shifting the noise stood at 312 uV at ff_85C_1v32 with 2 pF, and it is 328 uV with 1 pF.
+     - ``slew`` at every corner, ``noise``.
+   * - P4
+     - The input common-mode loop draws 50 uA and still left 1.42 mV of summing-node move.
+     - minor
+     - Its current is kept. The source of the residue is known: the far-plate VOCM switches kick the summing nodes by about 1 mV at the start of cycle 7, and the move is taken from cycle 7.5, while the loop is still removing that kick. Half-size dummies on those switches were added for it.
+     - ``chain`` (``summing_shift_mv``, listed), ``icm_loop``.
