@@ -1,53 +1,71 @@
-HUBCAP bias and OTA start-up from zero state
+HUBCAP start-up of the analog core from power-down
 
-* supplies, bias and OTA on their own branches
-Vbias_supply bias_source 0 {vdd}
-Rbias_supply bias_source bias_wire 1
-Lbias_supply bias_wire vdd_bias 1n
-Vota_supply ota_source 0 {vdd}
-Rota_supply ota_source ota_wire 1
-Lota_supply ota_wire vdd_ota 1n
+.include spice/hubcap_top.spice
+.include tb/sensor.spice
 
-* enable rises at 100 ns
-Venable enable_source 0 pulse(0 {vdd} 100n 0.5n 0.5n 10u 20u)
-Renable enable_source pd_b 50
+* supply
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd_wire 1
+Lsupply vdd_wire vdd 1n
 
-* VCMFB sits on VCMB because the CMFB is not in this bench, so the output
-* common mode is left free. The inputs rest at VICM, so the diode nodes of
-* the cross-coupled pair must come up equal.
-* A simulation that starts exactly balanced can sit on the unstable balance
-* of a load that would latch, which noise and mismatch tip in silicon. A
-* 20 mV differential kick of 50 ns at the inputs, about what the switches
-* inject, tips it here; a load that does not latch returns to balance.
-Vkick kick 0 pulse(0 20m 300n 1n 1n 50n 10u)
-Ekick_p inp vicm kick 0 0.5
-Ekick_n inn vicm kick 0 -0.5
-x_bias vdd_bias 0 pd_b vbp vbpc vbnc vcmb vicm vocm hubcap_bias
-x_ota vdd_ota 0 inp inn outp outn vcmb vbp vbpc vbnc pd_b hubcap_ota
-Cloadp outp 0 3.5p
-Cloadn outn 0 3.5p
+* start-count phases: PD_B, INIT, RST and CFV rise on one clock edge at 100 ns
+Vstart start_source 0 pulse(0 {vdd} 100n 0.5n 0.5n 10u 20u)
+Rpd_b start_source pd_b 50
+Rinit start_source init 50
+Rrst start_source rst 50
+Rcfv start_source cfv 50
+Vidle idle_source 0 0
+Rsmp idle_source smp 50
+Rxfer idle_source xfer 50
+Rtrk idle_source trk 50
+Rexc idle_source exc 50
 
-.ic v(vdd_bias)=0 v(vdd_ota)=0
-.save v(vicm) v(vocm) v(x_ota.diode_n) v(x_ota.diode_p) i(Vbias_supply) i(Vota_supply)
+* analog core, sensor at d = 0 and the next stage
+x_core vdd 0 senp senn rot outp outn pd_b init rst smp cfv xfer trk exc hubcap_core
+x_sensor rot senp senn pos 0 hubcap_sensor
+Vposition pos 0 2
+Cloadp outp 0 1.5p
+Cloadn outn 0 1.5p
+
+* A run that starts exactly balanced can sit on the unstable balance of a load
+* that would latch, which mismatch and noise tip in silicon. A differential
+* 20 uA pulse of 50 ns into the stator pins, after the bias has settled, moves
+* the summing nodes by about 20 mV through the RST switches and tips it here;
+* a load that does not latch returns to balance.
+Ikickp 0 senp pulse(0 20u 1.2u 1n 1n 50n 10u)
+Ikickn senn 0 pulse(0 20u 1.2u 1n 1n 50n 10u)
+
+.save v(x_core.vicm) v(x_core.vocm) v(x_core.x_ota.diode_n) v(x_core.x_ota.diode_p) v(x_core.sp) v(x_core.sn)
+.save @n.x_core.x_bias.xmp1.nsg13_lv_pmos[ids] @n.x_core.x_bias.xmp2.nsg13_lv_pmos[ids]
+.save @n.x_core.x_bias.xmn3.nsg13_lv_nmos[ids] @n.x_core.x_bias.xmp6.nsg13_lv_pmos[ids]
+.save @n.x_core.x_bias.xmp7.nsg13_lv_pmos[ids] @n.x_core.x_ota.xm11.nsg13_lv_pmos[ids]
+.save @n.x_core.x_ota.xm9.nsg13_lv_pmos[ids] @n.x_core.x_cds.xm53.nsg13_lv_pmos[ids]
 
 .control
 set num_threads=1
-tran 0.2n 1.6u uic
+tran 0.2n 2u uic
 
-let bias_current = -i(Vbias_supply)
-let ota_current = -i(Vota_supply)
-let reference = vicm
-let common = vocm
+let reference = @n.x_core.x_bias.xmp1.nsg13_lv_pmos[ids]
+let diode = @n.x_core.x_bias.xmp2.nsg13_lv_pmos[ids]
+let cascode_p = @n.x_core.x_bias.xmn3.nsg13_lv_nmos[ids]
+let cascode_n = @n.x_core.x_bias.xmp6.nsg13_lv_pmos[ids]
+let replica = @n.x_core.x_bias.xmp7.nsg13_lv_pmos[ids]
+let tail = @n.x_core.x_ota.xm11.nsg13_lv_pmos[ids]
+let branch = @n.x_core.x_ota.xm9.nsg13_lv_pmos[ids]
+let loop_tail = @n.x_core.x_cds.xm53.nsg13_lv_pmos[ids]
+let input_cm = v(x_core.vicm)
+let output_cm = v(x_core.vocm)
 
-* last time each quantity leaves its 2% band around the final value
+* last time each quantity leaves its 2% band around its level just before the kick
 set slowest = 0
 set failed = 0
-foreach name bias_current ota_current reference common
+foreach name reference diode cascode_p cascode_n replica tail branch loop_tail input_cm output_cm
   let trace = $name
-  let final = trace[length(trace) - 1]
+  let final = 0
+  meas tran final avg trace from=1.1u to=1.2u
   let deviation = abs(trace / final - 1) - 0.02
   let last_out = -1
-  meas tran last_out when deviation=0 cross=LAST
+  meas tran last_out when deviation=0 cross=LAST from=0 to=1.2u
   if last_out < 0 or final < 1e-9
     set failed = 1
   end
@@ -60,19 +78,25 @@ end
 
 let diode_n = -10
 let diode_p = -10
-meas tran diode_n avg v(x_ota.diode_n) from=1.5u to=1.6u
-meas tran diode_p avg v(x_ota.diode_p) from=1.5u to=1.6u
-if $failed > 0 or diode_n < -9 or diode_p < -9
+meas tran diode_n avg v(x_core.x_ota.diode_n) from=1.9u to=2u
+meas tran diode_p avg v(x_core.x_ota.diode_p) from=1.9u to=2u
+let split = abs(v(x_core.x_ota.diode_n) - v(x_core.x_ota.diode_p))
+let kick_split = -1
+meas tran kick_split max split from=1.2u to=1.3u
+if $failed > 0 or diode_n < -9 or diode_p < -9 or kick_split < 0
   echo "startup: a measure failed"
   quit 1
 end
 
 let bias_start_us = ($slowest - 100.25n) / 1u
+let split_mv = abs(diode_n - diode_p) / 1m
+let kick_mv = kick_split / 1m
 let latched = 0
-if abs(diode_n - diode_p) > 0.1
+if split_mv > 40
   let latched = 1
 end
-echo "diode nodes $&diode_n $&diode_p"
+echo "kick_mv = $&kick_mv"
+echo "split_mv = $&split_mv"
 echo "bias_start_us = $&bias_start_us"
 echo "latched = $&latched"
 .endc
