@@ -138,6 +138,21 @@ def bias(s):
         cmim("C3", "VOCM", "VICM", s["c3"], comment="twice C2"),
         cmim("C4", "VICM", "VSS", s["c3"], comment="twice C2"),
     ]
+    boost = [
+        pmos("MP13", "timer", "VBP", "VDD", *s["mp3"], comment="1 uA into C11"),
+        cmim("C11", "timer", "VSS", s["c11"], comment=s["c_c11"]),
+        nmos("MN15", "timer", "pd", "VSS", 0.5, 0.13, comment="empties C11 in power-down"),
+        pmos("MP14", "boost", "timer", "VDD", 1, 0.13),
+        nmos("MN16", "boost", "timer", "VSS", 0.5, 0.13),
+        pmos("MP15", "boost_b", "boost", "VDD", 1, 0.13),
+        nmos("MN17", "boost_b", "boost", "VSS", 0.5, 0.13),
+        pmos("MP16", "boost_supply", "pd", "VDD", *s["mp16"], comment=s["c_mp16"]),
+        pmos("MP17", "boost_top", "boost_b", "boost_supply", *s["mp16"], comment="open once C11 has charged"),
+        rppd("R6", "boost_top", "VICM", *s["r6"], comment=s["c_r6"]),
+        rppd("R7", "VICM", "boost_bottom", *s["r7"], comment="a quarter of the string, as R5"),
+        nmos("MN18", "boost_bottom", "boost", "boost_ground", *s["mn18"], comment="opens with MP17"),
+        nmos("MN19", "boost_ground", "PD_B", "VSS", *s["mn18"], comment="open in power-down"),
+    ]
     wires = [
         cpara("C5", "VBP", "30f", comment="bias line to the OTA, CMFB and CDS loop", ground="VDD"),
         cpara("C6", "VBPC", "30f", comment="cascode bias line", ground="VDD"),
@@ -147,7 +162,8 @@ def bias(s):
         cpara("C10", "VOCM", "30f", comment="VOCM line to the CMFB"),
     ]
     groups = [("reference core", core), ("cascode and common-mode bias", branches), ("start-up", startup),
-              ("power-down", power), ("VICM and VOCM", divider), ("estimated wire loads", wires)]
+              ("power-down", power), ("VICM and VOCM", divider), ("VICM start boost", boost),
+              ("estimated wire loads", wires)]
     return pins, groups
 
 
