@@ -91,7 +91,7 @@ end
 let bias_start_us = ($slowest - 100.25n) / 1u
 let split_mv = abs(diode_n - diode_p) / 1m
 let kick_mv = kick_split / 1m
-* A load that latches holds the diode nodes 116 mV apart at n = 1.1, 269 mV at n = 1.5 and
+* A load that latches holds the diode nodes 94 mV or more apart at n = 1.1, 269 mV at n = 1.5 and
 * 347 mV at n = 3, and an earlier OTA whose narrow cascodes held back an n = 1.5 latch sat at
 * 86 mV. A healthy load returns to 0 mV nominal and to a few mV with mismatch, so 30 mV
 * separates the two with room on both sides.
