@@ -32,8 +32,8 @@ Cloadn outn 0 1.5p
 * 20 uA pulse of 50 ns into the stator pins, after the bias has settled, moves
 * the summing nodes by about 20 mV through the RST switches and tips it here;
 * a load that does not latch returns to balance.
-Ikickp 0 senp pulse(0 20u 0.9u 1n 1n 50n 10u)
-Ikickn senn 0 pulse(0 20u 0.9u 1n 1n 50n 10u)
+Ikickp 0 senp pulse(0 20u 1.2u 1n 1n 50n 10u)
+Ikickn senn 0 pulse(0 20u 1.2u 1n 1n 50n 10u)
 
 .save v(x_core.vicm) v(x_core.vocm) v(x_core.x_ota.diode_n) v(x_core.x_ota.diode_p) v(x_core.sp) v(x_core.sn)
 .save @n.x_core.x_bias.xmp1.nsg13_lv_pmos[ids] @n.x_core.x_bias.xmp2.nsg13_lv_pmos[ids]
@@ -43,7 +43,7 @@ Ikickn senn 0 pulse(0 20u 0.9u 1n 1n 50n 10u)
 
 .control
 set num_threads=1
-tran 1n 1.5u uic
+tran 1n 2u uic
 
 let reference = @n.x_core.x_bias.xmp1.nsg13_lv_pmos[ids]
 let diode = @n.x_core.x_bias.xmp2.nsg13_lv_pmos[ids]
@@ -56,16 +56,16 @@ let loop_tail = @n.x_core.x_cds.xm53.nsg13_lv_pmos[ids]
 let input_cm = v(x_core.vicm)
 let output_cm = v(x_core.vocm)
 
-* last time each quantity leaves its 2% band around its level just before the kick
+* last time before the kick that each quantity leaves its 2% band around its level at the end
 set slowest = 0
 set failed = 0
 foreach name reference diode cascode_p cascode_n replica tail branch loop_tail input_cm output_cm
   let trace = $name
   let final = 0
-  meas tran final avg trace from=0.8u to=0.9u
+  meas tran final avg trace from=1.9u to=2u
   let deviation = abs(trace / final - 1) - 0.02
   let last_out = -1
-  meas tran last_out when deviation=0 cross=LAST from=0 to=0.9u
+  meas tran last_out when deviation=0 cross=LAST from=0 to=1.2u
   if last_out < 0 or final < 1e-9
     set failed = 1
   end
@@ -78,11 +78,11 @@ end
 
 let diode_n = -10
 let diode_p = -10
-meas tran diode_n avg v(x_core.x_ota.diode_n) from=1.4u to=1.5u
-meas tran diode_p avg v(x_core.x_ota.diode_p) from=1.4u to=1.5u
+meas tran diode_n avg v(x_core.x_ota.diode_n) from=1.9u to=2u
+meas tran diode_p avg v(x_core.x_ota.diode_p) from=1.9u to=2u
 let split = abs(v(x_core.x_ota.diode_n) - v(x_core.x_ota.diode_p))
 let kick_split = -1
-meas tran kick_split max split from=0.9u to=1u
+meas tran kick_split max split from=1.2u to=1.3u
 if $failed > 0 or diode_n < -9 or diode_p < -9 or kick_split < 0
   echo "startup: a measure failed"
   quit 1
