@@ -29,9 +29,9 @@ Cloadn outn 0 1.5p
 
 * A run that starts exactly balanced can sit on the unstable balance of a load
 * that would latch, which mismatch and noise tip in silicon. A differential
-* 20 uA pulse of 50 ns into the stator pins, after the bias has settled, moves
-* the summing nodes by about 20 mV through the RST switches and tips it here;
-* a load that does not latch returns to balance.
+* 20 uA pulse of 50 ns into the stator pins, after the bias has settled, tips
+* it here through the RST switches (kick_mv is the split it makes), and a load
+* that does not latch returns to balance.
 Ikickp 0 senp pulse(0 20u 1.2u 1n 1n 50n 10u)
 Ikickn senn 0 pulse(0 20u 1.2u 1n 1n 50n 10u)
 

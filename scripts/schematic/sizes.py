@@ -34,9 +34,9 @@ BIAS = dict(
     rdiv=(0.5, 48), c_rdiv="25 kohm each, 12 uA at 1.2 V",
     c2=44.7, c_c2="3 pF, the capacitors match the divider so both taps step with it",
     c3=63.2,
-    c11=18, c_c11="0.49 pF, the boost ends about 0.35 us after PD_B",
+    c11=18, c_c11="0.49 pF, the boost ends about 0.3 us after PD_B",
     mp16=(10, 0.13, 2), c_mp16="wide, so that the switches keep the string's ratio",
-    r6=(1, 75), c_r6="19.5 kohm, with R7 a quarter of the main string's resistance for the first 0.35 us",
+    r6=(1, 75), c_r6="19.5 kohm, with R7 a quarter of the main string's resistance for the first 0.3 us",
     r7=(1, 25),
     mn18=(5, 0.13, 1),
 )
