@@ -27,7 +27,7 @@ BIAS = dict(
     mp5=(2.5, 1, 1), c_mp5="weak diode, leaves M9 about 180 mV",
     mn4=(1, 1.15, 1), c_mn4="weak diode, leaves M3 about 180 mV",
     mn5=(6, 1.6, 1), mn6=(9.8, 2, 2),
-    mp8=(0.5, 10, 1), c_mp8="weak pull-up, 1.7 uA once running",
+    mp8=(0.5, 10, 1), c_mp8="weak pull-up, 1.2 to 2.1 uA once running",
     mn7=(2, 0.5, 1),
     mn8=(1, 0.5, 1), c_mn8="source follower, lifts the loop node until R1 carries current",
     mp12=(10, 0.13, 2), c_mp12="drives the divider and C2",
