@@ -83,57 +83,76 @@ def bias(s):
     pins = [("VDD", "inout"), ("VSS", "inout"), ("PD_B", "in"), ("VBP", "out"), ("VBPC", "out"), ("VBNC", "out"),
             ("VCMB", "out"), ("VICM", "out"), ("VOCM", "out")]
     core = [
-        nmos("MN1", "bias_n", "bias_n", "VSS", *s["mn1"], comment=s["c_mn1"]),
-        nmos("MN2", "VBP", "bias_n", "degen", *s["mn2"], comment=s["c_mn2"]),
-        rppd("R1", "degen", "VSS", *s["r1"], comment=s["c_r1"]),
-        pmos("MP1", "bias_n", "VBP", "VDD", *s["mp1"], comment=s["c_mp1"]),
-        pmos("MP2", "VBP", "VBP", "VDD", *s["mp1"], comment="diode, sets VBP"),
+        pmos("MP1", "reference", "VBP", "VDD", *s["mp1"], comment=s["c_mp1"]),
+        rppd("R1", "reference", "VSS", *s["r1"], comment=s["c_r1"]),
+        nmos("MN1", "loop", "reference", "VSS", *s["mn1"], comment=s["c_mn1"]),
+        pmos("MP3", "cascode", "VBP", "VDD", *s["mp3"], comment=s["c_mp3"]),
+        pmos("MP4", "loop", "reference", "cascode", *s["mp4"], comment=s["c_mp4"]),
+        nmos("MN2", "VBP", "loop", "VSS", *s["mn2"], comment=s["c_mn2"]),
+        pmos("MP2", "VBP", "VBP", "VDD", *s["mp2"], comment=s["c_mp2"]),
+        cmim("C1", "loop", "VSS", s["c1"], comment=s["c_c1"]),
     ]
     branches = [
-        nmos("MN3", "VBPC", "bias_n", "VSS", *s["mn1"], comment="10 uA, copy of MN1"),
-        pmos("MP3", "VBPC", "VBPC", "VDD", *s["mpc"], comment=s["c_mpc"]),
-        pmos("MP4", "VBNC", "VBP", "VDD", *s["mp1"], comment="10 uA, copy of MP2"),
-        nmos("MN4", "VBNC", "VBNC", "VSS", *s["mnc"], comment=s["c_mnc"]),
-        pmos("MP5", "VCMB", "VBP", "VDD", *s["mp1"], comment="10 uA, copy of MP2"),
+        nmos("MN3", "VBPC", "loop", "VSS", *s["mn2"], comment="10 uA, copy of MN2"),
+        pmos("MP5", "VBPC", "VBPC", "VDD", *s["mp5"], comment=s["c_mp5"]),
+        pmos("MP6", "VBNC", "VBP", "VDD", *s["mp2"], comment="10 uA, copy of MP2"),
+        nmos("MN4", "VBNC", "VBNC", "VSS", *s["mn4"], comment=s["c_mn4"]),
+        pmos("MP7", "VCMB", "VBP", "VDD", *s["mp2"], comment="10 uA, copy of MP2"),
         nmos("MN5", "VCMB", "VBNC", "replica", *s["mn5"], comment="replica of M5 at 10 uA, same L as M5"),
         nmos("MN6", "replica", "VCMB", "VSS", *s["mn6"], comment="replica of M3d at 10 uA, gate is VCMB"),
     ]
     startup = [
-        pmos("MP6", "kick", "pd", "VDD", *s["mp6"], comment=s["c_mp6"]),
-        nmos("MN7", "kick", "bias_n", "VSS", *s["mn7"], comment="pulls kick low once MN1 conducts"),
-        nmos("MN8", "VBP", "kick", "VSS", *s["mn8"], comment="pulls VBP down until the loop runs"),
+        pmos("MP8", "kick", "pd", "VDD", *s["mp8"], comment=s["c_mp8"]),
+        nmos("MN7", "kick", "reference", "VSS", *s["mn7"], comment="pulls kick low once R1 carries current"),
+        nmos("MN8", "VDD", "kick", "loop", *s["mn8"], comment=s["c_mn8"]),
         nmos("MN9", "kick", "pd", "VSS", 0.5, 0.13, comment="holds kick low in power-down"),
     ]
     power = [
-        pmos("MP7", "pd", "PD_B", "VDD", 1, 0.13),
+        pmos("MP9", "pd", "PD_B", "VDD", 1, 0.13),
         nmos("MN10", "pd", "PD_B", "VSS", 0.5, 0.13),
-        pmos("MP8", "VBP", "PD_B", "VDD", 1, 0.13, comment="pMOS gates to VDD"),
-        pmos("MP9", "VBPC", "PD_B", "VDD", 1, 0.13),
-        nmos("MN11", "bias_n", "pd", "VSS", 0.5, 0.13, comment="nMOS gates to VSS"),
+        pmos("MP10", "VBP", "PD_B", "VDD", 1, 0.13, comment="pMOS gates to VDD"),
+        pmos("MP11", "VBPC", "PD_B", "VDD", 1, 0.13),
+        nmos("MN11", "loop", "pd", "VSS", 0.5, 0.13, comment="nMOS gates to VSS"),
         nmos("MN12", "VBNC", "pd", "VSS", 0.5, 0.13),
         nmos("MN13", "VCMB", "pd", "VSS", 0.5, 0.13),
     ]
     divider = [
-        pmos("MP10", "divider_top", "pd", "VDD", *s["mp10"], comment=s["c_mp10"]),
+        pmos("MP12", "divider_top", "pd", "VDD", *s["mp12"], comment=s["c_mp12"]),
         nmos("MN14", "divider_top", "pd", "VSS", 1, 0.13, comment="divider and its capacitors to VSS in power-down"),
         rppd("R2", "divider_top", "divider_mid", *s["rdiv"], comment=s["c_rdiv"]),
         rppd("R3", "divider_mid", "VOCM", *s["rdiv"]),
         rppd("R4", "VOCM", "VICM", *s["rdiv"]),
         rppd("R5", "VICM", "VSS", *s["rdiv"]),
-        cmim("C1", "divider_top", "VOCM", s["c1"], comment=s["c_c1"]),
-        cmim("C2", "VOCM", "VICM", s["c2"], comment="twice C1"),
-        cmim("C3", "VICM", "VSS", s["c2"], comment="twice C1"),
+        cmim("C2", "divider_top", "VOCM", s["c2"], comment=s["c_c2"]),
+        cmim("C3", "VOCM", "VICM", s["c3"], comment="twice C2"),
+        cmim("C4", "VICM", "VSS", s["c3"], comment="twice C2"),
+    ]
+    boost = [
+        pmos("MP13", "timer", "VBP", "VDD", *s["mp3"], comment="1 uA into C11"),
+        cmim("C11", "timer", "VSS", s["c11"], comment=s["c_c11"]),
+        nmos("MN15", "timer", "pd", "VSS", 0.5, 0.13, comment="empties C11 in power-down"),
+        pmos("MP14", "boost", "timer", "VDD", 1, 0.13),
+        nmos("MN16", "boost", "timer", "VSS", 0.5, 0.13),
+        pmos("MP15", "boost_b", "boost", "VDD", 1, 0.13),
+        nmos("MN17", "boost_b", "boost", "VSS", 0.5, 0.13),
+        pmos("MP16", "boost_supply", "pd", "VDD", *s["mp16"], comment=s["c_mp16"]),
+        pmos("MP17", "boost_top", "boost_b", "boost_supply", *s["mp16"], comment="open once C11 has charged"),
+        rppd("R6", "boost_top", "VICM", *s["r6"], comment=s["c_r6"]),
+        rppd("R7", "VICM", "boost_bottom", *s["r7"], comment="a quarter of the string, as R5"),
+        nmos("MN18", "boost_bottom", "boost", "boost_ground", *s["mn18"], comment="opens with MP17"),
+        nmos("MN19", "boost_ground", "PD_B", "VSS", *s["mn18"], comment="open in power-down"),
     ]
     wires = [
-        cpara("C4", "VBP", "30f", comment="bias line to the OTA, CMFB and CDS loop", ground="VDD"),
-        cpara("C5", "VBPC", "30f", comment="cascode bias line", ground="VDD"),
-        cpara("C6", "VBNC", "30f", comment="cascode bias line"),
-        cpara("C7", "VCMB", "20f", comment="CMFB reference line"),
-        cpara("C8", "VICM", "40f", comment="VICM line to every CDS switch"),
-        cpara("C9", "VOCM", "30f", comment="VOCM line to the CMFB"),
+        cpara("C5", "VBP", "30f", comment="bias line to the OTA, CMFB and CDS loop", ground="VDD"),
+        cpara("C6", "VBPC", "30f", comment="cascode bias line", ground="VDD"),
+        cpara("C7", "VBNC", "30f", comment="cascode bias line"),
+        cpara("C8", "VCMB", "20f", comment="CMFB reference line"),
+        cpara("C9", "VICM", "40f", comment="VICM line to every CDS switch"),
+        cpara("C10", "VOCM", "30f", comment="VOCM line to the CMFB"),
     ]
     groups = [("reference core", core), ("cascode and common-mode bias", branches), ("start-up", startup),
-              ("power-down", power), ("VICM and VOCM", divider), ("estimated wire loads", wires)]
+              ("power-down", power), ("VICM and VOCM", divider), ("VICM start boost", boost),
+              ("estimated wire loads", wires)]
     return pins, groups
 
 
