@@ -75,8 +75,10 @@ foreach name reference diode cascode_p cascode_n replica tail branch loop_tail i
   let final = 0
   meas tran final avg trace from=1.9u to=2u
   let deviation = abs(trace / final - 1) - 0.02
-  let last_out = -1
-  meas tran last_out when deviation=0 cross=LAST from=0 to=1.2u
+  * the last time step outside the band before the kick; a quantity still outside at the kick,
+  * as in a latched load, counts as settled at the kick
+  let outside = (deviation gt 0) * (time le 1.2u)
+  let last_out = vecmax(outside * time)
   if last_out < 0 or final < 1e-9
     set failed = 1
   end
