@@ -131,12 +131,12 @@ The first chain, with all five blocks as transistors and the sequencer's RTL in 
    * - F4
      - 37 V/us at ss_0C_1v08: about 150 uA a side into 6.9 pF, and the bench's 20 to 80% window fell on the T/H's charge-sharing jump at TRK.
      - serious
-     - C_O is switched out for the transfer, C_CLS is 0.5 pF and the T/H hold capacitor 1 pF, the OTA is scaled to a 360 uA tail, and the bias no longer falls at the slow corners. The slew bench reads the part of the step that the OTA drives, from zero to +FS, and stops unless the held -FS and +FS are within 10% of the ideal transfer.
+     - C_O is switched out for the transfer, C_CLS is 0.5 pF and the T/H hold capacitor 0.5 pF, the OTA is scaled to a 360 uA tail, and the bias no longer falls at the slow corners. The slew bench reads the part of the step that the OTA drives, from zero to +FS, and stops unless the held -FS and +FS are within 10% of the ideal transfer.
      - ``slew`` at every corner on the extracted OTA.
    * - F5
      - The input common-mode loop had no stability row and its noise was not counted.
      - serious
-     - Its own bench, which opens the loop at the trim node, with a project row of at least 55 degrees; its noise is a printed term of the noise bench. Its loop gain is 37.5 dB, and most of the summing-node move that the chain reports is the VOCM switch's kick at the start of cycle 7, which the loop is still removing at the reference instant (P4).
+     - Its own bench, which opens the loop at the trim node, with a project row of at least 55 degrees; its noise is a printed term of the noise bench. Its loop gain is 37.5 dB. Most of the summing-node move that the chain reports is the far-plate VOCM switches' kick at the start of cycle 7, which the loop is still removing when the move is taken (P4). The project's 0.6 mV bound on that move stays open and listed.
      - ``icm_loop`` at every corner (project row ``icm_phase_margin`` and its goal), ``noise`` (``icm_loop_uv``), ``chain`` (``summing_shift_mv``, listed).
    * - F6
      - settle_us compared the first RDY sample with the next frame only, so it equalled the first RDY time by construction.
@@ -214,10 +214,10 @@ Second reading of the revised plan
    * - P3
      - The slew stays below 60 V/us with the landed OTA even with a constant bias.
      - blocking
-     - As F4. The T/H hold capacitor was cut after all, to 1 pF: with level shifting the noise stood at 312 uV at ff_85C_1v32 with 2 pF, and it is 328 uV with 1 pF.
+     - As F4. The T/H hold capacitor was cut after all, to 0.5 pF: with level shifting the noise stood at 312 uV at ff_85C_1v32 with 2 pF, and it is 338 uV with 0.5 pF.
      - ``slew`` at every corner, ``noise``.
    * - P4
      - The input common-mode loop draws 50 uA and still left 1.42 mV of summing-node move.
      - minor
-     - Its current is kept. The source of the residue is known: the far-plate VOCM switches kick the summing nodes by about 1 mV at the start of cycle 7, and the move is taken from cycle 7.5, while the loop is still removing that kick. Half-size dummies on those switches were added for it.
+     - Its current is kept. The source of the residue is known: the far-plate VOCM switches kick the summing nodes' common mode by about 0.9 mV at tt_27C_1v20 when they open at the start of cycle 7, and the move is taken from cycle 7.5. Half-size dummies on those switches cut it to 0.20 mV there but raised it to 1.37 mV at ff_85C_1v32, where the kick has the other sign, so they were not kept. Still open (listed).
      - ``chain`` (``summing_shift_mv``, listed), ``icm_loop``.

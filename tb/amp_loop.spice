@@ -30,8 +30,8 @@ Xcf_p loadp sn cap_cmim w=25.8e-6 l=25.8e-6
 Xcf_n loadn sp cap_cmim w=25.8e-6 l=25.8e-6
 Xtrack_p loadp holdp 0 rppd w=4e-6 l=4.6e-6 b=0
 Xtrack_n loadn holdn 0 rppd w=4e-6 l=4.6e-6 b=0
-Xhold_p holdp 0 cap_cmim w=25.8e-6 l=25.8e-6
-Xhold_n holdn 0 cap_cmim w=25.8e-6 l=25.8e-6
+Xhold_p holdp 0 cap_cmim w=18.26e-6 l=18.26e-6
+Xhold_n holdn 0 cap_cmim w=18.26e-6 l=18.26e-6
 Cnext_p holdp 0 1.5p
 Cnext_n holdn 0 1.5p
 Xcref_p sp 0 cap_cmim w=26.2e-6 l=26.2e-6

@@ -76,10 +76,10 @@ C {lab_pin.sym} -20 180 0 0 {name=l38 lab=track}
 C {lab_pin.sym} 20 210 0 1 {name=l39 lab=OUTP}
 C {lab_pin.sym} 20 180 0 1 {name=l40 lab=VDD}
 T {dummy, half of M8} 40 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=C1 model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 290 0 1 {name=l41 lab=OUTP}
 C {lab_pin.sym} 0 350 0 1 {name=l42 lab=VSS}
-T {1.0 pF, with the 1.5 pF load 2.5 pF, small for slew in the estimate; kT/C near 63 uV differential at 85C} 20 310 0 0 0.2 0.2 {}
+T {0.5 pF, with the 1.5 pF load 2.0 pF, small for slew in the estimate; kT/C near 70 uV differential at 85C} 20 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 410 0 1 {name=l43 lab=OUTP}
 C {lab_pin.sym} 0 470 0 1 {name=l44 lab=VSS}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 580 180 0 0 {name=l58 lab=track}
 C {lab_pin.sym} 620 210 0 1 {name=l59 lab=OUTN}
 C {lab_pin.sym} 620 180 0 1 {name=l60 lab=VDD}
 T {matches M10} 640 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 320 0 0 {name=C3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 320 0 0 {name=C3 model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 290 0 1 {name=l61 lab=OUTN}
 C {lab_pin.sym} 600 350 0 1 {name=l62 lab=VSS}
 T {matches C1} 620 310 0 0 0.2 0.2 {}

@@ -207,19 +207,6 @@ s.nmos(mname(), 6800, 460, 'bottom_p', 'transfer_b', 'VSS', 'VSS', 4, 0.13, 1, '
 s.nmos(mname(), 6800, 600, 'bottom_n', 'transfer_b', 'VSS', 'VSS', 4, 0.13, 1, 'matches the positive side')
 
 
-# Far-plate dummies
-# The VOCM switch of each Cf far plate opens at the start of cycle 7 and left about 1 mV of
-# common-mode kick on the summing nodes, which the input common-mode loop was still removing
-# when XFER began. Half-size dummies on the far plate take its channel charge back.
-s.heading('Far-plate dummies', 7200, 360)
-for x, far in ((7200, 'far_p'), (7600, 'far_n')):
-    first = far == 'far_p'
-    s.nmos(mname(), x, 460, far, 'park_b', far, 'VSS', 2.5, 0.25, 1,
-           'dummy, half of the VOCM switch nMOS' if first else 'matches the positive side')
-    s.pmos(mname(), x, 600, far, 'park', far, 'VDD', 7.5, 0.25, 2,
-           'dummy, half of the VOCM switch pMOS' if first else 'matches the positive side')
-
-
 def write(outdir):
     s.save('%s/hubcap_cds.sch' % outdir)
     symbol('%s/hubcap_cds.sym' % outdir, ports)

@@ -114,7 +114,17 @@ With C_CLS and its switches in the CDS network, the chain's first operating poin
 
 ## Slew with level shifting
 
-The first cut with level shifting gave 56 V/us at tt_27C_1v20 on the slew bench. In the estimate phase the OTA drives the T/H (2 pF hold and the 1.5 pF next stage behind its switch), Cf in series with the summing node, C_CLS to VOCM, the CMFB and the wiring, about 6 pF a side, and the input pair is only partly steered by the 0.13 V step at the summing nodes, so the slope is set partly by slewing and partly by the loop's bandwidth. Three changes, each run at tt_27C_1v20 and ss_0C_1v08 on the slew bench, raised it: every OTA branch scaled by 1.25 at the same current density (tail 360 uA, 66.5 V/us at tt), C_CLS cut from 1.0 to 0.5 pF (72.7 V/us), and the T/H hold capacitor cut from 2 to 1 pF. The last one was kept out of the first plan because the hold capacitor band-limits the OTA's noise in the transfer, but with level shifting the output noise stood at 312 uV at ff_85C_1v32 with 2 pF, so there is room for it. The slow corners stay below the row while the bias still follows the beta multiplier's current (45 V/us at ss_0C_1v08 with 2 pF).
+The first cut with level shifting gave 56 V/us at tt_27C_1v20 on the slew bench. In the estimate phase the OTA drives the T/H (2 pF hold and the 1.5 pF next stage behind its switch), Cf in series with the summing node, C_CLS to VOCM, the CMFB and the wiring, about 6 pF a side. The input pair is only partly steered by the 0.13 V step at the summing nodes, so the slope is set partly by slewing and partly by the loop's bandwidth. Four changes raised it, each run on the slew bench of the working tree of 25 December 2026:
+
+| Change | tt_27C_1v20 | Slowest corner |
+|---|---|---|
+| first cut with level shifting | 56.2 | |
+| every OTA branch scaled by 1.25 at the same density, tail 360 uA | 66.5 | 41.0 (ss_0C_1v08, beta multiplier) |
+| C_CLS from 1.0 to 0.5 pF | 72.7 | 45.2 (ss_0C_1v08, beta multiplier) |
+| T/H hold capacitor from 2 to 1 pF, constant-current bias | 82.2 | 56.7 (ss_85C_1v08) |
+| T/H hold capacitor 0.5 pF | | 62.2 (ss_85C_1v08) |
+
+The hold capacitor was kept at 2 pF in the first plan because it band-limits the OTA's noise in the transfer. With level shifting the output noise stood at 312 uV at ff_85C_1v32 with 2 pF, and it is 338 uV with 0.5 pF, so the trade is affordable. The T/H pedestal grows with it (0.82 mV at ff_85C_1v32 in the th bench), and the held samples stay 0.06% FS from the ideal transfer there. A larger tail was not an option, because the active current is already 0.775 mA against 0.8 mA.
 
 ## Input common-mode loop railed in the held-phase benches
 
@@ -140,3 +150,28 @@ Four faults were met while the layout script took shape, each found by the kit's
 2. The kit's MOS generator with `botc 0` and a guard ring puts the ring's implant too close to the gate (pSD.i, pSD.j). The script uses `botc 1 viagate 0` and draws the gate pad metal and via itself.
 3. On short fingers the gate via sat too close to the Metal2 of the source and drain strips. The strip vias now cover 80% of the finger (50% at 1 um), and at 0.5 um the script places its own via below the middle.
 4. The generator turns every other finger, and with one dummy at each end of the pair rows the drains of M1 and M2 faced each other, which put 55 fF between the fold nodes. Two dummies at each end let each drain face its own device, and the coupling fell to 2.3 fF (loop phase margin at ff_85C_1v32 from 62.0 to 63.5 degrees, scratch runs on the extracted OTA before its rescale).
+
+## Summing-node move from the far-plate switches
+
+With level shifting the chain still shows 1.1 to 1.4 mV of summing-node common-mode move at most corners, against the project's 0.6 mV bound. The input common-mode loop leaves less than 0.2 mV of the Cref residue at the hold. The rest is a step of about 0.9 mV at tt_27C_1v20 when the far-plate VOCM switches open at the start of cycle 7: their channel charge lands on the floating far plates and reaches both summing nodes through Cf, and the chain takes the move from cycle 7.5, while the loop is still removing that step. Half-size dummies on the far plates (2.5 um nMOS, 7.5 um pMOS, opposite phase) cut the figure to 0.20 mV at tt_27C_1v20 but raised it from 0.33 to 1.37 mV at ff_85C_1v32, because the step changes sign between the corners as the balance of the nMOS and pMOS channel charges moves with the thresholds (chain runs of the working tree of 25 December 2026). No dummy size serves both, so the dummies were taken out again, and the bound stays open. The move costs at most 0.12% of the transfer, inside the transfer error that the chain reports.
+
+## Start-up bench and a latched load
+
+With the latch fault planted, the start-up bench at tt_27C_1v20 stopped with a failed measure instead of reporting a latched load, because the output-branch current collapsed after the kick and never crossed its 2% band before it, which the `meas ... cross=LAST` of the settling time needs. The settling instant is now the last time step outside the band before the kick, taken from the waveform, and a quantity still outside its band at the kick counts as settled at the kick. The fault now gives latched = 1 and a 350 mV split at tt_27C_1v20.
+
+## Constant-current bias
+
+The beta multiplier gave a tail of 198 to 438 uA over the corners in the bias bench. Its replacement forces the gate-source voltage of MN1 (0.5/3 um at 1 uA, near the density where its threshold and mobility drifts cancel) across R1 (rppd, 41 kohm). A first try with an rsil and rppd mix in a beta multiplier still spread 7.0 to 13.1 uA, because that current goes as 1/R^2 and rsil moves 14% between its corners. With rppd alone the slow corner raises MN1's threshold and the sheet resistance together, and the tail stays within -4% and +3% of typical (bias bench, five corners). This leans on the lock's pairing of ss with res wcs; a crossing of ss with res bcs would raise the current by about 20%, which `make crossings` covers. Faults met on the way:
+
+1. The loop oscillated at about 50 MHz with 6 degrees of margin, because its loop node had no dominant pole. A long loop device (MN2, 5/8 um) and 0.6 pF of cap_cmim on that node give 70 to 79 degrees.
+2. The loop had a second stable state with the reference node at VDD. MP4, a cascode whose gate is on the reference node, cuts off MP3 in that state.
+3. The loop node ramped at 1 uA into 0.6 pF, a slow start. MN8 now drives that node as a source follower from VDD while the start-up kick is high.
+4. VICM overshot by about 67 mV, because the floating summing nodes dump charge into it when RST first closes. A quarter-resistance string is switched in for about 0.3 us after PD_B, and draws nothing once it ends. Its switches were first too narrow and held VICM 5% high at ss_0C_1v08.
+5. VICM still settles 0.51 to 0.62 us after PD_B at the slow corners, against the plan's 0.5 us (the row's limit is 1 us). About 1 uA keeps flowing from the CDS into VICM for 0.5 us after RST, and the divider's 18.75 kohm makes that more than 2%. A stiffer divider has about 9 uA of budget left.
+6. The bias bench's servo for the OTA's common mode rang in transient at a gain of 300. It runs at a gain of 1 behind 1 kohm.
+
+## Gate-level benches and power-down after work
+
+Each clock edge rings the 1 nH supply wire against a few hundred fF on chip at about 7 GHz, and at the default truncation tolerance those rings set most time steps of the benches with transistor-level gates. `trtol=100` with 2 ns steps cut a 0.7 us scratch run from 570 s to 179 s and moved the supply current by 0.06%. The power and pdown benches, and the chain, run that way; two chain runs of the same tree at tt_27C_1v20 gave a transfer error of 0.1077% with it and 0.1078% at the default with 0.2 ns steps.
+
+After a conversion and EN low at ff_85C_1v32, the analog current falls from about 2 uA to 0.95 uA within 0.8 us and then drifts by 0.4% per 100 ns; from a power-down at time zero it is 0.88 uA. The node that sets the slow tail has not been found. The pdown bench averages a late window and requires its two halves to agree within 1%.
