@@ -46,6 +46,7 @@ mismatch: build
 
 check: build
 	signoff run $(CONFIG)
+	signoff run signoff/hubcap_amp.toml
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	$(MAKE) test

@@ -12,6 +12,18 @@ namespace eval draw {
     variable grid 0.005
 }
 
+# A cell is drawn in a build folder of its own, emptied first, because Magic's load would
+# otherwise read the previous run's subcells
+proc draw::start {root cell} {
+    set work [file join $root build layout $cell]
+    file delete -force $work
+    file mkdir $work
+    cd $work
+    units microns
+    drc off
+    load $cell -force
+}
+
 # Routing layers: metal2 stubs leave each finger, metal3 tracks run in the channels
 # between rows, and each net that spans channels has one metal4 trunk.
 set draw::track_width 0.3

@@ -17,14 +17,7 @@ set cs_side 18.26
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout draw.tcl]
 
-# Generated cells go to a folder of their own, which starts empty
-set work [file join $root build layout hubcap_cmfb]
-file delete -force $work
-file mkdir $work
-cd $work
-units microns
-drc off
-load hubcap_cmfb -force
+draw::start $root hubcap_cmfb
 
 # Devices: drain, gate, source, bulk
 foreach {name type d g s b} {

@@ -36,14 +36,7 @@ set switch_l 0.13
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout draw.tcl]
 
-# Generated cells go to a folder of their own, which starts empty
-set work [file join $root build layout hubcap_ota]
-file delete -force $work
-file mkdir $work
-cd $work
-units microns
-drc off
-load hubcap_ota -force
+draw::start $root hubcap_ota
 
 # Devices: drain, gate, source, bulk
 draw::device M11 pmos tail VBP VDD VDD

@@ -1,23 +1,25 @@
 # HUBCAP
 
-HUBCAP is a switched-capacitor readout for the differential capacitive position sensor of a MEMS tilt mirror, on IHP SG13G2 with sg13_lv devices. It runs from 1.08 to 1.32 V over 0 to 85 C. After each enable it converts the sensor's capacitance difference at 2.5 MS/s into a held differential voltage, VDD (C1 - C2) / Cf, with Cf = 1 pF, so the output is ratiometric to the supply and full scale is 0.6 V at 1.2 V. The first sample that RDY marks comes 1.8 us after EN rises (settle_time in the results table below).
+HUBCAP is a switched-capacitor readout for the differential capacitive position sensor of a MEMS tilt mirror, on IHP SG13G2 with sg13_lv devices. It runs from 1.08 to 1.32 V over 0 to 85 C. After each enable it converts the sensor's capacitance difference at 2.5 MS/s into a held differential voltage, VDD (C1 - C2) / Cf, with Cf = 1 pF, so the output is ratiometric to the supply and full scale is 0.6 V at 1.2 V. The first sample that RDY marks comes 1.8 us after EN rises.
 
-The amplifier is the single-stage multi-path OTA of Yavari and Moosazadeh ("A single-stage operational amplifier with enhanced transconductance and slew rate for switched-capacitor circuits", Analog Integrated Circuits and Signal Processing, 2014, section 2). Its split pMOS input pairs drive the nMOS and pMOS current sources through wide-swing cascode mirrors, and a cross-coupled pair with n = 0.3 sits on the diode loads. It stands in place of a folded cascode because every branch carries signal, which gives more transconductance and slew for the same current.
+The amplifier is the single-stage multi-path OTA of Yavari and Moosazadeh ("A single-stage operational amplifier with enhanced transconductance and slew rate for switched-capacitor circuits", Analog Integrated Circuits and Signal Processing, 2014, section 2). Its split pMOS input pairs drive the nMOS and pMOS current sources through wide-swing cascode mirrors, and a cross-coupled pair with n = 0.3 sits on the diode loads. It stands in place of a folded cascode because every branch carries signal, which gives more transconductance and slew for the same current. Correlated level shifting (Gregoire and Moon, "An over-60 dB true rail-to-rail performance using correlated level shifting and an opamp with only 30 dB loop gain", IEEE Journal of Solid-State Circuits, 2008) takes the OTA back to the middle of its range for the last part of each transfer, so the held sample does not depend on the OTA's gain at the peak swing. The OTA and its CMFB are drawn in Magic with common-centroid input pairs.
 
 ```
               CLK  EN
                |   |
-           +-----------+  PD_B INIT RST SMP CFV XFER TRK EXC
-           | sequencer |--------------------------------------+-- RDY
-           +-----------+                                      |
- +------+  VBP VBPC VBNC VCMB VICM VOCM                       |
- | bias |-------------+-----------------+                     |
- +------+             |                 |                     |
-           +---------------+  SP,SN  +-----+  +------+    +-------+
-  SENP ----|      CDS      |-------->| OTA |->| CMFB |    |  T/H  |-- OUTP
-  SENN ----| Cf C_LS Cref  |<--------|     |--+------+--->|       |-- OUTN
-  ROT  <---| C_O, drivers  |         +-----+   VCMFB      +-------+
-           +---------------+
+           +-----------+  PD_B INIT RST SMP CFV XFER LSH TRK EXC
+           | sequencer |------------------------------------------+-- RDY
+           +-----------+                                          |
+ +------+  VBP VBPC VBNC VCMB VICM VOCM                           |
+ | bias |-------------+-----------------+                         |
+ +------+             |                 |                         |
+           +---------------+  SP,SN  +-----+  O   +-------+  Y  +-----+
+  SENP ----|      CDS      |-------->| OTA |----->| C_CLS |---->| T/H |-- OUTP
+  SENN ----| Cf C_LS Cref  |<--------|     |--+   +-------+     |     |-- OUTN
+  ROT  <---| C_O, drivers  |<--Cf from Y      |                 +-----+
+           +---------------+         +------+ |
+                                     | CMFB |<+  VCMFB to the OTA
+                                     +------+
 ```
 
 ## Results
@@ -57,19 +59,26 @@ The last four rows are the project's own. Three are bounds from the second readi
 
 ## Operation
 
-A conversion frame is 16 cycles of the 40 MHz clock. During RST the summing nodes and the free plates of the level-shift capacitors C_LS go to VICM (VDD/4) and the outputs are shorted, so the CMFB alone holds them at VOCM. SMP then closes the loop through C_LS and samples the OTA's offset on the summing nodes. At XFER the far plates of Cf move from VOCM to the outputs and the rotor steps from VSS to VDD, so the charge difference of the sensor lands on Cf with the offset and its low-frequency noise removed. The track-and-hold follows the outputs for 150 ns and holds the result for the next stage. Cref, 1.03 pF per side and driven opposite to the rotor, takes back the common-mode charge of the sensor's rest capacitance. Cref is a MIM capacitor and follows the capacitor corner while the sensor does not, so an input common-mode loop in the CDS network compares the mean of the summing nodes with a copy of VICM and drives the far plates of two 0.5 pF trim capacitors through SMP and XFER; it holds the summing nodes' common mode through the transfer. It takes its current from the bias line VBP, a port the CDS block has beyond the plan's table.
+A conversion frame is 16 cycles of the 40 MHz clock. During RST the summing nodes and the free plates of the sampling capacitors C_LS go to VICM (VDD/4), the OTA outputs are shorted, so the CMFB alone holds them at VOCM, and C_O (1.5 pF a side) loads the outputs. SMP then closes the loop through C_LS and samples the OTA's offset on the summing nodes. At XFER the far plates of Cf move from VOCM to the load nodes Y and the rotor steps from VSS to VDD, so the charge difference of the sensor lands on Cf with the offset and its low-frequency noise removed. C_O is switched out for the whole transfer.
 
-| Cycle | 0-2 | 3-5 | 6 | 7 | 8-13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|
-| RST | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| SMP | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
-| CFV | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
-| XFER | 0 | 0 | 0 | 0 | 1 | 1 | 0 |
-| TRK | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
-| EXC | 0 | 0 | 0 | 0 | 1 | 1 | 1 |
-| RDY | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
+XFER has two parts. In the estimate (cycles 8 to 10) each load node Y is joined to its OTA output O, and the level-shift capacitor C_CLS (0.5 pF a side) holds Y - VOCM. In LSH (cycles 11 to 14) the join opens and the bottom plate of C_CLS moves from VOCM to O, so Y keeps the estimate while the loop, still closed through Cf, drives O back near VOCM. The estimate's error is then divided by 1 + k A beta, with k = C_CLS / (C_CLS + C_Y), and the OTA ends the transfer in the middle of its range, where its gain is highest. The CDS block makes the estimate phase as the break-before-make complement of LSH, and a half-size dummy on the Y side of each join switch takes back its channel charge. The track-and-hold (0.5 pF plus the 1.5 pF next stage a side) follows Y from cycle 8 and holds at the end of cycle 13.
+
+Cref, 1.03 pF per side and driven opposite to the rotor, takes back the common-mode charge of the sensor's rest capacitance. Cref is a MIM capacitor and follows the capacitor corner while the sensor does not, so an input common-mode loop in the CDS network compares the mean of the summing nodes with a copy of VICM and drives two 0.5 pF trim capacitors through SMP and XFER. It takes its current from the bias line VBP, a port the CDS block has beyond the plan's table.
+
+| Cycle | 0-2 | 3-5 | 6 | 7 | 8-10 | 11-13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| RST | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| SMP | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| CFV | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
+| XFER | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 0 |
+| LSH | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 0 |
+| TRK | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 |
+| EXC | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 1 |
+| RDY | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
 
 EN gates the clock through one sg13g2_and2_1 ahead of every flop and clears every flop when low. After two cycles of synchronisation the sequencer raises PD_B and holds RST and INIT for a 24-cycle start count, during which the bias settles and the CMFB is preset. RDY stays low in the first two frames after each enable, so its first pulse marks a settled sample.
+
+The bias is a constant-current reference: a self-biased loop forces the gate-source voltage of a device held near its zero-drift density across an rppd resistor, so the slow corner raises threshold and sheet resistance together. The OTA's tail stays within -4% and +3% of its typical 360 uA over the five corners.
 
 ## Pins
 
@@ -85,43 +94,33 @@ EN gates the clock through one sg13g2_and2_1 ahead of every flop and clears ever
 
 ## Building and checking
 
-The project needs the machine's EDA image: xschem, ngspice 45, Icarus Verilog 13, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the machine's EDA image: xschem, ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic, netgen and KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+There are two configurations. `signoff/hubcap.toml` (kind models) holds every row of the readout and simulates the OTA and CMFB from their extracted layouts and the other blocks from their schematics. `signoff/hubcap_amp.toml` (kind analog) holds the drawn OTA and CMFB alone: the kit's KLayout DRC decks (which include the latch-up rule LU.b and the wide-metal spacing rules, so the project writes no check of its own for them), LVS, extraction and the phase margin of the amp_loop bench.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the sequencer and its gate netlist, and runs the chain at the typical corner, printing its held samples and figures |
-| `make check` | the test command: builds everything, runs `signoff run signoff/hubcap.toml` whole, prints `signoff/pending` and runs the project's own tests (`python3 -m pytest -q tests`) |
+| `make` | builds the netlists, the sequencer and its gate netlist and the layouts, and runs the chain at the typical corner, printing its held samples and figures |
+| `make check` | the test command: builds everything, runs `signoff run` on both configurations whole, prints `signoff/pending` and runs the project's own tests (`python3 -m pytest -q tests`) |
 | `make schematics` | types the OTA, bias, CDS and CMFB schematics out of their device lists in `scripts/schematic` |
+| `make layout` | draws the OTA and CMFB from `layout/*.tcl` in Magic, into `build/layout` |
+| `make layout-png` | draws `doc/hubcap_amp_layout.png` (needs `$PYTHON_EXE` with KLayout's module) |
+| `make crossings` | runs the block benches and the chain at the corner crossings of `tb/crossings.toml`, outside CI, and writes `doc/crossings.md` |
+| `make mismatch` | runs the chain with 10 fixed-seed mismatch samples at tt_27C_1v20, outside CI (`tb/mismatch.toml`) |
 
 CI runs `.ci/run`, which installs its packages and calls `make check`.
 
-Wall time of each bench's runs in the CI run of 10bf600, one ngspice thread a run, from the times of each run's files (several runs share the 8 cores, so a run's CPU time is at most its wall time):
-
-| Bench | Runs | Each run | All runs |
-|---|---|---|---|
-| chain | 5 | 98 to 106 s | 506 s |
-| power (gate-level sequencer) | 1 | 1032 s | 1032 s |
-| pdown (gate-level sequencer) | 1 | 133 s | 133 s |
-| offset | 30 | 39 to 62 s | 1464 s |
-| startup | 35 | 7 to 14 s | 341 s |
-| slew | 5 | 39 to 46 s | 211 s |
-| th | 5 | 15 to 21 s | 93 s |
-| noise | 5 | 7.5 to 8.5 s | 40 s |
-| cm_loop | 5 | 6 to 10 s | 39 s |
-| loop | 5 | 5 to 6.5 s | 30 s |
-| ota_dc | 5 | 3 to 4 s | 17 s |
-| ota_ac | 5 | 0.8 to 0.9 s | 4 s |
-
-The whole signoff run took about 20 minutes.
+BENCH_TIMES
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf blocks: hubcap_bias, hubcap_ota, hubcap_cmfb, hubcap_cds (generated by `scripts/schematic`), hubcap_th |
-| `spice/hubcap_top.spice` | the analog chain and the whole IP, hand-written |
+| `layout/` | Magic scripts of the OTA and CMFB, with their shared drawing procedures |
+| `spice/hubcap_top.spice` | the analog chain, its estimated wires and the whole IP, hand-written |
 | `rtl/hubcap_seq.sv` | sequencer; `scripts/synth_seq.ys` and `scripts/seq_netlist.py` make its gate netlist |
-| `tb/` | ngspice benches, the sensor model and the chain's post script |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the project's own measurement code, and planted faults in `tests/faults` |
-| `doc/` | design review and design notes |
+| `tb/` | ngspice benches, the sensor model, the chain's post script, the icm_loop runner, and the configurations of the crossing and mismatch runs |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the project's own measurement code, their cases, and planted faults in `tests/faults` |
+| `doc/` | design review, design notes, the crossing table and the layout picture |
