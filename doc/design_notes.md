@@ -175,3 +175,9 @@ The beta multiplier gave a tail of 198 to 438 uA over the corners in the bias be
 Each clock edge rings the 1 nH supply wire against a few hundred fF on chip at about 7 GHz, and at the default truncation tolerance those rings set most time steps of the benches with transistor-level gates. `trtol=100` with 2 ns steps cut a 0.7 us scratch run from 570 s to 179 s and moved the supply current by 0.06%. The power and pdown benches, and the chain, run that way; two chain runs of the same tree at tt_27C_1v20 gave a transfer error of 0.1077% with it and 0.1078% at the default with 0.2 ns steps.
 
 After a conversion and EN low at ff_85C_1v32, the analog current falls from about 2 uA to 0.95 uA within 0.8 us and then drifts by 0.4% per 100 ns; from a power-down at time zero it is 0.88 uA. The node that sets the slow tail has not been found. The pdown bench averages a late window and requires its two halves to agree within 1%.
+
+## Corner crossings and mismatch
+
+`make crossings` ran the loop, cm_loop, icm_loop, ota_dc, slew and th benches and the chain at five crossings (ss at 0 C and 1.08 V with fast passives, sf and fs at 27 C, ff at 85 C and 1.08 V with fast passives, ss at 85 C and 1.08 V with fast passives) on commit 7ed4606, with the OTA and CMFB extracted. Every row that the sign-off holds was met there; the table is in doc/crossings.md. The swing crossing (ss, 1.08 V, cap bcs), where Cf is smallest and each side of Y swings 0.30 V, gave 0.03% FS of transfer error. The project's headroom rule for the output stack at the peak swing is missed at every crossing, as at the corners (-86 mV at ss_85C_1v08_bcs). With level shifting that peak is held only in the estimate phase.
+
+`make mismatch` ran the chain with 10 fixed-seed mismatch samples at tt_27C_1v20 on the same commit. The transfer error spread from 0.11 to 0.31% FS (sigma 0.068%), against 0.108% for the nominal run, so mismatch takes up to 0.2% of the 0.5% budget. The OTA output after the last level shift sat 19 to 26 mV from VOCM at +FS.
