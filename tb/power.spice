@@ -41,11 +41,12 @@ set num_threads=1
 optran 1 1 1 0 1n 0
 
 * Each clock edge rings the 1 nH supply wires against the gates' few hundred fF at about 7 GHz,
-* and at the default truncation tolerance those rings set most of the time steps. With trtol=100
-* and 2 ns steps at most the run takes a third of the time; the chain's held samples move by less
-* than 10 uV and the supply current by less than 0.1%.
+* and at the default truncation tolerance those rings set most of the time steps. trtol=100 cuts
+* the run time to a third and moves the supply current by less than 0.1%. With 2 ns steps at most
+* the run stopped on a time step too small at 680 ns once the constant-current bias was in, so
+* the steps stay under 0.5 ns.
 option trtol=100
-tran 2n 1.11u
+tran 0.5n 1.11u
 if length(time) < 10
   echo "power: transient did not run"
   quit 1
