@@ -181,3 +181,7 @@ After a conversion and EN low at ff_85C_1v32, the analog current falls from abou
 `make crossings` ran the loop, cm_loop, icm_loop, ota_dc, slew and th benches and the chain at five crossings (ss at 0 C and 1.08 V with fast passives, sf and fs at 27 C, ff at 85 C and 1.08 V with fast passives, ss at 85 C and 1.08 V with fast passives) on commit 7ed4606, with the OTA and CMFB extracted. Every row that the sign-off holds was met there; the table is in doc/crossings.md. The swing crossing (ss, 1.08 V, cap bcs), where Cf is smallest and each side of Y swings 0.30 V, gave 0.018% FS of transfer error at 85 C and 0.047% at 0 C; the worst crossing was sf_27C_1v20 at 0.15%. The project's headroom rule for the output stack at the peak swing is missed at every crossing, as at the corners (-86 mV at ss_85C_1v08_bcs). With level shifting that peak is held only in the estimate phase.
 
 `make mismatch` ran the chain with 10 fixed-seed mismatch samples at tt_27C_1v20 on the same commit. The transfer error spread from 0.11 to 0.31% FS (sigma 0.068%), against 0.108% for the nominal run, so mismatch takes up to 0.2% of the 0.5% budget. The OTA output after the last level shift sat 19 to 26 mV from VOCM at +FS.
+
+## Power bench stopped on a time step
+
+The CI run of 586d6e4 lost the active-current row: the power bench, with the gate-level sequencer at trtol=100 and steps of up to 2 ns, stopped at 680 ns with a time step too small on the supply wire, once the constant-current bias and the 0.5 pF hold capacitors were in. The same bench with steps of at most 0.5 ns ran through at tt_27C_1v20 (0.774 mA, held sample 0.067% FS from the ideal transfer) in 11 minutes, and the power bench now keeps its steps under 0.5 ns.
