@@ -86,12 +86,12 @@ Second reading
    * - S1
      - Cref is cap_cmim and moves with the capacitor corner, while the sensor's 1 pF rest capacitance does not. At ff_85C_1v32 with cap bcs the common-mode charge left at XFER lifts both summing nodes by about 31 mV, and the transfer gain falls by that share of VDD, 2.8% FS at +FS.
      - serious
-     - Fixed: an input common-mode loop in the CDS network drives the far plates of two 0.5 pF trim capacitors on the summing nodes, beside Cref, and holds the mean of the summing nodes at VICM through XFER. It needs the bias line VBP, a port the CDS block has beyond the plan's table. In the CI run of the results table the loop leaves 0.65 to 1.42 mV of common-mode move, above the project's 0.6 mV bound and listed; it costs at most 0.13 % of the transfer. What remains of the transfer error is mostly the OTA's gain at the peak swing, worst at 85 C, listed as unmet with the ``transfer_error`` row.
+     - Fixed: an input common-mode loop in the CDS network drives the far plates of two 0.5 pF trim capacitors on the summing nodes, beside Cref, and holds the mean of the summing nodes at VICM through XFER. It needs the bias line VBP, a port the CDS block has beyond the plan's table. In the CI run of the results table (commit e2d91dd) the summing nodes still move by 0.58 to 1.38 mV, above the project's 0.6 mV bound and listed (P4); it costs at most 0.12 % of the transfer, and the transfer error is 0.06 to 0.17 % FS with level shifting (F1).
      - ``chain`` at every corner: ``summing_shift_mv``, the summing nodes' common-mode move at XFER, in the project's row ``summing_shift`` and its goal, and ``transfer_error_pct``.
    * - S2
      - A 10 to 15 ns T/H pole limits the slope at the T/H output to 33 to 49 V/us, below the 60 V/us of the specification, and a slew bench reading the OTA outputs would hide it.
      - serious
-     - Fixed for the pole and the measuring node: the T/H time constant is 1.7 to 4.6 ns across the corners in that run, and the slew bench reads the T/H output on a held -FS to +FS step. The slew row itself is still unmet (37 V/us at ss_0C_1v08); the OTA's slewing sets it, and it is listed.
+     - Fixed for the pole and the measuring node: the T/H time constant is 1.7 to 4.6 ns across the corners in that run, and the slew bench reads the T/H output on a held -FS to +FS step. The slew row is met since the changes of F4 (62.5 V/us at ss_85C_1v08 in the CI run of e2d91dd).
      - ``th`` (``tau_ns``) at every corner in the project's row ``th_pole`` and its goal (at most 7 ns), and ``slew`` at every corner.
    * - S3
      - RDY marked the first two samples after enable, before the chain is required to have settled.

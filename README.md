@@ -24,38 +24,51 @@ The amplifier is the single-stage multi-path OTA of Yavari and Moosazadeh ("A si
 
 ## Results
 
-The table below is the specification table (spec/table.md) of `signoff run signoff/hubcap.toml`, run by `.ci/run` on a clean clone of commit 10bf600 on 25 December 2026; that run ended SIGNOFF OPEN. Every figure comes from the schematic (no layout has been drawn yet; the estimated wire loads are in as cap_cpara, and the junction areas of every device reach the simulator through the kit's device wrappers), and each row is judged at the corners tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32. Rows not yet met stand in `signoff/pending` with their best figure.
+The tables below are the specification tables (spec/table.md) of `signoff run signoff/hubcap.toml` and `signoff run signoff/hubcap_amp.toml`, run by `.ci/run` on a clean clone of commit e2d91dd on 25 December 2026. The first ended SIGNOFF OPEN, the second SIGNOFF PASS. In the readout's table every figure simulates the OTA and its CMFB from their extracted layout (Magic, capacitance only) and the bias, CDS network and T/H from their schematics, with estimated wire loads and the kit's junction areas; signoff words every status as "on the schematic" because part of each netlist is. Each row is judged at tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32. Rows not yet met stand in `signoff/pending`; those of the model and the sequencer's bench, reset test and flow come with the next part of the work.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Enable to a held sample within 0.1% of its final value | at most 2 | 1.805 | us | tt_27C_1v20 | 1.805 | 1.805 | met on the schematic |
-| Error against the ideal charge transfer at the end of the transfer phase, % of FS | at most 0.5 | 1.601 | % | ff_85C_1v32 | 0.3671 | 1.601 | missed on the schematic |
-| Closed-loop phase margin at the real feedback factor | at least 55 | 64.574 | deg | ff_85C_1v32 | 64.574 | 72.143 | met on the schematic |
+| Error against the ideal charge transfer at the end of the transfer phase, % of FS | at most 0.5 | 0.1699 | % | ff_0C_1v32 | 0.05661 | 0.1699 | met on the schematic |
+| Closed-loop phase margin at the real feedback factor | at least 55 | 61.509 | deg | ff_85C_1v32 | 61.509 | 63.819 | met on the schematic |
 | Cross-coupled load latched after start-up (1 = latched) | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met on the schematic |
 | Cross-coupled load latched after start-up, 30 mismatch samples | at most 0 | 0 |  | tt_27C_1v20 sample 1 | 0 | 0 | met on the schematic |
-| Differential slew rate | at least 60 | 37.218 | V/us | ss_0C_1v08 | 37.218 | 78.257 | missed on the schematic |
-| Output noise per sample after double sampling, rms, from .noise and sampled kT/C | at most 400 | 397.49 | uV | ff_85C_1v32 | 298.67 | 397.49 | met on the schematic |
-| Active supply current, sequencer included | at most 0.8 | 0.65404 | mA | tt_27C_1v20 | 0.65404 | 0.65404 | met on the schematic |
-| Power-down supply current, sequencer included, clock running | at most 5 | 1.4114 | uA | ff_85C_1v32 | 1.4114 | 1.4114 | met on the schematic |
-| Open-loop DC gain | at least 66 | 61.293 | dB | ss_85C_1v08 | 61.293 | 64.298 | missed on the schematic (stretch) |
-| Closed-loop phase margin, stretch | at least 62 | 64.574 | deg | ff_85C_1v32 | 64.574 | 72.143 | met on the schematic (stretch) |
-| Differential output offset after double sampling, no trim, sigma of 30 mismatch samples | no limit | 0.56045 | mV | tt_27C_1v20, sigma of 30 samples | 0.56045 | 0.56045 | measured on the schematic (stretch) |
-| Worst held-sample error over the position sweep, typical corner | at most 2 | 0.5333 | % | tt_27C_1v20 | 0.5333 | 0.5333 | met on the schematic |
-| Worst held-sample error over the position sweep | at most 2 | 1.601 | % | ff_85C_1v32 | 0.3671 | 1.601 | met on the schematic |
-| Common-mode feedback loop phase margin | at least 55 | 62.943 | deg | ss_0C_1v08 | 62.943 | 76.301 | met on the schematic |
-| Enable to every bias current within 2% of its final value | at most 1 | 0.28519 | us | ss_85C_1v08 | 0.14235 | 0.28519 | met on the schematic |
+| Differential slew rate | at least 60 | 62.539 | V/us | ss_85C_1v08 | 62.539 | 107.96 | met on the schematic |
+| Output noise per sample after double sampling, rms, from .noise and sampled kT/C | at most 400 | 338.46 | uV | ff_85C_1v32 | 280.08 | 338.46 | met on the schematic |
+| Active supply current, sequencer included | at most 0.8 | 0.77355 | mA | tt_27C_1v20 | 0.77355 | 0.77355 | met on the schematic |
+| Power-down supply current, sequencer included, clock running | at most 5 | 1.6304 | uA | ff_85C_1v32 | 1.6304 | 1.6304 | met on the schematic |
+| Open-loop DC gain | at least 66 | 61.239 | dB | ss_85C_1v08 | 61.239 | 64.179 | missed on the schematic (stretch) |
+| Closed-loop phase margin, stretch | at least 62 | 61.509 | deg | ff_85C_1v32 | 61.509 | 63.819 | missed on the schematic (stretch) |
+| Differential output offset after double sampling, no trim, sigma of 30 mismatch samples | no limit | 0.57898 | mV | tt_27C_1v20, sigma of 30 samples | 0.57898 | 0.57898 | measured on the schematic (stretch) |
+| Worst held-sample error over the position sweep, typical corner | at most 2 | 0.1459 | % | tt_27C_1v20 | 0.1459 | 0.1459 | met on the schematic |
+| Worst held-sample error over the position sweep | at most 2 | 0.1699 | % | ff_0C_1v32 | 0.05661 | 0.1699 | met on the schematic |
+| Common-mode feedback loop phase margin | at least 55 | 63.809 | deg | ss_0C_1v08 | 63.809 | 81.615 | met on the schematic |
+| Enable to every bias current within 2% of its final value | at most 1 | 0.54869 | us | ss_0C_1v08 | 0.47239 | 0.54869 | met on the schematic |
 | Model against transistors, settled held output, % of FS | at most 0.1 |  | % |  |  |  | not measured |
 | Self-checking sequencer bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Project bound, second reading S1: move of the summing nodes' common mode at XFER | at most 0.6 | 1.423 | mV | ss_85C_1v08 | 0.6525 | 1.423 | missed on the schematic (stretch) |
+| Project bound, second reading S1: move of the summing nodes' common mode at XFER | at most 0.6 | 1.383 | mV | ss_85C_1v08 | 0.5804 | 1.383 | missed on the schematic (stretch) |
 | Project bound, second reading S3: samples marked by RDY before the chain has settled | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met on the schematic (stretch) |
-| Project bound, second reading S2: time constant of the track-and-hold | at most 7 | 4.6433 | ns | ss_0C_1v08 | 1.6522 | 4.6433 | met on the schematic (stretch) |
-| Project rule: least vds in the output stack at the peak swing, less 4 Ut + 20 mV | at least 0 | -71.979 | mV | ss_85C_1v08 | -71.979 | -0.11234 | missed on the schematic (stretch) |
+| Project bound, second reading S2: time constant of the track-and-hold | at most 7 | 2.7628 | ns | ss_0C_1v08 | 1.1232 | 2.7628 | met on the schematic (stretch) |
+| Project row: differential output offset after double sampling, mean of 30 mismatch samples | no limit | 0.0079112 | mV | tt_27C_1v20, mean of 30 samples | 0.0079112 | 0.0079112 | measured on the schematic (stretch) |
+| Project row: differential output offset after double sampling, 3 sigma of 30 mismatch samples | no limit | -1.729 | mV | tt_27C_1v20, 3sigma of 30 samples | -1.729 | 1.7448 | measured on the schematic (stretch) |
+| Project bound: held-sample error of the gate-level sequencer's first frame, % of FS | at most 0.5 | 0.06663 | % | tt_27C_1v20 | 0.06663 | 0.06663 | met on the schematic (stretch) |
+| Project rule: least vds in the output stack at the peak swing, less 4 Ut + 20 mV | at least 0 | -78.804 | mV | ss_85C_1v08 | -78.804 | 19.537 | missed on the schematic (stretch) |
+| Project bound: phase margin of the input common-mode loop, SMP and XFER at +-FS | at least 55 | 74.46 | deg | ff_85C_1v32 | 74.46 | 76.56 | met on the schematic (stretch) |
+| Project bound: OTA tail current from the bias generator, 360 uA within 15% | at least 306, at most 414 | 339.01 | uA | ss_85C_1v08 | 339.01 | 362.63 | met on the schematic (stretch) |
 
-The last four rows are the project's own. Three are bounds from the second reading of the plan (S1 to S3 of the design review), each gated by a goal of the same figure; the summing-node bound is missed and listed. The fourth prints the design review's headroom rule for the output stack, which is missed at every corner and listed. The chain and slew benches start in power-down, where some nodes float by design, and their first operating point at ss_0C_1v08 comes from ngspice's transient fallback, which signoff reports as a note.
+The drawn core alone (DRC and LVS clean, OTA 13203 um2, CMFB 5163 um2), extracted:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Phase margin of the drawn OTA and CMFB at the real feedback factor | at least 55 | 56.836 | deg | ff_85C_1v32 | 56.836 | 61.351 | met |
+
+The rows from the second reading's S1 on are the project's own: three bounds from the second reading of the plan (S1 to S3), the offset's mean and 3 sigma, the gate-level sequencer's one judged conversion, the design review's headroom rule for the output stack, the input common-mode loop's margin and the bias's tail current. The summing-node bound and the headroom rule are missed and listed. The corner crossings (`make crossings`, doc/crossings.md) and a 10-sample mismatch run of the chain (`make mismatch`, design notes) are run outside CI.
+
+![Layout of the OTA (left) and CMFB (right)](doc/hubcap_amp_layout.png)
 
 ## Operation
 
@@ -110,7 +123,24 @@ There are two configurations. `signoff/hubcap.toml` (kind models) holds every ro
 
 CI runs `.ci/run`, which installs its packages and calls `make check`.
 
-BENCH_TIMES
+Wall time of each bench's runs in that CI run, one ngspice thread a run, from the times of each run's files (several runs share the 8 cores). The whole `.ci/run` took 41 minutes, above the 30 minutes the project aims at, because every bench simulates the extracted OTA with one device per finger (335 instances against 47 in the schematic).
+
+| Bench | Runs | Each run | All runs |
+|---|---|---|---|
+| offset | 30 | 284 to 382 s | 9957 s |
+| chain | 5 | 378 to 468 s | 2050 s |
+| startup | 35 | 32 to 49 s | 1350 s |
+| noise | 5 | 236 to 301 s | 1319 s |
+| slew | 5 | 239 to 253 s | 1232 s |
+| pdown (gate-level sequencer) | 1 | 875 s | 875 s |
+| power (gate-level sequencer) | 1 | 610 s | 610 s |
+| icm_loop | 5 | 66 to 88 s | 370 s |
+| cm_loop | 5 | 37 to 75 s | 286 s |
+| bias | 5 | 45 to 53 s | 242 s |
+| loop | 5 | 37 to 51 s | 237 s |
+| ota_dc | 5 | 35 to 45 s | 209 s |
+| th | 5 | 19 to 32 s | 130 s |
+| ota_ac | 5 | 8 to 17 s | 57 s |
 
 ## Files
 
