@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 POSITIONS = {"plus": 0.25e-12, "minus": -0.25e-12}
-FIGURE = re.compile(r"^(pm_deg|pm_smp_deg|pm_estimate_deg|pm_shift_deg) = (\S+)$")
+MARGINS = ("pm_deg", "pm_smp_deg", "pm_estimate_deg", "pm_shift_deg")
+FIGURE = re.compile(r"^(%s) = (\S+)$" % "|".join(MARGINS))
 
 
 def fail(message):
@@ -62,9 +63,8 @@ def figures(log):
 
 def worst(runs):
     """The least of each margin over the positions' runs."""
-    keys = ("pm_deg", "pm_smp_deg", "pm_estimate_deg", "pm_shift_deg")
     least = {}
-    for key in keys:
+    for key in MARGINS:
         values = [run[key] for run in runs if key in run]
         if len(values) != len(runs) or not values:
             fail(f"{key} missing")
@@ -103,6 +103,7 @@ def main():
         print(f"{name}: " + ", ".join(f"{key} {value:.2f}" for key, value in runs[-1].items()))
     for key, value in worst(runs).items():
         print(f"{key} = {value:.4g}")
+
 
 if __name__ == "__main__":
     main()

@@ -79,7 +79,7 @@ foreach name reference diode cascode_p cascode_n replica tail branch loop_tail i
   * as in a latched load, counts as settled at the kick
   let outside = (deviation gt 0) * (time le 1.2u)
   let last_out = vecmax(outside * time)
-  if last_out < 0 or final < 1e-9
+  if final < 1e-9
     set failed = 1
   end
   echo "$name final $&final settled at $&last_out"
