@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Input common-mode loop gain: opens the loop at the trim node of hubcap_cds and runs tb/icm_loop.spice."""
 
-import os
 import re
-import shutil
-import subprocess
 import sys
-from pathlib import Path
+
+from decks import Corner, DeckError
 
 POSITIONS = {"plus": 0.25e-12, "minus": -0.25e-12}
 MARGINS = ("pm_deg", "pm_smp_deg", "pm_estimate_deg", "pm_shift_deg")
@@ -74,32 +72,20 @@ def worst(runs):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        fail(f"{missing} is not set")
-    root = Path.cwd()
-    body = (root / "tb/icm_loop.spice").read_text().splitlines()
-    cells = folder / "cells_open.spice"
-    cells.write_text(open_loop(netlist.read_text()))
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(kit, folder / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+        corner = Corner()
+    except DeckError as error:
+        fail(str(error))
+    body = (corner.root / "tb/icm_loop.spice").read_text().splitlines()
+    cells = corner.folder / "cells_open.spice"
+    cells.write_text(open_loop(corner.netlist.read_text()))
 
     runs = []
     for name, position in POSITIONS.items():
-        deck = [body[0], f".include {header}", f".include {cells}", f".param position_d = {position:g}"]
-        deck += [line.replace(".include ", f".include {root}/", 1) if line.startswith(".include ") else line
-                 for line in body[1:]]
-        path = folder / f"icm_loop_{name}.sp"
-        path.write_text("\n".join(deck) + "\n")
-        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                             capture_output=True, text=True, timeout=1800)
-        (folder / f"icm_loop_{name}.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0:
-            fail(f"ngspice failed at {name}, see {folder}/icm_loop_{name}.log")
-        runs.append(figures(run.stdout))
+        try:
+            output = corner.run(corner.write(body, f"icm_loop_{name}", cells, {"position_d": position}), 1800)
+        except DeckError as error:
+            fail(f"{error} at {name}")
+        runs.append(figures(output))
         print(f"{name}: " + ", ".join(f"{key} {value:.2f}" for key, value in runs[-1].items()))
     for key, value in worst(runs).items():
         print(f"{key} = {value:.4g}")

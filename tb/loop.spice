@@ -140,6 +140,16 @@ foreach phase smp estimate shift
   let voltage_ratio = -(v(drivep) - v(driven)) / (v(aoutp) - v(aoutn))
   set voltage_plot = $curplot
 
+  * feedback factor from the outputs to the summing nodes, for the model
+  let feedback = mag((v(sp) - v(sn)) / (v(aoutp) - v(aoutn)))
+  let beta_at = -1
+  meas ac beta_at find feedback at=100k
+  if beta_at <= 0
+    echo "loop: no feedback factor in $phase"
+    set failed = 1
+  end
+  set beta_{$phase} = $&beta_at
+
   * current injection, 2 A differential
   alter @Vbreakp[acmag] = 0
   alter @Vbreakn[acmag] = 0
@@ -190,5 +200,8 @@ echo "pm_shift_deg = $&pm_shift_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "ugf_smp_mhz = $&ugf_smp_mhz"
 echo "ugf_shift_mhz = $&ugf_shift_mhz"
+echo "beta_smp = $beta_smp"
+echo "beta_estimate = $beta_estimate"
+echo "beta_shift = $beta_shift"
 .endc
 .end

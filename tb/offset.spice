@@ -39,7 +39,7 @@ Vposition position 0 2
 Cloadp outp 0 1.5p
 Cloadn outn 0 1.5p
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(x_core.aoutp) v(x_core.aoutn) v(x_core.vocm)
 
 .control
 set num_threads=1
@@ -63,5 +63,16 @@ if held < -9
 end
 let offset_mv = held / 1m
 echo "offset_mv = $&offset_mv"
+
+* what the CMFB leaves of the output common mode at the hold, for the model
+let residual = (v(x_core.aoutp) + v(x_core.aoutn)) / 2 - v(x_core.vocm)
+let cm_residual = -10
+meas tran cm_residual find residual at=1.815u
+if cm_residual < -9
+  echo "offset: output common mode not measured"
+  quit 1
+end
+let cm_residual_mv = cm_residual / 1m
+echo "cm_residual_mv = $&cm_residual_mv"
 .endc
 .end

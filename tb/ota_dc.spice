@@ -33,6 +33,9 @@ dc Vdifference -40m 40m 20u
 let output = v(outp) - v(outn)
 let gain = deriv(output)
 let gain_db = db(abs(gain))
+set wr_singlescale
+set wr_vecnames
+wrdata ota_dc_gain.dat output gain
 let peak = 2 * 0.2778 * v(vdd)[0]
 let peak_high = peak
 let peak_low = -peak

@@ -1,9 +1,11 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
 spec = importlib.util.spec_from_file_location("icm_loop", ROOT / "tb" / "icm_loop.py")
 icm_loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(icm_loop)

@@ -1,0 +1,241 @@
+"""HUBCAP readout model: held output, noise and start of one conversion, from block-bench parameters."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+FULL_SCALE = 0.6
+CYCLE = 25e-9
+FRAME = 16 * CYCLE
+
+# frame plan, in cycles
+SYNC_CYCLES = 2
+START_CYCLES = 24
+UNREADY_FRAMES = 2
+ESTIMATE_START = 8
+SHIFT_START = 11
+HOLD = 14
+
+# The estimate ends a gate delay before LSH, when the join opens break before make.
+BREAK = 1e-9
+
+# The chain reads the held output 0.6 cycles after TRK falls, the T/H bench 19.25 ns after.
+READ_DELAY = 0.6 * CYCLE
+TH_READ_DELAY = 19.25e-9
+
+
+# numpy before 2.0 names the trapezoid rule trapz
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass
+class Loop:
+    """One feedback phase: crossover, phase margin and feedback factor, as the loop bench gives them."""
+    crossover_hz: float
+    margin_deg: float
+    beta: float
+
+    def roots(self):
+        """Closed-loop poles of a two-pole loop gain with this crossover and margin."""
+        crossover = 2 * math.pi * self.crossover_hz
+        second = crossover * math.tan(math.radians(self.margin_deg))
+        bandwidth = crossover * math.hypot(1, crossover / second)
+        return np.roots([1, second, bandwidth * second]).astype(complex)
+
+    def residue(self, time):
+        """Share of a small step still to go after `time`."""
+        first, second = self.roots()
+        value = (second * np.exp(first * time) - first * np.exp(second * time)) / (second - first)
+        return float(np.real(value))
+
+    def rate(self, time):
+        """Rate of change of the residue, per second."""
+        first, second = self.roots()
+        value = first * second * (np.exp(first * time) - np.exp(second * time)) / (second - first)
+        return float(np.real(value))
+
+    def settle(self, step, slew, time):
+        """Error left of `step` after `time`, slewing at `slew` until the linear part takes over.
+
+        Slewing ends where the linear response would ask for less than the slew rate, a step of
+        slew / crossover, and the two poles settle the rest."""
+        size = abs(step)
+        linear = slew / (2 * math.pi * self.crossover_hz)
+        slewing = max(0.0, (size - linear) / slew)
+        if time <= slewing:
+            return math.copysign(size - slew * time, step)
+        return math.copysign(min(size, linear) * self.residue(time - slewing), step)
+
+    def settle_rate(self, step, slew, time):
+        size = abs(step)
+        linear = slew / (2 * math.pi * self.crossover_hz)
+        slewing = max(0.0, (size - linear) / slew)
+        if time <= slewing:
+            return -math.copysign(slew, step)
+        return math.copysign(min(size, linear) * self.rate(time - slewing), step)
+
+
+@dataclass
+class Gain:
+    """OTA differential gain against differential output level (ota_dc)."""
+    level: np.ndarray
+    gain: np.ndarray
+
+    def __post_init__(self):
+        order = np.argsort(self.level)
+        self.level = np.asarray(self.level, dtype=float)[order]
+        self.gain = np.asarray(self.gain, dtype=float)[order]
+        if len(self.level) < 10 or np.any(self.gain <= 0) or not np.all(np.isfinite(self.gain)):
+            raise ModelError("the gain curve is short, or holds a gain that is not positive")
+
+    def at(self, level):
+        if level < self.level[0] or level > self.level[-1]:
+            raise ModelError(f"output level {level:.3f} V is outside the gain curve")
+        return float(np.interp(level, self.level, self.gain))
+
+    def input_for(self, level, shift=0.0):
+        """Differential input that holds the output at `level`: the integral of dv / A(v).
+
+        A common-mode error `shift` at the outputs brings one stack nearer its limit, as a
+        differential level 2 |shift| further out would."""
+        steps = np.linspace(0.0, level, 201)
+        inverse = [1 / self.at(math.copysign(abs(v) + 2 * abs(shift), level) if v else 2 * abs(shift))
+                   for v in steps]
+        return float(trapezoid(inverse, steps))
+
+
+@dataclass
+class TrackHold:
+    """Pedestal and droop of the T/H against its differential input (th)."""
+    level: np.ndarray
+    pedestal: np.ndarray
+    droop: np.ndarray
+    tau: float
+
+    def __post_init__(self):
+        order = np.argsort(self.level)
+        self.level = np.asarray(self.level, dtype=float)[order]
+        self.pedestal = np.asarray(self.pedestal, dtype=float)[order]
+        self.droop = np.asarray(self.droop, dtype=float)[order]
+        if len(self.level) < 3:
+            raise ModelError("the T/H table has fewer than three levels")
+
+    def at(self, table, level):
+        if level < self.level[0] - 0.05 or level > self.level[-1] + 0.05:
+            raise ModelError(f"held level {level:.3f} V is outside the T/H table")
+        return float(np.interp(level, self.level, table))
+
+
+@dataclass
+class Parameters:
+    """One corner's parameters, each from a block bench at that corner."""
+    corner: str
+    kelvin: float
+    gain: Gain
+    estimate: Loop
+    shift: Loop
+    slew: float
+    track_hold: TrackHold
+    injection: float
+    common_mode: float
+    sources: dict = field(default_factory=dict)
+
+
+def ideal(difference, rotor_step, feedback):
+    """Charge transfer: C1 - C2 = 2 d moves rotor_step x 2 d onto Cf."""
+    return 2 * difference * rotor_step / feedback
+
+
+def held(parameters, target):
+    """Held differential output for an ideal transfer `target`, with each term of the budget."""
+    p = parameters
+    centre_gain = p.gain.at(2 * abs(p.common_mode))
+
+    # estimate: static residue of the gain curve, and what its settling leaves after three cycles
+    estimate_static = p.gain.input_for(target, p.common_mode) / p.estimate.beta
+    estimate_time = (SHIFT_START - ESTIMATE_START) * CYCLE - BREAK
+    estimate_dynamic = p.estimate.settle(target, p.slew, estimate_time)
+
+    # level shift divides what the estimate left by 1 + A beta_shift at the centre
+    division = 1 + centre_gain * p.shift.beta
+    static = -(estimate_static + estimate_dynamic) / division
+
+    # O returns from the estimate to the centre, and Y follows it one to one until the hold
+    shift_time = (HOLD - SHIFT_START) * CYCLE
+    step = target - estimate_static - estimate_dynamic
+    dynamic = p.shift.settle(step, p.slew, shift_time)
+    lag = -p.track_hold.tau * p.shift.settle_rate(step, p.slew, shift_time)
+
+    level = target + static + dynamic
+    pedestal = p.track_hold.at(p.track_hold.pedestal, level)
+    droop = p.track_hold.at(p.track_hold.droop, level) * (READ_DELAY - TH_READ_DELAY)
+    injection = p.injection - p.track_hold.at(p.track_hold.pedestal, 0.0)
+
+    terms = {
+        "estimate_static": -estimate_static,
+        "estimate_dynamic": -estimate_dynamic,
+        "shift_division": division,
+        "static": static,
+        "shift_dynamic": dynamic,
+        "th_lag": lag,
+        "pedestal": pedestal,
+        "droop": droop,
+        "injection": injection,
+    }
+    value = target + static + dynamic + lag + pedestal + droop + injection
+    return value, terms
+
+
+def error_pct(model, transistors):
+    return abs(model - transistors) / FULL_SCALE * 100
+
+
+def ktc_uv(capacitance, kelvin):
+    """Sampled noise of one capacitor, kT/C, in uV rms."""
+    return math.sqrt(BOLTZMANN * kelvin / capacitance) / 1e-6
+
+
+@dataclass
+class Noise:
+    """Noise per event at d = 0 and at full scale (noise bench), in uV rms.
+
+    The differential circuit is symmetric in d, so each event's power goes as a0 + a2 d^2: a0 is the
+    power at d = 0 and a2 follows from the power at full scale."""
+    zero: dict
+    full: dict
+
+    def event(self, name, fraction):
+        low, high = self.zero[name] ** 2, self.full[name] ** 2
+        return math.sqrt(max(0.0, low + (high - low) * fraction ** 2))
+
+    def total(self, fraction):
+        return math.sqrt(sum(self.event(name, fraction) ** 2 for name in self.zero))
+
+
+def start_time(bias_start, frames=UNREADY_FRAMES):
+    """Time from EN to the first held sample that RDY marks.
+
+    The sequencer gives the first frame after the synchroniser and the start count, and RDY waits
+    `frames` frames. The bias must have settled by the end of the count, or the first frames
+    start from a moving bias and the wait grows by whole frames."""
+    count = (SYNC_CYCLES + START_CYCLES) * CYCLE
+    late = max(0.0, bias_start - count)
+    frames += math.ceil(late / FRAME)
+    return count + frames * FRAME + HOLD * CYCLE
+
+
+def settling_error(parameters, target, rate):
+    """Held error when the frame runs at `rate` samples per second, the phases kept in proportion."""
+    scale = (1 / rate) / FRAME
+    p = parameters
+    estimate_time = ((SHIFT_START - ESTIMATE_START) * CYCLE - BREAK) * scale
+    shift_time = (HOLD - SHIFT_START) * CYCLE * scale
+    estimate = p.estimate.settle(target, p.slew, estimate_time)
+    division = 1 + p.gain.at(2 * abs(p.common_mode)) * p.shift.beta
+    return -estimate / division + p.shift.settle(target - estimate, p.slew, shift_time)

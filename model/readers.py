@@ -1,0 +1,106 @@
+"""Block-bench outputs read into the model's parameters."""
+
+import re
+
+import numpy as np
+
+from hubcap import Gain, Loop, ModelError, Parameters, TrackHold
+
+# per-side swing of the T/H bench's level 1, as a share of VDD
+TH_SWING = 0.2778
+TH_LINE = re.compile(r"^level (\S+): tau (\S+) pedestal (\S+) droop (\S+)$")
+NOISE_LINE = re.compile(r"^(zero|plus|minus): total (\S+) uV, SMP \S+ \(OTA (\S+), C_LS switch (\S+), "
+                        r"Cf switch (\S+)\), LSH \S+ \(OTA (\S+), T/H (\S+), C_CLS switch (\S+), "
+                        r"input CM loop (\S+)\)$")
+NOISE_EVENTS = ("ota_smp", "ls_switch", "cf_switch", "ota_shift", "th_switch", "level_switch", "icm_loop")
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ModelError(f"{what}: '{text}' is not a number")
+    if not np.isfinite(value):
+        raise ModelError(f"{what} is not finite")
+    return value
+
+
+def need(figures, name, bench):
+    if name not in figures:
+        raise ModelError(f"{bench} printed no {name}")
+    return figures[name]
+
+
+def gain_curve(path):
+    """ota_dc_gain.dat: sweep, differential output and its derivative."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}")
+    if header[1:] != ["output", "gain"]:
+        raise ModelError(f"{path} has columns {header}, expected a sweep, output and gain")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise ModelError(f"{path} has a line that is not numbers")
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise ModelError(f"{path} is ragged")
+    return Gain(table[:, 1], table[:, 2])
+
+
+def track_hold(log, vdd, tau_ns):
+    levels = []
+    for line in log.splitlines():
+        match = TH_LINE.match(line.strip())
+        if match:
+            level, _, pedestal, droop = (number(text, "th") for text in match.groups())
+            levels.append((2 * TH_SWING * vdd * level, pedestal, droop))
+    if len(levels) != 9:
+        raise ModelError(f"th printed {len(levels)} levels, expected 9")
+    table = np.array(levels)
+    return TrackHold(table[:, 0], table[:, 1], table[:, 2], tau_ns * 1e-9)
+
+
+def loops(figures):
+    estimate = Loop(need(figures, "ugf_mhz", "loop") * 1e6, need(figures, "pm_estimate_deg", "loop"),
+                    need(figures, "beta_estimate", "loop"))
+    shift = Loop(need(figures, "ugf_shift_mhz", "loop") * 1e6, need(figures, "pm_shift_deg", "loop"),
+                 need(figures, "beta_shift", "loop"))
+    for loop in (estimate, shift):
+        if loop.crossover_hz <= 0 or not 0 < loop.margin_deg < 90 or not 0 < loop.beta < 1:
+            raise ModelError(f"loop figures out of range: {loop}")
+    return estimate, shift
+
+
+def parameters(corner, kelvin, vdd, gain_path, th_log, th_figures, loop_figures, slew_figures, offset_figures):
+    estimate, shift = loops(loop_figures)
+    slew = need(slew_figures, "sr_vus", "slew") * 1e6
+    if slew <= 0:
+        raise ModelError("slew rate is not positive")
+    return Parameters(
+        corner=corner,
+        kelvin=kelvin,
+        gain=gain_curve(gain_path),
+        estimate=estimate,
+        shift=shift,
+        slew=slew,
+        track_hold=track_hold(th_log, vdd, need(th_figures, "tau_ns", "th")),
+        injection=need(offset_figures, "offset_mv", "offset") * 1e-3,
+        common_mode=need(offset_figures, "cm_residual_mv", "offset") * 1e-3,
+    )
+
+
+def noise(log):
+    """Each event's noise at d = 0 and the worse of +-FS, in uV, from the noise bench's log."""
+    runs = {}
+    for line in log.splitlines():
+        match = NOISE_LINE.match(line.strip())
+        if match:
+            runs[match.group(1)] = [number(text, "noise") for text in match.groups()[2:]]
+    if set(runs) != {"zero", "plus", "minus"}:
+        raise ModelError(f"noise printed positions {sorted(runs)}, expected zero, plus and minus")
+    zero = dict(zip(NOISE_EVENTS, runs["zero"]))
+    full = {name: max(plus, minus) for name, plus, minus in zip(NOISE_EVENTS, runs["plus"], runs["minus"])}
+    return zero, full
