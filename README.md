@@ -120,6 +120,8 @@ There are two configurations. `signoff/hubcap.toml` (kind models) holds every ro
 | `make layout-png` | draws `doc/hubcap_amp_layout.png` (needs `$PYTHON_EXE` with KLayout's module) |
 | `make crossings` | runs the block benches and the chain at the corner crossings of `tb/crossings.toml`, outside CI, and writes `doc/crossings.md` |
 | `make mismatch` | runs the chain with 10 fixed-seed mismatch samples at tt_27C_1v20, outside CI (`tb/mismatch.toml`) |
+| `make seq-bench` | runs the sequencer's self-checking bench in Icarus on the RTL and the gate netlist side by side, and prints `failures` |
+| `make seq-reset` | runs the sequencer's reset test in Icarus on both, and prints `unknown_outputs` |
 
 CI runs `.ci/run`, which installs its packages and calls `make check`.
 
@@ -150,7 +152,7 @@ Wall time of each bench's runs in that CI run, one ngspice thread a run, from th
 | `layout/` | Magic scripts of the OTA and CMFB, with their shared drawing procedures |
 | `spice/hubcap_top.spice` | the analog chain, its estimated wires and the whole IP, hand-written |
 | `rtl/hubcap_seq.sv` | sequencer; `scripts/synth_seq.ys` and `scripts/seq_netlist.py` make its gate netlist |
-| `tb/` | ngspice benches, the sensor model, the chain's post script, the icm_loop runner, and the configurations of the crossing and mismatch runs |
+| `tb/` | ngspice benches, the sensor model, the chain's post script, the icm_loop runner, the sequencer's Icarus benches, and the configurations of the crossing and mismatch runs |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the project's own measurement code, their cases, and planted faults in `tests/faults` |
 | `doc/` | design review, design notes, the crossing table and the layout picture |
