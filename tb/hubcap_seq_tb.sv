@@ -80,6 +80,16 @@ package hubcap_seq_frame;
         return value;
     endfunction
 
+    function automatic string outputs_not_low(input logic [OUTPUTS-1:0] out);
+        string listed;
+
+        listed = "";
+        for (int i = 0; i < OUTPUTS; i++)
+            if (out[i] !== 1'b0)
+                listed = {listed, " ", output_name(i), " ", $sformatf("%b", out[i])};
+        return listed;
+    endfunction
+
     function automatic string phase_name(input int edges);
         if (edges <= SYNC_EDGES)
             return $sformatf("synchroniser edge %0d", edges);
@@ -143,7 +153,7 @@ module hubcap_seq_check
         samples++;
         if (EN !== 1'b1) begin
             if (out !== '0)
-                fail($sformatf("outputs %b with EN low", out));
+                fail({"with EN low:", outputs_not_low(out)});
             skipped = -1;
             window_samples = 0;
         end else begin
@@ -218,7 +228,7 @@ module hubcap_seq_check
     always @(negedge EN) begin
         #(CLEAR_BOUND);
         if (EN === 1'b0 && out !== '0)
-            fail($sformatf("outputs %b %0.1f ns after EN fell", out, CLEAR_BOUND));
+            fail({$sformatf("%0.1f ns after EN fell:", CLEAR_BOUND), outputs_not_low(out)});
     end
 
 endmodule
