@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/hubcap.toml
 CORNER ?= tt_27C_1v20
 
-.PHONY: all build netlists schematics seq chain check test crossings mismatch clean
+.PHONY: all build netlists schematics seq chain check test crossings mismatch model-records clean
 
 all: build chain
 
@@ -43,6 +43,14 @@ crossings: build
 # The chain at typical with 10 fixed-seed mismatch samples, outside CI
 mismatch: build
 	signoff sim tb/mismatch.toml chain -j 4 --samples 10 --out build/mismatch
+
+# The model's long records (33-position transfer, noise against position, settling against
+# sample rate, start time) from the model, noise and startup benches of one signoff run.
+# RUN_NAME names that run in the tables and plots that land in doc/model/.
+RUN ?= build/signoff/hubcap
+RUN_NAME ?= $(RUN)
+model-records:
+	python3 model/records.py $(RUN) doc/model --name "$(RUN_NAME)"
 
 check: build
 	signoff run $(CONFIG)

@@ -64,6 +64,7 @@ set tau_worst = 0
 set pedestal_worst = 0
 set droop_worst = 0
 set pedestal_common = 0
+set pedestal_zero = 1
 set runs = 0
 foreach level -1 -0.75 -0.5 -0.25 0 0.25 0.5 0.75 1
   let vlevelp = $vocm + $level * $swing
@@ -111,6 +112,7 @@ foreach level -1 -0.75 -0.5 -0.25 0 0.25 0.5 0.75 1
     if $level = 0
       let common = held_cm - $vocm
       set pedestal_common = $&common
+      set pedestal_zero = $&pedestal
     end
     let count = $runs + 1
     set runs = $&count
@@ -126,11 +128,13 @@ end
 let tau_ns = $tau_worst / 1n
 let pedestal_mv = abs($pedestal_worst) / 1m
 let pedestal_cm_mv = $pedestal_common / 1m
+let pedestal_zero_mv = abs($pedestal_zero) / 1m
 let droop_mv_us = abs($droop_worst) / 1k
 echo "ron_kohm = $ron_kohm"
 echo "tau_ns = $&tau_ns"
 echo "pedestal_mv = $&pedestal_mv"
 echo "pedestal_cm_mv = $&pedestal_cm_mv"
+echo "pedestal_zero_mv = $&pedestal_zero_mv"
 echo "droop_mv_us = $&droop_mv_us"
 .endc
 .end

@@ -153,3 +153,11 @@ def test_noise_log_good():
     zero, full = readers.noise((CASES / "noise_good.log").read_text())
     assert zero["ota_shift"] == pytest.approx(191.957)
     assert full["icm_loop"] == pytest.approx(40.5368)
+
+
+# records: a run folder without the model bench's files must fail, and write no plot
+def test_records_without_a_run(tmp_path):
+    import records
+    status = records.main([str(tmp_path / "run"), str(tmp_path / "out"), "--name", "nothing"])
+    assert status == 1
+    assert not list((tmp_path / "out").glob("*.png"))
