@@ -33,7 +33,7 @@ Vcf_ramp cf_copy 0 pwl(0 0 10u 10)
 Xcf_copy cf_copy 0 cap_cmim w=25.8u l=25.8u
 
 .save v(outp) v(outn) v(rdy) v(trk) v(en) v(x_sensor.rotor) v(pos) i(Vcf_ramp) v(x_core.sp) v(x_core.sn)
-+ v(x_core.aoutp) v(x_core.aoutn)
++ v(x_core.aoutp) v(x_core.aoutn) v(rst) v(smp) v(cfv) v(xfer) v(lsh)
 
 .control
 set num_threads=1
@@ -53,7 +53,7 @@ let rotor = v(x_sensor.rotor)
 let scm = (v(x_core.sp) + v(x_core.sn)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata chain.dat vout v(rdy) v(trk) v(en) rotor v(pos) cf_column scm
+wrdata chain.dat vout v(rdy) v(trk) v(en) rotor v(pos) cf_column scm v(rst) v(smp) v(cfv) v(xfer) v(lsh)
 let cf_pf = cf_value * 1e12
 echo "cf_pf = $&cf_pf"
 

@@ -37,6 +37,12 @@ let peak = 2 * 0.2778 * v(vdd)[0]
 let peak_high = peak
 let peak_low = -peak
 
+* gain curve for the datasheet
+let peak_column = 0 * output + peak
+set wr_singlescale
+set wr_vecnames
+wrdata ota_dc_gain.dat output gain_db peak_column
+
 * output stack of the high and the low side at each peak
 let top_source_p = v(vdd) - v(x_ota.casc_p)
 let top_cascode_p = v(x_ota.casc_p) - v(outp)
