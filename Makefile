@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/hubcap.toml
 CORNER ?= tt_27C_1v20
 
-.PHONY: all build netlists schematics seq chain check test crossings mismatch clean
+.PHONY: all build netlists schematics seq chain check test crossings mismatch plots clean
 
 all: build chain
 
@@ -43,6 +43,12 @@ crossings: build
 # The chain at typical with 10 fixed-seed mismatch samples, outside CI
 mismatch: build
 	signoff sim tb/mismatch.toml chain -j 4 --samples 10 --out build/mismatch
+
+# Datasheet curves from a finished run folder; matplotlib is installed on first use
+RUN ?= build/signoff/hubcap
+plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check matplotlib
+	for plot in frame gain noise transfer; do python3 doc/plots/$$plot.py $(RUN) || exit 1; done
 
 check: build
 	signoff run $(CONFIG)
