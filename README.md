@@ -120,6 +120,7 @@ There are two configurations. `signoff/hubcap.toml` (kind models) holds every ro
 | `make layout-png` | draws `doc/hubcap_amp_layout.png` (needs `$PYTHON_EXE` with KLayout's module) |
 | `make crossings` | runs the block benches and the chain at the corner crossings of `tb/crossings.toml`, outside CI, and writes `doc/crossings.md` |
 | `make mismatch` | runs the chain with 10 fixed-seed mismatch samples at tt_27C_1v20, outside CI (`tb/mismatch.toml`) |
+| `make plots RUN=folder` | draws `doc/frame.png`, `doc/gain.png`, `doc/noise.png` and `doc/transfer.png` for the datasheet from a finished run folder (default `build/signoff/hubcap`) with `doc/plots/*.py`, installing matplotlib if it is missing |
 
 CI runs `.ci/run`, which installs its packages and calls `make check`.
 
