@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/hubcap.toml
 CORNER ?= tt_27C_1v20
 
-.PHONY: all build netlists schematics seq chain check test crossings mismatch model-records clean
+.PHONY: all build netlists schematics seq chain check test crossings mismatch model-records plots clean
 
 all: build chain
 
@@ -44,13 +44,16 @@ crossings: build
 mismatch: build
 	signoff sim tb/mismatch.toml chain -j 4 --samples 10 --out build/mismatch
 
-# The model's long records (33-position transfer, noise against position, settling against
-# sample rate, start time) from the model, noise and startup benches of one signoff run.
-# RUN_NAME names that run in the tables and plots that land in doc/model/.
+# Records of one finished signoff run: the model's long records (33-position transfer, noise
+# against position, settling against sample rate, start time) into doc/model/, and the
+# datasheet's curves into doc/. RUN_NAME names that run in the tables and plots.
 RUN ?= build/signoff/hubcap
 RUN_NAME ?= $(RUN)
 model-records:
 	python3 model/records.py $(RUN) doc/model --name "$(RUN_NAME)"
+
+plots: model-records
+	for plot in frame gain noise transfer; do python3 doc/plots/$$plot.py $(RUN) || exit 1; done
 
 check: build
 	signoff run $(CONFIG)

@@ -32,22 +32,22 @@ def need(figures, name, bench):
 
 
 def gain_curve(path):
-    """ota_dc_gain.dat: sweep, differential output and its derivative."""
+    """ota_dc_gain.dat: differential output and its derivative, by column name."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise ModelError(f"cannot read {path}: {error}")
-    if header[1:] != ["output", "gain"]:
-        raise ModelError(f"{path} has columns {header}, expected a sweep, output and gain")
+    if "output" not in header or "gain" not in header:
+        raise ModelError(f"{path} has columns {header}, without output and gain")
     try:
         table = np.array(rows, dtype=float)
     except ValueError:
         raise ModelError(f"{path} has a line that is not numbers")
-    if table.ndim != 2 or table.shape[1] != 3:
+    if table.ndim != 2 or table.shape[1] != len(header):
         raise ModelError(f"{path} is ragged")
-    return Gain(table[:, 1], table[:, 2])
+    return Gain(table[:, header.index("output")], table[:, header.index("gain")])
 
 
 def track_hold(log, vdd, tau_ns):

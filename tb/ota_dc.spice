@@ -33,12 +33,15 @@ dc Vdifference -40m 40m 20u
 let output = v(outp) - v(outn)
 let gain = deriv(output)
 let gain_db = db(abs(gain))
-set wr_singlescale
-set wr_vecnames
-wrdata ota_dc_gain.dat output gain
 let peak = 2 * 0.2778 * v(vdd)[0]
 let peak_high = peak
 let peak_low = -peak
+
+* gain curve for the datasheet
+let peak_column = 0 * output + peak
+set wr_singlescale
+set wr_vecnames
+wrdata ota_dc_gain.dat output gain gain_db peak_column
 
 * output stack of the high and the low side at each peak
 let top_source_p = v(vdd) - v(x_ota.casc_p)

@@ -122,6 +122,7 @@ There are two configurations. `signoff/hubcap.toml` (kind models) holds every ro
 | `make mismatch` | runs the chain with 10 fixed-seed mismatch samples at tt_27C_1v20, outside CI (`tb/mismatch.toml`) |
 | `make seq-bench` | runs the sequencer's self-checking bench in Icarus on the RTL and the gate netlist side by side, and prints `failures` |
 | `make seq-reset` | runs the sequencer's reset test in Icarus on both, and prints `unknown_outputs` |
+| `make plots RUN=folder` | draws `doc/frame.png`, `doc/gain.png`, `doc/noise.png` and `doc/transfer.png` for the datasheet from a finished run folder (default `build/signoff/hubcap`) with `doc/plots/*.py`, installing matplotlib if it is missing |
 
 CI runs `.ci/run`, which installs its packages and calls `make check`.
 
