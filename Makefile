@@ -53,7 +53,8 @@ model-records:
 	python3 model/records.py $(RUN) doc/model --name "$(RUN_NAME)"
 
 plots: model-records
-	for plot in frame gain noise transfer; do python3 doc/plots/$$plot.py $(RUN) || exit 1; done
+	for plot in frame gain noise; do python3 doc/plots/$$plot.py $(RUN) || exit 1; done
+	python3 doc/plots/transfer.py $(RUN) --model 'doc/model/transfer_{corner}.csv'
 
 check: build
 	signoff run $(CONFIG)

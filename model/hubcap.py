@@ -1,7 +1,7 @@
 """HUBCAP readout model: held output, noise and start of one conversion, from block-bench parameters."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -144,7 +144,8 @@ class Parameters:
     track_hold: TrackHold
     injection: float
     common_mode: float
-    sources: dict = field(default_factory=dict)
+    summing_shift: float
+    vdd: float
 
 
 def ideal(difference, rotor_step, feedback):
@@ -177,6 +178,10 @@ def held(parameters, target):
     droop = p.track_hold.at(p.track_hold.droop, level) * (READ_DELAY - TH_READ_DELAY)
     injection = p.injection - p.track_hold.at(p.track_hold.pedestal, 0.0)
 
+    # The summing nodes' charge is fixed from the offset sample on. A common-mode move of S by then
+    # takes C1 dS and C2 dS from the two sides, which the rotor's step of VDD turns into a gain error.
+    summing = -target * p.summing_shift / p.vdd
+
     terms = {
         "estimate_static": -estimate_static,
         "estimate_dynamic": -estimate_dynamic,
@@ -187,8 +192,9 @@ def held(parameters, target):
         "pedestal": pedestal,
         "droop": droop,
         "injection": injection,
+        "summing": summing,
     }
-    value = target + static + dynamic + lag + pedestal + droop + injection
+    value = target + static + dynamic + lag + pedestal + droop + injection + summing
     return value, terms
 
 

@@ -89,6 +89,8 @@ def parameters(corner, kelvin, vdd, gain_path, th_log, th_figures, loop_figures,
         track_hold=track_hold(th_log, vdd, need(th_figures, "tau_ns", "th")),
         injection=need(offset_figures, "offset_mv", "offset") * 1e-3,
         common_mode=need(offset_figures, "cm_residual_mv", "offset") * 1e-3,
+        summing_shift=need(offset_figures, "summing_shift_mv", "offset") * 1e-3,
+        vdd=vdd,
     )
 
 

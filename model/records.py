@@ -138,8 +138,11 @@ def main(arguments=None):
         print(f"records: {error}", file=sys.stderr)
         return 1
 
-    header = ["position_fs"] + [f"{corner}" for corner in CORNERS]
-    write_table(options.out / "transfer.csv", header, curve, note + "; held error, % of FS")
+    # one table a corner, position and error both in % of FS, for doc/plots/transfer.py
+    for index, corner in enumerate(CORNERS):
+        (options.out / f"transfer_{corner}.csv").write_text(
+            "position,error_pct\n" + "".join(f"{row[0] * 100:.4g},{row[index + 1]:.5g}\n" for row in curve))
+    header = ["position_fs"] + list(CORNERS)
     write_table(options.out / "noise.csv", header, noise_rows, note + "; output noise per sample, uV rms")
     write_table(options.out / "settling.csv", ["rate_msps"] + list(CORNERS), rates,
                 note + "; settling error at +FS, % of FS")
@@ -147,8 +150,6 @@ def main(arguments=None):
         f"# {note}; first sample that RDY marks, from EN\ncorner,bias_start_us,first_ready_us\n"
         + "".join(f"{corner},{bias:.4g},{first:.4g}\n" for corner, bias, first in starts))
 
-    plot(options.out / "transfer.png", curve[:, 0], curve[:, 1:].T, CORNERS, "position (share of FS)",
-         "held error (% of FS)", f"Model transfer error, 33 positions ({options.name})")
     plot(options.out / "noise.png", noise_rows[:, 0], noise_rows[:, 1:].T, CORNERS, "position (share of FS)",
          "output noise (uV rms)", f"Model noise per sample against position ({options.name})")
     plot(options.out / "settling.png", rates[:, 0], np.maximum(rates[:, 1:], 1e-9).T, CORNERS,

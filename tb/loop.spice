@@ -141,9 +141,11 @@ foreach phase smp estimate shift
   set voltage_plot = $curplot
 
   * feedback factor from the outputs to the summing nodes, for the model
+  * Read at 1 MHz: below about 300 kHz the bench's 10 Mohm DC paths from the outputs to the
+  * summing nodes add to the capacitive path, and in LSH they doubled the figure at 100 kHz.
   let feedback = mag((v(sp) - v(sn)) / (v(aoutp) - v(aoutn)))
   let beta_at = -1
-  meas ac beta_at find feedback at=100k
+  meas ac beta_at find feedback at=1meg
   if beta_at <= 0
     echo "loop: no feedback factor in $phase"
     set failed = 1

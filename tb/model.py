@@ -23,7 +23,7 @@ CHAIN_EDITS = (
     ("find ota_out at=4u", "find ota_out at=3.2u"),
 )
 NAMES = {4: "plus", 3: "half", 2: "zero", 0: "minus"}
-BUDGET = ("static", "shift_dynamic", "th_lag", "pedestal", "droop", "injection")
+BUDGET = ("static", "shift_dynamic", "th_lag", "pedestal", "droop", "injection", "summing")
 
 
 def fail(message):
@@ -109,9 +109,14 @@ def main():
         "th_tau_ns": parameters.track_hold.tau * 1e9,
         "injection_mv": parameters.injection * 1e3,
         "cm_residual_mv": parameters.common_mode * 1e3,
+        "summing_shift_mv": parameters.summing_shift * 1e3,
         "gain_centre": parameters.gain.at(0.0),
     }
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1))
+
+    for name, position in record["positions"].items():
+        print(f"held_{name}_mv = {position['held'] * 1e3:.5g}")
+        print(f"model_{name}_mv = {position['model'] * 1e3:.5g}")
 
     # error budget at +FS, each term in % of FS
     terms = record["positions"]["plus"]["terms"]

@@ -39,7 +39,7 @@ Vposition position 0 2
 Cloadp outp 0 1.5p
 Cloadn outn 0 1.5p
 
-.save v(outp) v(outn) v(x_core.aoutp) v(x_core.aoutn) v(x_core.vocm)
+.save v(outp) v(outn) v(x_core.aoutp) v(x_core.aoutn) v(x_core.vocm) v(x_core.sp) v(x_core.sn)
 
 .control
 set num_threads=1
@@ -74,5 +74,18 @@ if cm_residual < -9
 end
 let cm_residual_mv = cm_residual / 1m
 echo "cm_residual_mv = $&cm_residual_mv"
+
+* common-mode move of the summing nodes from the offset sample, just before SMP falls, to the hold
+let summing = (v(x_core.sp) + v(x_core.sn)) / 2
+let summing_locked = -10
+let summing_held = -10
+meas tran summing_locked find summing at=1.599u
+meas tran summing_held find summing at=1.7995u
+if summing_locked < -9 or summing_held < -9
+  echo "offset: summing nodes not measured"
+  quit 1
+end
+let summing_shift_mv = (summing_held - summing_locked) / 1m
+echo "summing_shift_mv = $&summing_shift_mv"
 .endc
 .end

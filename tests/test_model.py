@@ -19,13 +19,13 @@ def flat_gain(value):
     return hubcap.Gain(level, np.full_like(level, value))
 
 
-def parameters(gain=1000.0, beta=0.15, shift_beta=0.03, pedestal=0.0):
+def parameters(gain=1000.0, beta=0.15, shift_beta=0.03, pedestal=0.0, summing_shift=0.0):
     level = np.linspace(-0.8, 0.8, 9)
     return hubcap.Parameters(
         corner="tt_27C_1v20", kelvin=300.15, gain=flat_gain(gain),
         estimate=hubcap.Loop(40e6, 63, beta), shift=hubcap.Loop(19e6, 80, shift_beta),
         slew=80e6, track_hold=hubcap.TrackHold(level, pedestal * level, 0 * level, 1.4e-9),
-        injection=0.0, common_mode=0.0)
+        injection=0.0, common_mode=0.0, summing_shift=summing_shift, vdd=1.2)
 
 
 # single pole: a margin of almost 90 degrees leaves one pole at the crossover
@@ -87,6 +87,14 @@ def test_pedestal_adds():
     plain, _ = hubcap.held(parameters(), 0.6)
     assert terms["pedestal"] == pytest.approx(0.6e-3, rel=0.01)
     assert value - plain == pytest.approx(0.6e-3, rel=0.01)
+
+
+# a common-mode fall of the summing nodes raises the gain by its share of the rotor step
+def test_summing_shift_gain():
+    value, terms = hubcap.held(parameters(summing_shift=-1.2e-3), 0.6)
+    plain, _ = hubcap.held(parameters(), 0.6)
+    assert terms["summing"] == pytest.approx(0.6e-3, rel=1e-9)
+    assert value - plain == pytest.approx(0.6e-3, rel=1e-6)
 
 
 def test_noise_even_law():
