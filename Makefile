@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/hubcap.toml
 CORNER ?= tt_27C_1v20
 
-.PHONY: all build netlists schematics seq chain check test crossings mismatch clean
+.PHONY: all build netlists schematics seq seq-flow chain check test crossings mismatch clean
 
 all: build chain
 
@@ -31,6 +31,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist for $*"; exit 1; }
+
+# The sequencer through the stock OpenROAD flow, with its slack, route and CLK checks
+seq-flow:
+	flow/seq_flow.sh build/flow
 
 chain: build
 	signoff sim $(CONFIG) chain --corner $(CORNER)
