@@ -19,7 +19,8 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan
-# A square core at 35% leaves the stock power ring its 17.5 um margin.
+# A square core at 35% utilisation, inside the platform's 17.5 um margin for
+# the power ring.
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.6

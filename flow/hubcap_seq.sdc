@@ -14,17 +14,16 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Phase outputs
-# They drive the switch drivers of the CDS network and T/H, which act on the
-# same clock edge a cycle later.
+# They go straight to the switch drivers of the analog blocks, which get a
+# fifth of the cycle.
 set_output_delay -max 5 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
 
 # Enable
-# EN is asynchronous to CLK. It clears every flop directly, it gates the clock
-# at the AND2, and its rise passes through the two-flop synchroniser, so its
-# recovery, removal and gating checks mean nothing. We keep only a bound on its
-# wire and buffer delay, so that power-down reaches every flop within a fifth
-# of a cycle.
+# EN is asynchronous to CLK. It gates the clock at the AND2 and clears the
+# two-flop synchroniser, which takes up its rise, so its recovery, removal and
+# gating checks mean nothing. We keep only a bound of a fifth of the cycle on
+# its delay to the gate and the synchroniser, and no hold check.
 set_input_delay 0 -clock clk [get_ports EN]
 set_max_delay 5 -ignore_clock_latency -from [get_ports EN]
 set_false_path -hold -from [get_ports EN]

@@ -13,7 +13,8 @@ cd "$out"
 rm -rf logs objects reports results flow.log report.log
 
 # Flow up to the final report and GDS
-# The flow's own 'make lvs' fails as installed, so it is not run here.
+# The flow's 'make lvs' runs no LVS on this platform, where it only writes
+# 'LVS not supported on this platform', so it is left out.
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
      finish > flow.log 2>&1; then
   tail -n 40 flow.log
