@@ -120,6 +120,7 @@ There are two configurations. `signoff/hubcap.toml` (kind models) holds every ro
 | `make layout-png` | draws `doc/hubcap_amp_layout.png` (needs `$PYTHON_EXE` with KLayout's module) |
 | `make crossings` | runs the block benches and the chain at the corner crossings of `tb/crossings.toml`, outside CI, and writes `doc/crossings.md` |
 | `make mismatch` | runs the chain with 10 fixed-seed mismatch samples at tt_27C_1v20, outside CI (`tb/mismatch.toml`) |
+| `make seq-flow` | takes the sequencer through the stock OpenROAD flow into `build/flow` and prints its slack and route figures |
 
 CI runs `.ci/run`, which installs its packages and calls `make check`.
 
@@ -142,6 +143,28 @@ Wall time of each bench's runs in that CI run, one ngspice thread a run, from th
 | th | 5 | 19 to 32 s | 130 s |
 | ota_ac | 5 | 8 to 17 s | 57 s |
 
+## Sequencer layout
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform ihp-sg13g2) through `flow/seq_flow.sh`, which `make seq-flow` and the bench seq_flow call. The flow runs its own Yosys synthesis of `rtl/hubcap_seq.sv`, and the gate netlist of `make seq` stays the one that the gate-level benches simulate. Every run starts afresh in its own folder (`build/flow`, or the bench's run folder) and takes about a minute and a half on two threads. To run the bench alone:
+
+```
+signoff sim signoff/hubcap.toml seq_flow --corner tt_27C_1v20 --out build/flow_sim
+```
+
+The configuration and constraints are in `flow/`. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% early and late derate on cells and nets. CLK has a 25 ns period, the phase outputs leave 5 ns of the cycle to the switch drivers, and EN is asynchronous, so it keeps only a 5 ns bound on its delay to the clock gate and the synchroniser, with no hold check. The net from CLK to the instantiated AND2 is marked dont_touch, so no buffer goes on it. Marking the gate itself would make global_connect skip it and leave its VDD and VSS open.
+
+After the flow, `flow/seq_report.tcl` loads the final database with the flow's extracted parasitics at each corner. It fails unless the routed CLK net reaches exactly one pin, an input of an sg13g2_and2 cell, and every cell's supply pins are connected. The script then prints the worst slack over both corners and the detailed router's violation count, which must match the entries of its DRC report. The flow's own `make lvs` is left out, because on this platform it runs no LVS and only writes 'LVS not supported on this platform'.
+
+Figures of `signoff sim signoff/hubcap.toml seq_flow --corner tt_27C_1v20 --out build/flow_sim` on commit ee2f5b1:
+
+| Figure | Value | Worst path |
+|---|---|---|
+| setup_slack_ns | 4.585 | the 5 ns bound from EN to the synchroniser, slow corner (the worst register path, to the SMP output, has 18.89 ns) |
+| hold_slack_ns | 0.153 | removal of the synchronised enable at the INIT flop, fast corner |
+| route_violations | 0 | |
+
+The block is 96.7 um square, with 1497 um2 of cells in the core at 43% utilisation. The platform's KLayout DRC (`make drc` of the flow, its minimal deck, run once on `build/flow` outside the bench) reports only the 15 density and fill-coverage rules, which are judged on the whole chip after metal fill.
+
 ## Files
 
 | Path | Contents |
@@ -150,6 +173,7 @@ Wall time of each bench's runs in that CI run, one ngspice thread a run, from th
 | `layout/` | Magic scripts of the OTA and CMFB, with their shared drawing procedures |
 | `spice/hubcap_top.spice` | the analog chain, its estimated wires and the whole IP, hand-written |
 | `rtl/hubcap_seq.sv` | sequencer; `scripts/synth_seq.ys` and `scripts/seq_netlist.py` make its gate netlist |
+| `flow/` | the sequencer's ORFS configuration, constraints, flow hooks, and the script that runs it and checks the result |
 | `tb/` | ngspice benches, the sensor model, the chain's post script, the icm_loop runner, and the configurations of the crossing and mismatch runs |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the project's own measurement code, their cases, and planted faults in `tests/faults` |
