@@ -160,7 +160,7 @@ Figures of `signoff sim signoff/hubcap.toml seq_flow --corner tt_27C_1v20 --out 
 | Figure | Value | Worst path |
 |---|---|---|
 | setup_slack_ns | 4.585 | the 5 ns bound from EN to the synchroniser, slow corner (the worst register path, to the SMP output, has 18.89 ns) |
-| hold_slack_ns | 0.153 | removal of the synchronised enable at the INIT flop, fast corner |
+| hold_slack_ns | 0.153 | bit 1 of the stage counter back to itself, fast corner (the worst removal check, at the INIT flop, has 0.166 ns) |
 | route_violations | 0 | |
 
 The block is 96.7 um square, with 1497 um2 of cells in the core at 43% utilisation. The platform's KLayout DRC (`make drc` of the flow, its minimal deck, run once on `build/flow` outside the bench) reports only the 15 density and fill-coverage rules, which are judged on the whole chip after metal fill.
