@@ -38,16 +38,5 @@ for name in setup_slack_ns hold_slack_ns; do
 done
 
 # Detailed-route violations
-# The router's final count is taken from its metrics and must match the
-# entries of its DRC report, which stays empty on a clean route.
-metrics=$logs/5_2_route.json
-drc_report=$out/reports/ihp-sg13g2/hubcap_seq/base/5_route_drc.rpt
-test -f "$metrics" -a -f "$drc_report" || { echo "no route metrics or DRC report in $out" >&2; exit 1; }
-violations=$(python3 -c 'import json, sys; print(int(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"]))' "$metrics") \
-  || { echo "no route violation count in $metrics" >&2; exit 1; }
-listed=$(grep -c '^violation type' "$drc_report" || true)
-if [ "$violations" != "$listed" ]; then
-  echo "router counts $violations violations but $drc_report lists $listed" >&2
-  exit 1
-fi
-echo "route_violations = $violations"
+python3 "$root/flow/route_violations.py" "$logs/5_2_route.json" \
+  "$out/reports/ihp-sg13g2/hubcap_seq/base/5_route_drc.rpt"
