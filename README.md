@@ -155,7 +155,7 @@ The configuration and constraints are in `flow/`. The flow repairs and times the
 
 After the flow, `flow/seq_report.tcl` loads the final database with the flow's extracted parasitics at each corner. It fails unless the routed CLK net reaches exactly one pin, an input of an sg13g2_and2 cell, and every cell's supply pins are connected. The script then prints the worst slack over both corners and the detailed router's violation count, which must match the entries of its DRC report. The flow's own `make lvs` is left out, because on this platform it runs no LVS and only writes 'LVS not supported on this platform'.
 
-Figures of `signoff sim signoff/hubcap.toml seq_flow --corner tt_27C_1v20 --out build/flow_sim` on commit ee2f5b1:
+Figures of `signoff sim signoff/hubcap.toml seq_flow --corner tt_27C_1v20 --out build/flow_sim` on commit c1276a8:
 
 | Figure | Value | Worst path |
 |---|---|---|
