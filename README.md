@@ -153,7 +153,7 @@ signoff sim signoff/hubcap.toml seq_flow --corner tt_27C_1v20 --out build/flow_s
 
 The configuration and constraints are in `flow/`. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% early and late derate on cells and nets. CLK has a 25 ns period, the phase outputs leave 5 ns of the cycle to the switch drivers, and EN is asynchronous, so it keeps only a 5 ns bound on its delay to the clock gate and the synchroniser, with no hold check. The net from CLK to the instantiated AND2 is marked dont_touch, so no buffer goes on it. Marking the gate itself would make global_connect skip it and leave its VDD and VSS open.
 
-After the flow, `flow/seq_report.tcl` loads the final database with the flow's extracted parasitics at each corner. It fails unless the routed CLK net reaches exactly one pin, an input of an sg13g2_and2 cell, and every cell's supply pins are connected. The script then prints the worst slack over both corners and the detailed router's violation count, which must match the entries of its DRC report. The flow's own `make lvs` is left out, because on this platform it runs no LVS and only writes 'LVS not supported on this platform'.
+After the flow, `flow/seq_report.tcl` loads the final database with the slow and fast Liberty and the flow's one nominal extraction of the parasitics. It fails unless the routed CLK net reaches exactly one pin, an input of an sg13g2_and2 cell, and every cell's supply pins are connected. The script then prints the worst slack over both corners and the detailed router's violation count, which must match the entries of its DRC report. The flow's own `make lvs` is left out, because on this platform it runs no LVS and only writes 'LVS not supported on this platform'.
 
 Figures of `signoff sim signoff/hubcap.toml seq_flow --corner tt_27C_1v20 --out build/flow_sim` on commit c1276a8:
 
