@@ -185,3 +185,19 @@ After a conversion and EN low at ff_85C_1v32, the analog current falls from abou
 ## Power bench stopped on a time step
 
 The CI run of 586d6e4 lost the active-current row: the power bench, with the gate-level sequencer at trtol=100 and steps of up to 2 ns, stopped at 680 ns with a time step too small on the supply wire, once the constant-current bias and the 0.5 pF hold capacitors were in. The same bench with steps of at most 0.5 ns ran through at tt_27C_1v20 (0.774 mA, held sample 0.067% FS from the ideal transfer) in 11 minutes, and the power bench now keeps its steps under 0.5 ns.
+
+## Sequencer bench: the enable's first clock pulse
+
+When EN rises while CLK is high, the clock gate passes a shortened first pulse to the synchroniser. The RTL counts that pulse as its first edge and the gate netlist does not, because in the kit's flop model the reset releases after the clock edge arrives (157 of the 157 such windows of the bench). In silicon this is the metastable case that the second synchroniser flop absorbs, so the bench reads from PD_B's rise which count a netlist follows and accepts either. One consequence is that the RTL used in the chain can start frame 0 between 625 and 637.5 ns after EN, a little before the plan's 650 ns, and its first RDY up to 25 ns before 1.80 us; the ready_unsettled row judges whether that sample has settled.
+
+## Sequencer flow
+
+The stock flow hung at its final report, because the clock tree's dummy load had an open output and the report's layout images stopped on it (GUI-0111) without closing. The tree is built with `-dont_use_dummy_load`. Marking the clock gate's instance dont_touch made `global_connect` skip it (ODB-0383), so the AND2 had no supply pins in the DEF; only the CLK net is marked dont_touch now, and the report script fails on any unconnected supply pin. The flow's `make lvs` runs no LVS on this platform (it exits 0 after writing 'LVS not supported on this platform'), so it is left out.
+
+## Model: feedback factor in LSH
+
+The model's first run read the feedback factors from the loop bench at 100 kHz. In LSH that gave 0.032, where the capacitive path alone gives 0.017 to 0.019 from 300 kHz to 1 MHz: below about 300 kHz the bench's 10 Mohm DC paths from the outputs to the summing nodes add to the small capacitive path. The loop bench reads them at 1 MHz now.
+
+## Model: the summing nodes' common-mode move
+
+The first cut of the model (finite gain through the estimate and the level shift, settling with slewing, the T/H's pedestal and droop, the injection at zero) came within 0.067% FS of the short chain at tt_27C_1v20, 0.076% at ss_85C_1v08 and 0.090% at ff_85C_1v32, and left a gain error of about +0.06% that it did not explain. A run with Y, O and S saved showed it: the estimate ended 3.3 mV short of the ideal at +FS, as the gain curve says, but the level shift ended 0.18 mV above it. The summing nodes keep their charge from the fall of SMP on, and their common mode moves by about -1.1 mV by the hold. That move takes C1 dS and C2 dS from the two sides, which the rotor's step turns into a gain error of -dS / VDD. The offset bench now measures the move from just before SMP falls to the hold, and the model carries it as a term.
