@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Input common-mode loop gain: opens the loop at the trim node of hubcap_cds and runs tb/icm_loop.spice."""
 
-import re
 import sys
 
 from decks import Corner, DeckError
+from decks import figures as deck_figures
 
 POSITIONS = {"plus": 0.25e-12, "minus": -0.25e-12}
 MARGINS = ("pm_deg", "pm_smp_deg", "pm_estimate_deg", "pm_shift_deg")
-FIGURE = re.compile(r"^(%s) = (\S+)$" % "|".join(MARGINS))
 
 
 def fail(message):
@@ -46,14 +45,10 @@ def open_loop(netlist):
 
 
 def figures(log):
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                fail(f"unreadable figure: {line.strip()}")
+    try:
+        found = {name: value for name, value in deck_figures(log).items() if name in MARGINS}
+    except DeckError as error:
+        fail(str(error))
     if "pm_deg" not in found:
         fail("no phase margin in the ngspice output")
     return found

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from plotting import (COLORS, CORNERS, PlotDataError, arguments, bench_file, figure, main,
-                      read_table, save)
+from plotting import (COLORS, CORNERS, PlotDataError, arguments, bench_file, each_corner, figure,
+                      main, read_table, save)
 
 COLUMNS = ("output", "gain_db", "peak_column")
 
@@ -22,14 +22,8 @@ def curve(table):
 
 
 def read(options):
-    curves = {}
-    for corner in CORNERS:
-        path = bench_file(options.run, "ota_dc", corner, "ota_dc_gain.dat")
-        try:
-            curves[corner] = curve(read_table(path, COLUMNS))
-        except PlotDataError as error:
-            raise PlotDataError(f"{corner}: {error}")
-    return curves
+    return each_corner(lambda corner: curve(read_table(
+        bench_file(options.run, "ota_dc", corner, "ota_dc_gain.dat"), COLUMNS)))
 
 
 def draw(curves, options):

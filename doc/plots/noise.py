@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from plotting import (COLORS, CORNERS, PlotDataError, arguments, bench_file, figure, main,
-                      read_figures, save)
+from plotting import (COLORS, CORNERS, PlotDataError, arguments, bench_file, each_corner, figure,
+                      main, read_figures, save)
 
 SWITCHES = ("ls_switch_uv", "cf_switch_uv", "level_switch_uv")
 TERMS = (
@@ -35,14 +35,8 @@ def terms(figures):
 
 def read(options):
     names = [name for _, group in TERMS for name in group]
-    table = {}
-    for corner in CORNERS:
-        path = bench_file(options.run, "noise", corner, "run.log")
-        try:
-            table[corner] = terms(read_figures(path, names))
-        except PlotDataError as error:
-            raise PlotDataError(f"{corner}: {error}")
-    return table
+    return each_corner(lambda corner: terms(read_figures(
+        bench_file(options.run, "noise", corner, "run.log"), names)))
 
 
 def draw(table, options):

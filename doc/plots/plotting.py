@@ -26,6 +26,17 @@ def arguments(description, picture):
     return parser
 
 
+def each_corner(read_one):
+    """read_one(corner) at each corner, its failures named by corner."""
+    found = {}
+    for corner in CORNERS:
+        try:
+            found[corner] = read_one(corner)
+        except PlotDataError as error:
+            raise PlotDataError(f"{corner}: {error}")
+    return found
+
+
 def bench_file(run, bench, corner, name):
     return os.path.join(run, "spec", bench, corner, name)
 
