@@ -122,7 +122,8 @@ There are two configurations. `signoff/hubcap.toml` (kind models) holds every ro
 | `make mismatch` | runs the chain with 10 fixed-seed mismatch samples at tt_27C_1v20, outside CI (`tb/mismatch.toml`) |
 | `make seq-bench` | runs the sequencer's self-checking bench in Icarus on the RTL and the gate netlist side by side, and prints `failures` |
 | `make seq-reset` | runs the sequencer's reset test in Icarus on both, and prints `unknown_outputs` |
-| `make plots RUN=folder` | draws `doc/frame.png`, `doc/gain.png`, `doc/noise.png` and `doc/transfer.png` for the datasheet from a finished run folder (default `build/signoff/hubcap`) with `doc/plots/*.py`, installing matplotlib if it is missing |
+| `make model-records RUN=folder RUN_NAME=name` | writes the model's long records into `doc/model/` from a finished run folder of the readout (default `build/signoff/hubcap`) |
+| `make plots RUN=folder RUN_NAME=name` | the model's records, then `doc/frame.png`, `doc/gain.png`, `doc/noise.png` and `doc/transfer.png` for the datasheet from the same run folder, with `doc/plots/*.py` |
 | `make seq-flow` | takes the sequencer through the stock OpenROAD flow into `build/flow` and prints its slack and route figures |
 
 CI runs `.ci/run`, which installs its packages and calls `make check`.
@@ -168,6 +169,12 @@ Figures of `signoff sim signoff/hubcap.toml seq_flow --corner tt_27C_1v20 --out 
 
 The block is 96.7 um square, with 1497 um2 of cells in the core at 43% utilisation. The platform's KLayout DRC (`make drc` of the flow, its minimal deck, run once on `build/flow` outside the bench) reports only the 15 density and fill-coverage rules, which are judged on the whole chip after metal fill.
 
+## Model
+
+`model/hubcap.py` predicts the held output of one conversion from the block benches at one corner. The estimate falls short of the ideal transfer by the integral of dV / A(V) over the gain curve of ota_dc, over the feedback factor of the loop bench, and by what its two-pole settling with slewing leaves in three cycles. The level shift divides that by 1 + A beta_shift, with beta_shift the loop bench's feedback factor from O to S through C_CLS, and settles the step back to the centre in its own two poles. The T/H adds its pedestal and droop at the held level (th), the offset bench gives the injection at zero input, the output common mode that the CMFB leaves, and the summing nodes' common-mode move from the offset sample to the hold, which the sensor's asymmetry turns into a gain error of -dS / VDD. Noise per event is the noise bench's, spread over the position by the even law a0 + a2 d^2 that the circuit's symmetry allows, and the start time counts the synchroniser, the start count and the two frames that RDY leaves out.
+
+The bench `model` (`tb/model.py`) runs ota_dc, th, loop, slew and offset at its corner, then a short chain (two frames at +FS, then +FS, +FS/2, 0 and -FS) through the same header and netlist, and prints `error_pct_fs`, the worst difference between the model and the chain's held samples in % of FS, beside each term of the model's budget at +FS. `make model-records` writes the records too long for CI from a finished run: the transfer over 33 positions, the noise against position, the settling against sample rate and the first ready sample from EN. `tests/test_model.py` checks each term against a case with a known answer.
+
 ## Files
 
 | Path | Contents |
@@ -176,10 +183,9 @@ The block is 96.7 um square, with 1497 um2 of cells in the core at 43% utilisati
 | `layout/` | Magic scripts of the OTA and CMFB, with their shared drawing procedures |
 | `spice/hubcap_top.spice` | the analog chain, its estimated wires and the whole IP, hand-written |
 | `rtl/hubcap_seq.sv` | sequencer; `scripts/synth_seq.ys` and `scripts/seq_netlist.py` make its gate netlist |
-| `tb/` | ngspice benches, the sensor model, the chain's post script, the icm_loop runner, the sequencer's Icarus benches, and the configurations of the crossing and mismatch runs |
-
 | `flow/` | the sequencer's ORFS configuration, constraints, flow hooks, and the script that runs it and checks the result |
-| `tb/` | ngspice benches, the sensor model, the chain's post script, the icm_loop runner, and the configurations of the crossing and mismatch runs |
+| `model/` | the readout's model (`hubcap.py`), the readers of the block benches' output, and the long records |
+| `tb/` | ngspice benches, the sensor model, the chain's post script, the runners of the icm_loop and model benches, the sequencer's Icarus benches, and the configurations of the crossing and mismatch runs |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `tests/` | tests of the project's own measurement code, their cases, and planted faults in `tests/faults` |
-| `doc/` | design review, design notes, the crossing table and the layout picture |
+| `tests/` | tests of the project's own measurement and model code, their cases, and planted faults in `tests/faults` |
+| `doc/` | datasheet (generated by `doc/datasheet.py` from its template), design review, design notes, the crossing table, the model's records in `doc/model/`, the plot scripts in `doc/plots/` and the plots |
