@@ -76,8 +76,8 @@ class Run:
 
 
 def number(value):
-    if value == 0:
-        return "0"
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
     if abs(value) >= 100:
         return f"{value:.1f}"
     return f"{value:.4g}" if abs(value) < 1 else f"{value:.3g}"
@@ -103,7 +103,7 @@ def spec_table(run):
             limits.append(f"at least {number(row['min'])}")
         if "max" in row:
             limits.append(f"at most {number(row['max'])}")
-        limit = (" and ".join(limits) or "reported") + (f" {unit}" if unit else "")
+        limit = " and ".join(limits) + (f" {unit}" if unit and limits else "") or "reported"
         found = worst(run, row)
         bench = row["figure"].split(".")[0]
         source = SOURCES.get(bench, TRANSISTORS)
@@ -112,12 +112,12 @@ def spec_table(run):
             continue
         where, value = found
         met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-        status = "met" if met else "missed"
+        status = ("met" if met else "missed") if limits else "reported"
         if not row["locked"]:
             status += " (project row)"
         elif row.get("stretch"):
             status += " (stretch)"
-        lines.append(f"| {row['about']} | {limit} | {number(value)} {unit} | {where} | {source} | {status} |")
+        lines.append(f"| {row['about']} | {limit} | {number(value)} {unit}".rstrip() + f" | {where} | {source} | {status} |")
     return "\n".join(lines)
 
 
@@ -174,6 +174,12 @@ def fill(template, run, amp, name):
             if argument not in amp:
                 raise DataError(f"the drawn core's run has no figure {argument}")
             return number(amp[argument])
+        if key == "level":
+            row = run.rows.get(argument)
+            found = worst(run, row) if row else None
+            if found is None:
+                raise DataError(f"no value of row {argument}")
+            return f"{number(abs(found[1]))} {row.get('unit', '')}".rstrip()
         if key == "row":
             row = run.rows.get(argument)
             found = worst(run, row) if row else None

@@ -4,7 +4,9 @@ HUBCAP offset: analog chain at d = 0, phases from the bench
 .include tb/sensor.spice
 
 * supply
-Vsupply vdd_source 0 {vdd}
+* The supply ramps up in 20 ns with every phase low, as in the chain: a DC operating point with
+* the summing nodes and hold plates floating fails at ss_0C_1v08.
+Vsupply vdd_source 0 pwl(0 0 20n {vdd})
 Rsupply vdd_source vdd_wire 1
 Lsupply vdd_wire vdd 1n
 

@@ -71,21 +71,21 @@ The output noise per sample is an estimate from .noise with each sampling event 
 
 ## Offset
 
-After double sampling and with no trim, 30 mismatch samples at tt_27C_1v20 give a mean of {{row offset_mean}}, a sigma of {{row offset}} and a 3 sigma spread of {{row offset_3sigma}}.
+After double sampling and with no trim, 30 mismatch samples at tt_27C_1v20 give a mean of {{level offset_mean}}, a sigma of {{level offset}} and a 3 sigma spread of plus or minus {{level offset_3sigma}}.
 
 ## OTA
 
-Open loop into 3.5 pF per side (ota_ac) and its gain at the peak of the estimate's swing (ota_dc). The slew rate is the closed loop's, at the T/H output, on the part of a -FS to +FS step that the OTA drives.
+Open loop into 3.5 pF per side (ota_ac), its gain at the peak of the estimate's swing (ota_dc), and the margins of the differential and common-mode loops at the real feedback factor, the lowest of their phases (loop, cm_loop). The multi-path OTA has little phase left at its own unity gain, {{value ota_ac.pm_open_deg tt_27C_1v20}} degrees into 3.5 pF at tt_27C_1v20, and is used only at feedback factors of 0.2 and below. The slew rate is the closed loop's, at the T/H output, on the part of a -FS to +FS step that the OTA drives.
 
-{{corners ota_ac.dc_gain_db:gain_(dB) ota_ac.ugf_mhz:unity_gain_(MHz) ota_ac.pm_open_deg:margin_at_unity_gain_(deg) ota_dc.gain_peak_db:gain_at_peak_(dB) loop.pm_deg:closed-loop_margin_(deg) slew.sr_vus:slew_(V/us)}}
+{{corners ota_ac.dc_gain_db:gain_(dB) ota_ac.ugf_mhz:unity_gain_(MHz) ota_dc.gain_peak_db:gain_at_peak_(dB) loop.pm_deg:closed-loop_margin_(deg) cm_loop.pm_deg:common-mode_margin_(deg) slew.sr_vus:slew_(V/us)}}
 
 ![OTA gain against output level](gain.png)
 
 ## Model
 
-The model (`model/hubcap.py`) predicts the held output from block benches run at the same corner: the gain curve of ota_dc, the feedback factors and loop margins of the loop bench, the slew rate, the T/H's pedestal, droop and pole, and the injection and common-mode residue of the offset bench. The model bench compares it with a short chain at +FS, +FS/2, 0 and -FS. The budget columns are the model's terms at +FS, in % of FS.
+The model (`model/hubcap.py`) predicts the held output from block benches run at the same corner: the gain curve of ota_dc, the feedback factors and loop margins of the loop bench, the slew rate, the T/H's pedestal, droop and pole, and from the offset bench the injection at zero input, the common mode that the CMFB leaves and the summing nodes' common-mode move, which the sensor's asymmetry turns into a gain error. The model bench compares it with a short chain at +FS, +FS/2, 0 and -FS. The budget columns are the model's terms at +FS, in % of FS.
 
-{{corners model.error_pct_fs:model_against_chain_(%_FS) model.budget_static_pct:finite_gain model.budget_shift_dynamic_pct:settling model.budget_pedestal_pct:T/H_pedestal model.budget_injection_pct:injection}}
+{{corners model.error_pct_fs:model_against_chain_(%_FS) model.budget_static_pct:finite_gain model.budget_shift_dynamic_pct:settling model.budget_pedestal_pct:T/H_pedestal model.budget_summing_pct:summing_nodes model.budget_injection_pct:injection}}
 
 The records too long for CI come from the model: the transfer over 33 positions (`doc/model/transfer_*.csv`, drawn with the chain's samples above), the noise against position and the settling against sample rate (`doc/model/`), and the first ready sample from EN (`doc/model/start.csv`).
 
