@@ -133,6 +133,26 @@ class TrackHold:
 
 
 @dataclass
+class Join:
+    """What the Y-O join and the C_CLS plate switches leave on Y at the start of LSH (join), against
+    the differential level of the estimate."""
+    level: np.ndarray
+    left: np.ndarray
+
+    def __post_init__(self):
+        order = np.argsort(self.level)
+        self.level = np.asarray(self.level, dtype=float)[order]
+        self.left = np.asarray(self.left, dtype=float)[order]
+        if len(self.level) < 3:
+            raise ModelError("the join table has fewer than three levels")
+
+    def at(self, level):
+        if level < self.level[0] - 0.05 or level > self.level[-1] + 0.05:
+            raise ModelError(f"estimate level {level:.3f} V is outside the join table")
+        return float(np.interp(level, self.level, self.left))
+
+
+@dataclass
 class Parameters:
     """One corner's parameters, each from a block bench at that corner."""
     corner: str
@@ -142,6 +162,7 @@ class Parameters:
     shift: Loop
     slew: float
     track_hold: TrackHold
+    join: Join
     injection: float
     common_mode: float
     summing_shift: float
@@ -163,9 +184,12 @@ def held(parameters, target):
     estimate_time = (SHIFT_START - ESTIMATE_START) * CYCLE - BREAK
     estimate_dynamic = p.estimate.settle(target, p.slew, estimate_time)
 
-    # level shift divides what the estimate left by 1 + A beta_shift at the centre
+    # The level shift starts from the estimate's shortfall, less the charge that the join and plate
+    # switches leave on Y as they change over. Its loop divides the sum by 1 + A beta_shift at the
+    # centre, and the OTA's input residue that holds O there reaches Y through 1 / beta.
     division = 1 + centre_gain * p.shift.beta
-    static = -(estimate_static + estimate_dynamic) / division
+    join = p.join.at(target - estimate_static - estimate_dynamic)
+    static = (join - estimate_static - estimate_dynamic) / division
 
     # O returns from the estimate to the centre, and Y follows it one to one until the hold
     shift_time = (HOLD - SHIFT_START) * CYCLE
@@ -185,6 +209,7 @@ def held(parameters, target):
     terms = {
         "estimate_static": -estimate_static,
         "estimate_dynamic": -estimate_dynamic,
+        "join": join,
         "shift_division": division,
         "static": static,
         "shift_dynamic": dynamic,

@@ -4,10 +4,11 @@ import re
 
 import numpy as np
 
-from hubcap import Gain, Loop, ModelError, Parameters, TrackHold
+from hubcap import Gain, Join, Loop, ModelError, Parameters, TrackHold
 
 # per-side swing of the T/H bench's level 1, as a share of VDD
 TH_SWING = 0.2778
+JOIN_LINE = re.compile(r"^level (\S+): estimate (\S+) left (\S+)$")
 TH_LINE = re.compile(r"^level (\S+): tau (\S+) pedestal (\S+) droop (\S+)$")
 NOISE_LINE = re.compile(r"^(zero|plus|minus): total (\S+) uV, SMP \S+ \(OTA (\S+), C_LS switch (\S+), "
                         r"Cf switch (\S+)\), LSH \S+ \(OTA (\S+), T/H (\S+), C_CLS switch (\S+), "
@@ -63,6 +64,18 @@ def track_hold(log, vdd, tau_ns):
     return TrackHold(table[:, 0], table[:, 1], table[:, 2], tau_ns * 1e-9)
 
 
+def join(log):
+    levels = []
+    for line in log.splitlines():
+        match = JOIN_LINE.match(line.strip())
+        if match:
+            levels.append([number(text, "join") for text in match.groups()[1:]])
+    if len(levels) != 9:
+        raise ModelError(f"join printed {len(levels)} levels, expected 9")
+    table = np.array(levels)
+    return Join(table[:, 0], table[:, 1])
+
+
 def loops(figures):
     estimate = Loop(need(figures, "ugf_mhz", "loop") * 1e6, need(figures, "pm_estimate_deg", "loop"),
                     need(figures, "beta_estimate", "loop"))
@@ -74,7 +87,8 @@ def loops(figures):
     return estimate, shift
 
 
-def parameters(corner, kelvin, vdd, gain_path, th_log, th_figures, loop_figures, slew_figures, offset_figures):
+def parameters(corner, kelvin, vdd, gain_path, th_log, th_figures, join_log, loop_figures, slew_figures,
+               offset_figures):
     estimate, shift = loops(loop_figures)
     slew = need(slew_figures, "sr_vus", "slew") * 1e6
     if slew <= 0:
@@ -87,6 +101,7 @@ def parameters(corner, kelvin, vdd, gain_path, th_log, th_figures, loop_figures,
         shift=shift,
         slew=slew,
         track_hold=track_hold(th_log, vdd, need(th_figures, "tau_ns", "th")),
+        join=join(join_log),
         injection=need(offset_figures, "offset_mv", "offset") * 1e-3,
         common_mode=need(offset_figures, "cm_residual_mv", "offset") * 1e-3,
         summing_shift=need(offset_figures, "summing_shift_mv", "offset") * 1e-3,

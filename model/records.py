@@ -38,9 +38,14 @@ def corner_model(run, corner):
     except (OSError, ValueError) as error:
         raise hubcap.ModelError(f"{folder}: {error}")
     found = {name: figures(folder / f"{name}.log") for name in ("th", "loop", "slew", "offset")}
+    try:
+        join_log = (folder / "join.log").read_text()
+    except OSError as error:
+        raise hubcap.ModelError(f"{folder}: {error}")
     setting = record["parameters"]
     parameters = readers.parameters(corner, setting["kelvin"], setting["vdd"], folder / "ota_dc_gain.dat",
-                                    th_log, found["th"], found["loop"], found["slew"], found["offset"])
+                                    th_log, found["th"], join_log, found["loop"], found["slew"],
+                                    found["offset"])
     return parameters, record["positions"]["plus"]["ideal"]
 
 

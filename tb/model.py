@@ -23,7 +23,7 @@ CHAIN_EDITS = (
     ("find ota_out at=4u", "find ota_out at=3.2u"),
 )
 NAMES = {4: "plus", 3: "half", 2: "zero", 0: "minus"}
-BUDGET = ("static", "shift_dynamic", "th_lag", "pedestal", "droop", "injection", "summing")
+BUDGET = ("static", "join", "shift_dynamic", "th_lag", "pedestal", "droop", "injection", "summing")
 
 
 def fail(message):
@@ -41,7 +41,7 @@ def environment_number(name):
 def block_benches(corner):
     """Each block bench at this corner, in the run folder."""
     outputs = {}
-    for name in ("ota_dc", "th", "loop", "slew", "offset"):
+    for name in ("ota_dc", "th", "join", "loop", "slew", "offset"):
         print(f"running {name}", flush=True)
         outputs[name] = corner.bench(name)
     return outputs
@@ -72,8 +72,8 @@ def main():
     found = {name: figures(text) for name, text in outputs.items()}
     try:
         parameters = readers.parameters(corner.name, kelvin, vdd, corner.folder / "ota_dc_gain.dat",
-                                        outputs["th"], found["th"], found["loop"], found["slew"],
-                                        found["offset"])
+                                        outputs["th"], found["th"], outputs["join"], found["loop"],
+                                        found["slew"], found["offset"])
     except ModelError as error:
         fail(str(error))
 

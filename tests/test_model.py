@@ -19,12 +19,13 @@ def flat_gain(value):
     return hubcap.Gain(level, np.full_like(level, value))
 
 
-def parameters(gain=1000.0, beta=0.15, shift_beta=0.03, pedestal=0.0, summing_shift=0.0):
+def parameters(gain=1000.0, beta=0.15, shift_beta=0.03, pedestal=0.0, summing_shift=0.0, join=0.0):
     level = np.linspace(-0.8, 0.8, 9)
     return hubcap.Parameters(
         corner="tt_27C_1v20", kelvin=300.15, gain=flat_gain(gain),
         estimate=hubcap.Loop(40e6, 63, beta), shift=hubcap.Loop(19e6, 80, shift_beta),
         slew=80e6, track_hold=hubcap.TrackHold(level, pedestal * level, 0 * level, 1.4e-9),
+        join=hubcap.Join(level, join * level),
         injection=0.0, common_mode=0.0, summing_shift=summing_shift, vdd=1.2)
 
 
@@ -80,6 +81,20 @@ def test_static_error_and_its_sign():
     assert value < 0.6
     negative, _ = hubcap.held(p, -0.6)
     assert negative == pytest.approx(-value, rel=1e-9)
+
+
+# charge left on Y at LSH goes through the level shift's division like the estimate's shortfall
+def test_join_divided():
+    value, terms = hubcap.held(parameters(join=0.01), 0.6)
+    plain, _ = hubcap.held(parameters(), 0.6)
+    assert terms["join"] == pytest.approx(0.006, rel=0.01)
+    assert value - plain == pytest.approx(0.006 / 31, rel=0.01)
+
+
+def test_join_log_short():
+    log = "\n".join(f"level {x}: estimate {x * 0.6} left {x * 0.01}" for x in (-1, 0, 1)) + "\n"
+    with pytest.raises(hubcap.ModelError):
+        readers.join(log)
 
 
 def test_pedestal_adds():

@@ -201,3 +201,7 @@ The model's first run read the feedback factors from the loop bench at 100 kHz. 
 ## Model: the summing nodes' common-mode move
 
 The first cut of the model (finite gain through the estimate and the level shift, settling with slewing, the T/H's pedestal and droop, the injection at zero) came within 0.067% FS of the short chain at tt_27C_1v20, 0.076% at ss_85C_1v08 and 0.090% at ff_85C_1v32, and left a gain error of about +0.06% that it did not explain. A run with Y, O and S saved showed it: the estimate ended 3.3 mV short of the ideal at +FS, as the gain curve says, but the level shift ended 0.18 mV above it. The summing nodes keep their charge from the fall of SMP on, and their common mode moves by about -1.1 mV by the hold. That move takes C1 dS and C2 dS from the two sides, which the rotor's step turns into a gain error of -dS / VDD. The offset bench now measures the move from just before SMP falls to the hold, and the model carries it as a term.
+
+## Model: the charge of the join switches at LSH
+
+With the summing nodes' move in, the model still put the held +FS sample 0.2 mV below the chain at tt_27C_1v20. A chain run with S, O and Y saved showed that the estimate ended 3.3 mV short of the ideal, while the level shift ended 0.19 mV above it, with the OTA's output 21 mV on the far side of VOCM. When LSH starts, the Y-O join and the C_CLS plate switches change over and leave charge on Y, about +6 mV of Y at +FS in that run, more than the estimate's shortfall, so the level shift corrects the difference of the two and overshoots by it over 1 + A beta_shift. The new join bench (the CDS network with the real T/H, its outputs driven from sources behind 200 ohm that return to VOCM once LSH has started) measures that charge at nine levels, 9.4 mV of Y at +FS at tt_27C_1v20, and the model carries it. A first version of the bench held O at its level through LSH and read what was left against the share k of the plate's step; the result swung by several mV with 1% of k, so the bench now brings O back to VOCM, as the loop does, and reads Y alone.
