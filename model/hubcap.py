@@ -153,6 +153,22 @@ class Join:
 
 
 @dataclass
+class Summing:
+    """Common-mode move of the summing nodes from the offset sample to the hold (offset bench), at
+    d = 0 and at the held level of +FS. The move is even in d: zero + (full - zero) (V / level)^2."""
+    zero: float
+    full: float
+    level: float
+
+    def __post_init__(self):
+        if self.level <= 0:
+            raise ModelError("the offset bench's +FS run held no positive level")
+
+    def at(self, held):
+        return self.zero + (self.full - self.zero) * (held / self.level) ** 2
+
+
+@dataclass
 class Parameters:
     """One corner's parameters, each from a block bench at that corner."""
     corner: str
@@ -165,7 +181,7 @@ class Parameters:
     join: Join
     injection: float
     common_mode: float
-    summing_shift: float
+    summing: Summing
     vdd: float
 
 
@@ -204,7 +220,7 @@ def held(parameters, target):
 
     # The summing nodes' charge is fixed from the offset sample on. A common-mode move of S by then
     # takes C1 dS and C2 dS from the two sides, which the rotor's step of VDD turns into a gain error.
-    summing = -target * p.summing_shift / p.vdd
+    summing = -target * p.summing.at(target) / p.vdd
 
     terms = {
         "estimate_static": -estimate_static,

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from hubcap import Gain, Join, Loop, ModelError, Parameters, TrackHold
+from hubcap import Gain, Join, Loop, ModelError, Parameters, Summing, TrackHold
 
 # per-side swing of the T/H bench's level 1, as a share of VDD
 TH_SWING = 0.2778
@@ -88,7 +88,7 @@ def loops(figures):
 
 
 def parameters(corner, kelvin, vdd, gain_path, th_log, th_figures, join_log, loop_figures, slew_figures,
-               offset_figures):
+               offset_figures, full_figures):
     estimate, shift = loops(loop_figures)
     slew = need(slew_figures, "sr_vus", "slew") * 1e6
     if slew <= 0:
@@ -104,7 +104,9 @@ def parameters(corner, kelvin, vdd, gain_path, th_log, th_figures, join_log, loo
         join=join(join_log),
         injection=need(offset_figures, "offset_mv", "offset") * 1e-3,
         common_mode=need(offset_figures, "cm_residual_mv", "offset") * 1e-3,
-        summing_shift=need(offset_figures, "summing_shift_mv", "offset") * 1e-3,
+        summing=Summing(need(offset_figures, "summing_shift_mv", "offset") * 1e-3,
+                        need(full_figures, "summing_shift_mv", "offset at +FS") * 1e-3,
+                        need(full_figures, "offset_mv", "offset at +FS") * 1e-3),
         vdd=vdd,
     )
 

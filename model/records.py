@@ -37,7 +37,7 @@ def corner_model(run, corner):
         th_log = (folder / "th.log").read_text()
     except (OSError, ValueError) as error:
         raise hubcap.ModelError(f"{folder}: {error}")
-    found = {name: figures(folder / f"{name}.log") for name in ("th", "loop", "slew", "offset")}
+    found = {name: figures(folder / f"{name}.log") for name in ("th", "loop", "slew", "offset", "offset_full")}
     try:
         join_log = (folder / "join.log").read_text()
     except OSError as error:
@@ -45,7 +45,7 @@ def corner_model(run, corner):
     setting = record["parameters"]
     parameters = readers.parameters(corner, setting["kelvin"], setting["vdd"], folder / "ota_dc_gain.dat",
                                     th_log, found["th"], join_log, found["loop"], found["slew"],
-                                    found["offset"])
+                                    found["offset"], found["offset_full"])
     return parameters, record["positions"]["plus"]["ideal"]
 
 

@@ -66,14 +66,14 @@ class Corner:
             raise DeckError(f"ngspice failed on {path.name}, see {log}")
         return run.stdout
 
-    def bench(self, name, edits=(), cells=None, parameters=None, timeout=3600):
-        """Runs tb/NAME.spice with each (old, new) edit made once; returns its output."""
+    def bench(self, name, edits=(), cells=None, parameters=None, timeout=3600, run_name=None):
+        """Runs tb/NAME.spice with each (old, new) edit made once, as RUN_NAME.sp; returns its output."""
         text = (self.root / "tb" / f"{name}.spice").read_text()
         for old, new in edits:
             if text.count(old) != 1:
                 raise DeckError(f"tb/{name}.spice: expected one '{old}'")
             text = text.replace(old, new)
-        path = self.write(text.splitlines(), name, cells, parameters)
+        path = self.write(text.splitlines(), run_name or name, cells, parameters)
         return self.run(path, timeout)
 
 

@@ -44,6 +44,12 @@ def block_benches(corner):
     for name in ("ota_dc", "th", "join", "loop", "slew", "offset"):
         print(f"running {name}", flush=True)
         outputs[name] = corner.bench(name)
+
+    # The summing nodes' common-mode move depends on the position, so the offset bench runs at +FS
+    # too. Only that move and the held level that places it are read from this run.
+    print("running offset at +FS", flush=True)
+    outputs["offset_full"] = corner.bench("offset", [("Vposition position 0 2", "Vposition position 0 4")],
+                                          run_name="offset_full")
     return outputs
 
 
@@ -73,7 +79,7 @@ def main():
     try:
         parameters = readers.parameters(corner.name, kelvin, vdd, corner.folder / "ota_dc_gain.dat",
                                         outputs["th"], found["th"], outputs["join"], found["loop"],
-                                        found["slew"], found["offset"])
+                                        found["slew"], found["offset"], found["offset_full"])
     except ModelError as error:
         fail(str(error))
 
@@ -109,7 +115,8 @@ def main():
         "th_tau_ns": parameters.track_hold.tau * 1e9,
         "injection_mv": parameters.injection * 1e3,
         "cm_residual_mv": parameters.common_mode * 1e3,
-        "summing_shift_mv": parameters.summing_shift * 1e3,
+        "summing_shift_mv": parameters.summing.zero * 1e3,
+        "summing_shift_full_mv": parameters.summing.full * 1e3,
         "gain_centre": parameters.gain.at(0.0),
     }
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1))

@@ -26,7 +26,7 @@ def parameters(gain=1000.0, beta=0.15, shift_beta=0.03, pedestal=0.0, summing_sh
         estimate=hubcap.Loop(40e6, 63, beta), shift=hubcap.Loop(19e6, 80, shift_beta),
         slew=80e6, track_hold=hubcap.TrackHold(level, pedestal * level, 0 * level, 1.4e-9),
         join=hubcap.Join(level, join * level),
-        injection=0.0, common_mode=0.0, summing_shift=summing_shift, vdd=1.2)
+        injection=0.0, common_mode=0.0, summing=hubcap.Summing(summing_shift, summing_shift, 0.6), vdd=1.2)
 
 
 # single pole: a margin of almost 90 degrees leaves one pole at the crossover
@@ -110,6 +110,13 @@ def test_summing_shift_gain():
     plain, _ = hubcap.held(parameters(), 0.6)
     assert terms["summing"] == pytest.approx(0.6e-3, rel=1e-9)
     assert value - plain == pytest.approx(0.6e-3, rel=1e-6)
+
+
+def test_summing_shift_even_in_position():
+    summing = hubcap.Summing(-1e-3, 1e-3, 0.6)
+    assert summing.at(0.0) == pytest.approx(-1e-3)
+    assert summing.at(0.6) == pytest.approx(1e-3)
+    assert summing.at(-0.3) == pytest.approx(-0.5e-3)
 
 
 def test_noise_even_law():
