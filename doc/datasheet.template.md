@@ -83,7 +83,7 @@ Open loop into 3.5 pF per side (ota_ac), its gain at the peak of the estimate's 
 
 ## Model
 
-The model (`model/hubcap.py`) predicts the held output from block benches run at the same corner: the gain curve of ota_dc, the feedback factors and loop margins of the loop bench, the slew rate, the T/H's pedestal, droop and pole, the charge that the join and C_CLS plate switches leave on Y when LSH starts (join), and from the offset bench the injection at zero input, the common mode that the CMFB leaves and the summing nodes' common-mode move, which the sensor's asymmetry turns into a gain error. The model bench compares it with a short chain at +FS, +FS/2, 0 and -FS. The budget columns are the model's terms at +FS, in % of FS.
+The model (`model/hubcap.py`) predicts the held output from block benches run at the same corner: the gain curve of ota_dc, the feedback factors and loop margins of the loop bench, the slew rate, the T/H's pedestal, droop and pole, the charge that the join and C_CLS plate switches leave on Y when LSH starts (join), and from the offset bench the injection at zero input, the common mode that the CMFB leaves and the summing nodes' common-mode move at 0 and +FS, which the sensor's asymmetry turns into a gain error. From the offset bench's run at +FS the model reads only that move and the held level that places it. The model bench compares it with a short chain at +FS, +FS/2, 0 and -FS. The budget columns are the model's terms at +FS, in % of FS.
 
 {{corners model.error_pct_fs:model_against_chain_(%_FS) model.budget_static_pct:finite_gain_and_join model.budget_shift_dynamic_pct:settling model.budget_pedestal_pct:T/H_pedestal model.budget_summing_pct:summing_nodes model.budget_injection_pct:injection}}
 

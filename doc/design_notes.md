@@ -205,3 +205,7 @@ The first cut of the model (finite gain through the estimate and the level shift
 ## Model: the charge of the join switches at LSH
 
 With the summing nodes' move in, the model still put the held +FS sample 0.2 mV below the chain at tt_27C_1v20. A chain run with S, O and Y saved showed that the estimate ended 3.3 mV short of the ideal, while the level shift ended 0.19 mV above it, with the OTA's output 21 mV on the far side of VOCM. When LSH starts, the Y-O join and the C_CLS plate switches change over and leave charge on Y, about +6 mV of Y at +FS in that run, more than the estimate's shortfall, so the level shift corrects the difference of the two and overshoots by it over 1 + A beta_shift. The new join bench (the CDS network with the real T/H, its outputs driven from sources behind 200 ohm that return to VOCM once LSH has started) measures that charge at nine levels, 9.4 mV of Y at +FS at tt_27C_1v20, and the model carries it. A first version of the bench held O at its level through LSH and read what was left against the share k of the plate's step; the result swung by several mV with 1% of k, so the bench now brings O back to VOCM, as the loop does, and reads Y alone.
+
+## Model: the summing nodes' move against position
+
+With the join's charge in, the model came within 0.03% FS of the chain at four corners but 0.092% at ff_85C_1v32, where the chain's held samples also drift by 0.1 mV from frame to frame. There the summing nodes' common mode moved by 0.74 mV from the offset sample to the hold at d = 0 and by 1.32 mV at +FS (offset bench, both runs), so a move read at zero alone misplaced the +FS sample by 0.33 mV. The model bench now runs the offset bench at +FS too and takes the move as even in d between the two. Its source at the hot fast corner is not found yet; the chain's summing-node row (summing_shift) is the project's and stays listed.
