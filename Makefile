@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/hubcap.toml
 CORNER ?= tt_27C_1v20
 
-.PHONY: all build netlists schematics seq seq-flow chain check test crossings mismatch model-records plots clean
+.PHONY: all build netlists schematics seq seq-flow chain check test crossings mismatch model-records plots datasheet clean
 
 all: build chain
 
@@ -55,6 +55,11 @@ RUN ?= build/signoff/hubcap
 RUN_NAME ?= $(RUN)
 model-records:
 	python3 model/records.py $(RUN) doc/model --name "$(RUN_NAME)"
+
+# The datasheet from the same run, with the drawn core's run for its area
+AMP_RUN ?= build/signoff/hubcap_amp
+datasheet: plots
+	python3 doc/datasheet.py $(RUN) --amp $(AMP_RUN) --name "$(RUN_NAME)"
 
 plots: model-records
 	for plot in frame gain noise; do python3 doc/plots/$$plot.py $(RUN) || exit 1; done

@@ -124,6 +124,7 @@ There are two configurations. `signoff/hubcap.toml` (kind models) holds every ro
 | `make seq-reset` | runs the sequencer's reset test in Icarus on both, and prints `unknown_outputs` |
 | `make model-records RUN=folder RUN_NAME=name` | writes the model's long records into `doc/model/` from a finished run folder of the readout (default `build/signoff/hubcap`) |
 | `make plots RUN=folder RUN_NAME=name` | the model's records, then `doc/frame.png`, `doc/gain.png`, `doc/noise.png` and `doc/transfer.png` for the datasheet from the same run folder, with `doc/plots/*.py` |
+| `make datasheet RUN=folder AMP_RUN=folder RUN_NAME=name` | the plots, then `doc/datasheet.md` from `doc/datasheet.template.md` and the figures of the two configurations' run folders |
 | `make seq-flow` | takes the sequencer through the stock OpenROAD flow into `build/flow` and prints its slack and route figures |
 
 CI runs `.ci/run`, which installs its packages and calls `make check`.

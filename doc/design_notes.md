@@ -209,3 +209,7 @@ With the summing nodes' move in, the model still put the held +FS sample 0.2 mV 
 ## Model: the summing nodes' move against position
 
 With the join's charge in, the model came within 0.03% FS of the chain at four corners but 0.092% at ff_85C_1v32, where the chain's held samples also drift by 0.1 mV from frame to frame. There the summing nodes' common mode moved by 0.74 mV from the offset sample to the hold at d = 0 and by 1.32 mV at +FS (offset bench, both runs), so a move read at zero alone misplaced the +FS sample by 0.33 mV. The model bench now runs the offset bench at +FS too and takes the move as even in d between the two. Its source at the hot fast corner is not found yet; the chain's summing-node row (summing_shift) is the project's and stays listed.
+
+## Offset bench at the slow cold corner
+
+The model bench runs the offset bench at every corner, where CI had run it only at tt_27C_1v20 with its mismatch samples. At ss_0C_1v08 its DC operating point failed, with the summing nodes and hold plates floating, as the chain's had. The offset bench now ramps its supply in 20 ns from zero with every phase low, as the chain does.
