@@ -34,6 +34,12 @@ class ModelError(Exception):
     pass
 
 
+def sorted_table(level, *columns):
+    """The columns of a bench table, as float arrays in the order of rising level."""
+    order = np.argsort(level)
+    return [np.asarray(column, dtype=float)[order] for column in (level, *columns)]
+
+
 @dataclass
 class Loop:
     """One feedback phase: crossover, phase margin and feedback factor, as the loop bench gives them."""
@@ -88,9 +94,7 @@ class Gain:
     gain: np.ndarray
 
     def __post_init__(self):
-        order = np.argsort(self.level)
-        self.level = np.asarray(self.level, dtype=float)[order]
-        self.gain = np.asarray(self.gain, dtype=float)[order]
+        self.level, self.gain = sorted_table(self.level, self.gain)
         if len(self.level) < 10 or np.any(self.gain <= 0) or not np.all(np.isfinite(self.gain)):
             raise ModelError("the gain curve is short, or holds a gain that is not positive")
 
@@ -119,10 +123,7 @@ class TrackHold:
     tau: float
 
     def __post_init__(self):
-        order = np.argsort(self.level)
-        self.level = np.asarray(self.level, dtype=float)[order]
-        self.pedestal = np.asarray(self.pedestal, dtype=float)[order]
-        self.droop = np.asarray(self.droop, dtype=float)[order]
+        self.level, self.pedestal, self.droop = sorted_table(self.level, self.pedestal, self.droop)
         if len(self.level) < 3:
             raise ModelError("the T/H table has fewer than three levels")
 
@@ -140,9 +141,7 @@ class Join:
     left: np.ndarray
 
     def __post_init__(self):
-        order = np.argsort(self.level)
-        self.level = np.asarray(self.level, dtype=float)[order]
-        self.left = np.asarray(self.left, dtype=float)[order]
+        self.level, self.left = sorted_table(self.level, self.left)
         if len(self.level) < 3:
             raise ModelError("the join table has fewer than three levels")
 
