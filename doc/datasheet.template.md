@@ -24,7 +24,7 @@ HUBCAP is the readout of the capacitive position sensor of a MEMS tilt mirror, o
 | EN | input | enable, asynchronous; low powers the IP down with CLK running |
 | SENP, SENN | analog | sensor stators C1 and C2 |
 | ROT | analog output | rotor drive, steps from VSS to VDD at the transfer |
-| OUTP, OUTN | analog output | held differential output, valid from the end of cycle 13 to the end of cycle 15 |
+| OUTP, OUTN | analog output | held differential output, from the start of cycle 14 until the T/H tracks again in cycle 8 of the next frame |
 | RDY | output | high in cycle 14 of each frame whose sample has settled |
 
 ## Timing
