@@ -155,6 +155,18 @@ def per_corner(run, arguments):
     return "\n".join(lines)
 
 
+def output_range(run):
+    """Held +FS and -FS against the supply at each corner: the ratiometric range."""
+    lines = ["| Corner | VDD (V) | Cf (pF) | held +FS (mV) | held -FS (mV) | +FS / VDD |", "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        vdd = float(corner.rsplit("_", 1)[1].replace("v", "."))
+        plus = run.value("model", "held_plus_mv", corner)
+        minus = run.value("model", "held_minus_mv", corner)
+        cf = run.value("chain", "cf_pf", corner)
+        lines.append(f"| {corner} | {vdd:.2f} | {number(cf)} | {number(plus)} | {number(minus)} | {plus / 1e3 / vdd:.4f} |")
+    return "\n".join(lines)
+
+
 def fill(template, run, amp, name):
     def replace(match):
         key, argument = match.group(1), match.group(2).strip()
@@ -162,6 +174,8 @@ def fill(template, run, amp, name):
             return name
         if key == "spec_table":
             return spec_table(run)
+        if key == "range":
+            return output_range(run)
         if key == "devices":
             return device_table()
         if key == "corners":

@@ -45,9 +45,9 @@ The sequencer registers every phase. EN is synchronised in two cycles, a 24-cycl
 
 ## Transfer and output range
 
-The held differential output is VDD (C1 - C2) / Cf, with Cf a 1 pF MIM capacitor. It is ratiometric to the supply and follows the MIM capacitance over process, so full scale (C1 - C2 = 0.5 pF) is about VDD / 2 at typical capacitance. The figures below come from the model bench's short chain.
+The held differential output is VDD (C1 - C2) / Cf, with Cf a 1 pF MIM capacitor. It is ratiometric to the supply and follows the MIM capacitance over process, so full scale (C1 - C2 = 0.5 pF) is about VDD / 2 at typical capacitance and moves with the MIM corner. The held samples below come from the model bench's short chain, and Cf from the chain bench's copy of it.
 
-{{corners model.held_plus_mv:held_+FS_(mV) model.held_half_mv:held_+FS/2_(mV) model.held_zero_mv:held_0_(mV) model.held_minus_mv:held_-FS_(mV) chain.cf_pf:Cf_(pF)}}
+{{range}}
 
 ![Held-sample error against position at the five corners, chain and model](transfer.png)
 
