@@ -141,12 +141,12 @@ def device_table():
 
 
 def per_corner(run, arguments):
-    """A table of figures at each corner: BENCH.NAME:heading ..."""
+    """A table of figures at each corner: BENCH.NAME:heading ..., with + for a space in a heading."""
     columns = []
     for item in arguments.split():
         figure, _, heading = item.partition(":")
         bench, _, name = figure.partition(".")
-        columns.append((bench, name, heading.replace("_", " ") or name))
+        columns.append((bench, name, heading.replace("+", " ") or name))
     lines = ["| Corner | " + " | ".join(heading for _, _, heading in columns) + " |",
              "|---|" + "---|" * len(columns)]
     for corner in CORNERS:

@@ -24,7 +24,7 @@ The amplifier is the single-stage multi-path OTA of Yavari and Moosazadeh ("A si
 
 ## Results
 
-The tables below are the specification tables (spec/table.md) of `signoff run signoff/hubcap.toml` and `signoff run signoff/hubcap_amp.toml`, run by `.ci/run` on a clean clone of commit e2d91dd on 25 December 2026. The first ended SIGNOFF OPEN, the second SIGNOFF PASS. In the readout's table every figure simulates the OTA and its CMFB from their extracted layout (Magic, capacitance only) and the bias, CDS network and T/H from their schematics, with estimated wire loads and the kit's junction areas; signoff words every status as "on the schematic" because part of each netlist is. Each row is judged at tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32. Rows not yet met stand in `signoff/pending`; those of the model and the sequencer's bench, reset test and flow come with the next part of the work.
+The datasheet, `doc/datasheet.md`, gives the figures of one run with their sources, the plots and the model's records. The tables below are the specification tables (spec/table.md) of that run: `.ci/run` on a clean clone of commit b0c917f on 25 December 2026. Every row of `signoff run signoff/hubcap.toml` passed or is listed; the run then ended SIGNOFF FAIL on its fault check alone, because the planted T/H fault named the goals check, which cannot catch a fault. That entry now names its row, which gates. `make check` stopped there, so `signoff run signoff/hubcap_amp.toml` ran by itself in the same clone afterwards and ended SIGNOFF PASS. In the readout's table every figure simulates the OTA and its CMFB from their extracted layout (Magic, capacitance only) and the bias, CDS network and T/H from their schematics, with estimated wire loads and the kit's junction areas; signoff words every status as "on the schematic" because part of each netlist is. Each row is judged at tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32 unless it names its corner. The sequencer's rows come from Icarus (RTL and gate netlist) and the stock OpenROAD flow, and the model's row compares the model with a short chain at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,26 +39,27 @@ The tables below are the specification tables (spec/table.md) of `signoff run si
 | Power-down supply current, sequencer included, clock running | at most 5 | 1.6304 | uA | ff_85C_1v32 | 1.6304 | 1.6304 | met on the schematic |
 | Open-loop DC gain | at least 66 | 61.239 | dB | ss_85C_1v08 | 61.239 | 64.179 | missed on the schematic (stretch) |
 | Closed-loop phase margin, stretch | at least 62 | 61.509 | deg | ff_85C_1v32 | 61.509 | 63.819 | missed on the schematic (stretch) |
-| Differential output offset after double sampling, no trim, sigma of 30 mismatch samples | no limit | 0.57898 | mV | tt_27C_1v20, sigma of 30 samples | 0.57898 | 0.57898 | measured on the schematic (stretch) |
+| Differential output offset after double sampling, no trim, sigma of 30 mismatch samples | no limit | 0.57875 | mV | tt_27C_1v20, sigma of 30 samples | 0.57875 | 0.57875 | measured on the schematic (stretch) |
 | Worst held-sample error over the position sweep, typical corner | at most 2 | 0.1459 | % | tt_27C_1v20 | 0.1459 | 0.1459 | met on the schematic |
 | Worst held-sample error over the position sweep | at most 2 | 0.1699 | % | ff_0C_1v32 | 0.05661 | 0.1699 | met on the schematic |
 | Common-mode feedback loop phase margin | at least 55 | 63.809 | deg | ss_0C_1v08 | 63.809 | 81.615 | met on the schematic |
 | Enable to every bias current within 2% of its final value | at most 1 | 0.54869 | us | ss_0C_1v08 | 0.47239 | 0.54869 | met on the schematic |
-| Model against transistors, settled held output, % of FS | at most 0.1 |  | % |  |  |  | not measured |
-| Self-checking sequencer bench, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Model against transistors, settled held output, % of FS | at most 0.1 | 0.03706 | % | ff_85C_1v32 | 0.01639 | 0.03706 | met on the schematic |
+| Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met |
+| Outputs unknown after reset | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met |
+| Worst setup slack, slow and fast corners | at least 0 | 4.5848 | ns | tt_27C_1v20 | 4.5848 | 4.5848 | met |
+| Worst hold slack, slow and fast corners | at least 0 | 0.1526 | ns | tt_27C_1v20 | 0.1526 | 0.1526 | met |
+| Violations after detailed routing | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met |
 | Project bound, second reading S1: move of the summing nodes' common mode at XFER | at most 0.6 | 1.383 | mV | ss_85C_1v08 | 0.5804 | 1.383 | missed on the schematic (stretch) |
 | Project bound, second reading S3: samples marked by RDY before the chain has settled | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met on the schematic (stretch) |
 | Project bound, second reading S2: time constant of the track-and-hold | at most 7 | 2.7628 | ns | ss_0C_1v08 | 1.1232 | 2.7628 | met on the schematic (stretch) |
-| Project row: differential output offset after double sampling, mean of 30 mismatch samples | no limit | 0.0079112 | mV | tt_27C_1v20, mean of 30 samples | 0.0079112 | 0.0079112 | measured on the schematic (stretch) |
-| Project row: differential output offset after double sampling, 3 sigma of 30 mismatch samples | no limit | -1.729 | mV | tt_27C_1v20, 3sigma of 30 samples | -1.729 | 1.7448 | measured on the schematic (stretch) |
+| Project row: differential output offset after double sampling, mean of 30 mismatch samples | no limit | 0.0079495 | mV | tt_27C_1v20, mean of 30 samples | 0.0079495 | 0.0079495 | measured on the schematic (stretch) |
+| Project row: differential output offset after double sampling, 3 sigma of 30 mismatch samples | no limit | -1.7283 | mV | tt_27C_1v20, 3sigma of 30 samples | -1.7283 | 1.7442 | measured on the schematic (stretch) |
 | Project bound: held-sample error of the gate-level sequencer's first frame, % of FS | at most 0.5 | 0.06663 | % | tt_27C_1v20 | 0.06663 | 0.06663 | met on the schematic (stretch) |
 | Project rule: least vds in the output stack at the peak swing, less 4 Ut + 20 mV | at least 0 | -78.804 | mV | ss_85C_1v08 | -78.804 | 19.537 | missed on the schematic (stretch) |
 | Project bound: phase margin of the input common-mode loop, SMP and XFER at +-FS | at least 55 | 74.46 | deg | ff_85C_1v32 | 74.46 | 76.56 | met on the schematic (stretch) |
 | Project bound: OTA tail current from the bias generator, 360 uA within 15% | at least 306, at most 414 | 339.01 | uA | ss_85C_1v08 | 339.01 | 362.63 | met on the schematic (stretch) |
+| Project bound: differential pedestal of the track-and-hold at zero input | at most 0.06 | 0.00824 | mV | ff_0C_1v32 | 0.00438 | 0.00824 | met on the schematic (stretch) |
 
 The drawn core alone (DRC and LVS clean, OTA 13203 um2, CMFB 5163 um2), extracted:
 
@@ -66,7 +67,7 @@ The drawn core alone (DRC and LVS clean, OTA 13203 um2, CMFB 5163 um2), extracte
 |---|---|---|---|---|---|---|---|
 | Phase margin of the drawn OTA and CMFB at the real feedback factor | at least 55 | 56.836 | deg | ff_85C_1v32 | 56.836 | 61.351 | met |
 
-The rows from the second reading's S1 on are the project's own: three bounds from the second reading of the plan (S1 to S3), the offset's mean and 3 sigma, the gate-level sequencer's one judged conversion, the design review's headroom rule for the output stack, the input common-mode loop's margin and the bias's tail current. The summing-node bound and the headroom rule are missed and listed. The corner crossings (`make crossings`, doc/crossings.md) and a 10-sample mismatch run of the chain (`make mismatch`, design notes) are run outside CI.
+The rows from the second reading's S1 on are the project's own: three bounds from the second reading of the plan (S1 to S3), the offset's mean and 3 sigma, the gate-level sequencer's one judged conversion, the design review's headroom rule for the output stack, the input common-mode loop's margin, the bias's tail current and the T/H's pedestal at zero input. The summing-node bound and the headroom rule are missed and listed in `signoff/pending`. The corner crossings (`make crossings`, doc/crossings.md) and a 10-sample mismatch run of the chain (`make mismatch`, design notes) are run outside CI.
 
 ![Layout of the OTA (left) and CMFB (right)](doc/hubcap_amp_layout.png)
 
@@ -129,24 +130,27 @@ There are two configurations. `signoff/hubcap.toml` (kind models) holds every ro
 
 CI runs `.ci/run`, which installs its packages and calls `make check`.
 
-Wall time of each bench's runs in that CI run, one ngspice thread a run, from the times of each run's files (several runs share the 8 cores). The whole `.ci/run` took 41 minutes, above the 30 minutes the project aims at, because every bench simulates the extracted OTA with one device per finger (335 instances against 47 in the schematic).
+Wall time of each bench's runs in the CI run of b0c917f, one ngspice thread a run, from the times of each run's files (several runs share the 8 cores). The readout's `signoff run` took 47 minutes (2815 s for its rows) and the whole `.ci/run` 49 minutes, above the 30 minutes the project aims at: every bench simulates the extracted OTA with one device per finger (335 instances against 47 in the schematic), the offset bench runs 30 mismatch samples, and the model bench runs six block benches and a short chain at each corner.
 
 | Bench | Runs | Each run | All runs |
 |---|---|---|---|
-| offset | 30 | 284 to 382 s | 9957 s |
-| chain | 5 | 378 to 468 s | 2050 s |
-| startup | 35 | 32 to 49 s | 1350 s |
-| noise | 5 | 236 to 301 s | 1319 s |
-| slew | 5 | 239 to 253 s | 1232 s |
-| pdown (gate-level sequencer) | 1 | 875 s | 875 s |
-| power (gate-level sequencer) | 1 | 610 s | 610 s |
-| icm_loop | 5 | 66 to 88 s | 370 s |
-| cm_loop | 5 | 37 to 75 s | 286 s |
-| bias | 5 | 45 to 53 s | 242 s |
-| loop | 5 | 37 to 51 s | 237 s |
-| ota_dc | 5 | 35 to 45 s | 209 s |
-| th | 5 | 19 to 32 s | 130 s |
-| ota_ac | 5 | 8 to 17 s | 57 s |
+| offset | 30 | 232 to 309 s | 7566 s |
+| model (ota_dc, th, join, loop, slew, offset twice, short chain) | 5 | 990 to 1038 s | 5069 s |
+| chain | 5 | 302 to 383 s | 1683 s |
+| startup | 35 | 30 to 48 s | 1245 s |
+| noise | 5 | 190 to 239 s | 1074 s |
+| slew | 5 | 199 to 228 s | 1056 s |
+| pdown (gate-level sequencer) | 1 | 702 s | 702 s |
+| power (gate-level sequencer) | 1 | 459 s | 459 s |
+| icm_loop | 5 | 49 to 63 s | 286 s |
+| bias | 5 | 40 to 48 s | 223 s |
+| cm_loop | 5 | 36 to 57 s | 223 s |
+| loop | 5 | 30 to 50 s | 201 s |
+| ota_dc | 5 | 26 to 34 s | 141 s |
+| th | 5 | 18 to 20 s | 94 s |
+| seq_flow (OpenROAD, two threads) | 1 | 62 s | 62 s |
+| ota_ac | 5 | 4 to 15 s | 43 s |
+| seq_bench, seq_reset (Icarus) | 1 each | 1 s | 1 s |
 
 ## Sequencer layout
 
