@@ -146,7 +146,7 @@ def main(arguments=None):
     # one table a corner, position and error both in % of FS, for doc/plots/transfer.py
     for index, corner in enumerate(CORNERS):
         (options.out / f"transfer_{corner}.csv").write_text(
-            "position,error_pct\n" + "".join(f"{row[0] * 100:.4g},{row[index + 1]:.5g}\n" for row in curve))
+            f"# {note}; held error at {corner}\nposition,error_pct\n" + "".join(f"{row[0] * 100:.4g},{row[index + 1]:.5g}\n" for row in curve))
     header = ["position_fs"] + list(CORNERS)
     write_table(options.out / "noise.csv", header, noise_rows, note + "; output noise per sample, uV rms")
     write_table(options.out / "settling.csv", ["rate_msps"] + list(CORNERS), rates,

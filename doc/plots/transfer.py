@@ -50,7 +50,7 @@ def read_model(path):
     """A model curve in a CSV file with columns position and error_pct, both in % FS."""
     try:
         with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
+            rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     except OSError as error:
         raise PlotDataError(f"cannot read {path}: {error}")
     print(f"read {path}")
