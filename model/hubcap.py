@@ -183,6 +183,11 @@ class Parameters:
     summing: Summing
     vdd: float
 
+    def share(self):
+        """k = C_CLS / (C_CLS + C_Y), the share of a step of O that reaches Y in LSH: the feedback
+        factor from O through C_CLS over the one from Y."""
+        return self.shift.beta / self.estimate.beta
+
 
 def ideal(difference, rotor_step, feedback):
     """Charge transfer: C1 - C2 = 2 d moves rotor_step x 2 d onto Cf."""
@@ -202,15 +207,15 @@ def held(parameters, target):
     # The level shift starts from the estimate's shortfall, less the charge that the join and plate
     # switches leave on Y as they change over. Its loop divides the sum by 1 + A beta_shift at the
     # centre, and the OTA's input residue that holds O there reaches Y through 1 / beta.
+    estimate = target - estimate_static - estimate_dynamic
     division = 1 + centre_gain * p.shift.beta
-    join = p.join.at(target - estimate_static - estimate_dynamic)
+    join = p.join.at(estimate)
     static = (join - estimate_static - estimate_dynamic) / division
 
-    # O returns from the estimate to the centre, and Y follows it one to one until the hold
+    # O returns from the estimate to the centre, and Y follows it through k until the hold
     shift_time = (HOLD - SHIFT_START) * CYCLE
-    step = target - estimate_static - estimate_dynamic
-    dynamic = p.shift.settle(step, p.slew, shift_time)
-    lag = -p.track_hold.tau * p.shift.settle_rate(step, p.slew, shift_time)
+    dynamic = p.share() * p.shift.settle(estimate, p.slew, shift_time)
+    lag = -p.track_hold.tau * p.share() * p.shift.settle_rate(estimate, p.slew, shift_time)
 
     level = target + static + dynamic
     pedestal = p.track_hold.at(p.track_hold.pedestal, level)
@@ -284,4 +289,4 @@ def settling_error(parameters, target, rate):
     shift_time = (HOLD - SHIFT_START) * CYCLE * scale
     estimate = p.estimate.settle(target, p.slew, estimate_time)
     division = 1 + p.gain.at(2 * abs(p.common_mode)) * p.shift.beta
-    return -estimate / division + p.shift.settle(target - estimate, p.slew, shift_time)
+    return -estimate / division + p.share() * p.shift.settle(target - estimate, p.slew, shift_time)

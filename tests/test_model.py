@@ -97,6 +97,16 @@ def test_join_log_short():
         readers.join(log)
 
 
+# Y follows the level shift's return of O through k = beta_shift / beta
+def test_shift_settling_reaches_y_through_k():
+    p = parameters()
+    _, terms = hubcap.held(p, 0.6)
+    estimate = 0.6 + terms["estimate_static"] + terms["estimate_dynamic"]
+    residue = p.shift.settle(estimate, p.slew, 3 * hubcap.CYCLE)
+    assert p.share() == pytest.approx(0.2)
+    assert terms["shift_dynamic"] == pytest.approx(0.2 * residue, rel=1e-9)
+
+
 def test_pedestal_adds():
     value, terms = hubcap.held(parameters(pedestal=1e-3), 0.6)
     plain, _ = hubcap.held(parameters(), 0.6)
