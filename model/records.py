@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -105,7 +106,12 @@ def write_table(path, header, rows, note):
     path.write_text("\n".join(lines) + "\n")
 
 
-def plot(path, x, columns, labels, xlabel, ylabel, title, logy=False):
+# the T/H output node a side, hold capacitor and next stage, at the hot corners
+OUTPUT_NODE = 0.5e-12 + 1.5e-12
+HOT = 358.15
+
+
+def plot(path, x, columns, labels, xlabel, ylabel, title, logy=False, reference=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -113,6 +119,9 @@ def plot(path, x, columns, labels, xlabel, ylabel, title, logy=False):
     figure, axes = plt.subplots(figsize=(7, 4.2), dpi=100)
     for column, label in zip(columns, labels):
         axes.plot(x, column, marker=".", label=label)
+    if reference:
+        level, label = reference
+        axes.axhline(level, color="gray", linestyle="--", linewidth=1, label=label)
     if logy:
         axes.set_yscale("log")
     axes.set_xlabel(xlabel)
@@ -156,7 +165,8 @@ def main(arguments=None):
         + "".join(f"{corner},{bias:.4g},{first:.4g}\n" for corner, bias, first in starts))
 
     plot(options.out / "noise.png", noise_rows[:, 0], noise_rows[:, 1:].T, CORNERS, "position (share of FS)",
-         "output noise (uV rms)", f"Model noise per sample against position ({options.name})")
+         "output noise (uV rms)", f"Model noise per sample against position ({options.name})",
+         reference=(math.sqrt(2) * hubcap.ktc_uv(OUTPUT_NODE, HOT), "kT/C of the 2 pF output nodes, 85 C"))
     plot(options.out / "settling.png", rates[:, 0], np.maximum(rates[:, 1:], 1e-9).T, CORNERS,
          "sample rate (MS/s)", "settling error at +FS (% of FS)",
          f"Model settling against sample rate ({options.name})", logy=True)

@@ -213,3 +213,7 @@ With the join's charge in, the model came within 0.03% FS of the chain at four c
 ## Offset bench at the slow cold corner
 
 The model bench runs the offset bench at every corner, where CI had run it only at tt_27C_1v20 with its mismatch samples. At ss_0C_1v08 its DC operating point failed, with the summing nodes and hold plates floating, as the chain's had. The offset bench now ramps its supply in 20 ns from zero with every phase low, as the chain does.
+
+## Planted T/H fault named a check that cannot catch it
+
+The first CI run with the model (b0c917f) passed every row and then failed its fault check: the planted T/H dummy named the goal on the T/H's pedestal at zero input, and the goals check cannot catch a fault. The row th_zero_pedestal now gates by itself (it was a stretch row with a goal), and the fault names it.
