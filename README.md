@@ -24,7 +24,7 @@ The amplifier is the single-stage multi-path OTA of Yavari and Moosazadeh ("A si
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives the figures of one run with their sources, the plots and the model's records. The tables below are the specification tables (spec/table.md) of that run: `.ci/run` on a clean clone of commit b0c917f on 25 December 2026. Every row of `signoff run signoff/hubcap.toml` passed or is listed; the run then ended SIGNOFF FAIL on its fault check alone, because the planted T/H fault named the goals check, which cannot catch a fault. That entry now names its row, which gates. `make check` stopped there, so `signoff run signoff/hubcap_amp.toml` ran by itself in the same clone afterwards and ended SIGNOFF PASS. In the readout's table every figure simulates the OTA and its CMFB from their extracted layout (Magic, capacitance only) and the bias, CDS network and T/H from their schematics, with estimated wire loads and the kit's junction areas; signoff words every status as "on the schematic" because part of each netlist is. Each row is judged at tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32 unless it names its corner. The sequencer's rows come from Icarus (RTL and gate netlist) and the stock OpenROAD flow, and the model's row compares the model with a short chain at each corner.
+The datasheet, `doc/datasheet.md`, gives the figures of one run with their sources, the plots and the model's records. The tables below are the specification tables (spec/table.md) of that run: `.ci/run` on a clean clone of commit 290a235 on 25 December 2026, where `signoff run signoff/hubcap.toml` ended SIGNOFF OPEN, with only the rows of signoff/pending open, and `signoff run signoff/hubcap_amp.toml` ended SIGNOFF PASS. In the readout's table every figure simulates the OTA and its CMFB from their extracted layout (Magic, capacitance only) and the bias, CDS network and T/H from their schematics, with estimated wire loads and the kit's junction areas; signoff words every status as "on the schematic" because part of each netlist is. Each row is judged at tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32 unless it names its corner. The sequencer's rows come from Icarus (RTL and gate netlist) and the stock OpenROAD flow, and the model's row compares the model with a short chain at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The datasheet, `doc/datasheet.md`, gives the figures of one run with their sourc
 | Worst held-sample error over the position sweep | at most 2 | 0.1699 | % | ff_0C_1v32 | 0.05661 | 0.1699 | met on the schematic |
 | Common-mode feedback loop phase margin | at least 55 | 63.809 | deg | ss_0C_1v08 | 63.809 | 81.615 | met on the schematic |
 | Enable to every bias current within 2% of its final value | at most 1 | 0.54869 | us | ss_0C_1v08 | 0.47239 | 0.54869 | met on the schematic |
-| Model against transistors, settled held output, % of FS | at most 0.1 | 0.03706 | % | ff_85C_1v32 | 0.01639 | 0.03706 | met on the schematic |
+| Model against transistors, settled held output, % of FS | at most 0.1 | 0.03003 | % | ff_85C_1v32 | 0.01579 | 0.03003 | met on the schematic |
 | Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met |
 | Worst setup slack, slow and fast corners | at least 0 | 4.5848 | ns | tt_27C_1v20 | 4.5848 | 4.5848 | met |
@@ -59,7 +59,7 @@ The datasheet, `doc/datasheet.md`, gives the figures of one run with their sourc
 | Project rule: least vds in the output stack at the peak swing, less 4 Ut + 20 mV | at least 0 | -78.804 | mV | ss_85C_1v08 | -78.804 | 19.537 | missed on the schematic (stretch) |
 | Project bound: phase margin of the input common-mode loop, SMP and XFER at +-FS | at least 55 | 74.46 | deg | ff_85C_1v32 | 74.46 | 76.56 | met on the schematic (stretch) |
 | Project bound: OTA tail current from the bias generator, 360 uA within 15% | at least 306, at most 414 | 339.01 | uA | ss_85C_1v08 | 339.01 | 362.63 | met on the schematic (stretch) |
-| Project bound: differential pedestal of the track-and-hold at zero input | at most 0.06 | 0.00824 | mV | ff_0C_1v32 | 0.00438 | 0.00824 | met on the schematic (stretch) |
+| Project bound: differential pedestal of the track-and-hold at zero input | at most 0.06 | 0.00824 | mV | ff_0C_1v32 | 0.00438 | 0.00824 | met on the schematic |
 
 The drawn core alone (DRC and LVS clean, OTA 13203 um2, CMFB 5163 um2), extracted:
 
@@ -130,27 +130,28 @@ There are two configurations. `signoff/hubcap.toml` (kind models) holds every ro
 
 CI runs `.ci/run`, which installs its packages and calls `make check`.
 
-Wall time of each bench's runs in the CI run of b0c917f, one ngspice thread a run, from the times of each run's files (several runs share the 8 cores). The readout's `signoff run` took 47 minutes (2815 s for its rows) and the whole `.ci/run` 49 minutes, above the 30 minutes the project aims at: every bench simulates the extracted OTA with one device per finger (335 instances against 47 in the schematic), the offset bench runs 30 mismatch samples, and the model bench runs six block benches and a short chain at each corner.
+Wall time of each bench's runs in the CI run of 290a235, one ngspice thread a run, from the times of each run's files (several runs share the 8 cores). The readout's rows took 3271 s of its `signoff run` and the whole `.ci/run` 57 minutes, above the 30 minutes the project aims at: every bench simulates the extracted OTA with one device per finger (335 instances against 47 in the schematic), the offset bench runs 30 mismatch samples, and the model bench runs six block benches and a short chain at each corner.
 
 | Bench | Runs | Each run | All runs |
 |---|---|---|---|
-| offset | 30 | 232 to 309 s | 7566 s |
-| model (ota_dc, th, join, loop, slew, offset twice, short chain) | 5 | 990 to 1038 s | 5069 s |
-| chain | 5 | 302 to 383 s | 1683 s |
-| startup | 35 | 30 to 48 s | 1245 s |
-| noise | 5 | 190 to 239 s | 1074 s |
-| slew | 5 | 199 to 228 s | 1056 s |
-| pdown (gate-level sequencer) | 1 | 702 s | 702 s |
-| power (gate-level sequencer) | 1 | 459 s | 459 s |
-| icm_loop | 5 | 49 to 63 s | 286 s |
-| bias | 5 | 40 to 48 s | 223 s |
-| cm_loop | 5 | 36 to 57 s | 223 s |
-| loop | 5 | 30 to 50 s | 201 s |
-| ota_dc | 5 | 26 to 34 s | 141 s |
-| th | 5 | 18 to 20 s | 94 s |
-| seq_flow (OpenROAD, two threads) | 1 | 62 s | 62 s |
-| ota_ac | 5 | 4 to 15 s | 43 s |
-| seq_bench, seq_reset (Icarus) | 1 each | 1 s | 1 s |
+| offset | 30 | 248 to 364 s | 8618 s |
+| model (ota_dc, th, join, loop, slew, offset twice, short chain) | 5 | 1256 to 1321 s | 6516 s |
+| chain | 5 | 314 to 380 s | 1677 s |
+| startup | 35 | 30 to 46 s | 1159 s |
+| noise | 5 | 192 to 218 s | 1047 s |
+| slew | 5 | 196 to 215 s | 1019 s |
+| pdown (gate-level sequencer) | 1 | 808 s | 808 s |
+| power (gate-level sequencer) | 1 | 475 s | 475 s |
+| icm_loop | 5 | 56 to 95 s | 387 s |
+| cm_loop | 5 | 49 to 75 s | 307 s |
+| bias | 5 | 47 to 62 s | 265 s |
+| ota_dc | 5 | 33 to 48 s | 208 s |
+| loop | 5 | 30 to 66 s | 198 s |
+| th | 5 | 25 to 32 s | 138 s |
+| seq_flow (OpenROAD, two threads) | 1 | 88 s | 88 s |
+| ota_ac | 5 | 4 to 15 s | 42 s |
+| seq_bench (Icarus) | 1 | 2 s | 2 s |
+| seq_reset (Icarus) | 1 | 0 s | 0 s |
 
 ## Sequencer layout
 
