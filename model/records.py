@@ -4,30 +4,31 @@
 import argparse
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
 
+from decks import DeckError  # noqa: E402
+from decks import figures as deck_figures  # noqa: E402
 import hubcap  # noqa: E402
 import readers  # noqa: E402
 
 CORNERS = ("tt_27C_1v20", "ss_0C_1v08", "ss_85C_1v08", "ff_0C_1v32", "ff_85C_1v32")
 POSITIONS = 33
 RATES = np.array([1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0]) * 1e6
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 
 
 def figures(path):
     try:
-        text = path.read_text()
+        return deck_figures(path.read_text())
     except OSError as error:
         raise hubcap.ModelError(f"cannot read {path}: {error}")
-    return {match.group(1): float(match.group(2))
-            for match in map(FIGURE.match, (line.strip() for line in text.splitlines())) if match}
+    except DeckError as error:
+        raise hubcap.ModelError(f"{path}: {error}")
 
 
 def corner_model(run, corner):

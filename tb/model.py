@@ -75,7 +75,10 @@ def main():
         fail(str(error))
     vdd = environment_number("SIGNOFF_VDD")
     kelvin = environment_number("SIGNOFF_TEMP") + 273.15
-    found = {name: figures(text) for name, text in outputs.items()}
+    try:
+        found = {name: figures(text) for name, text in outputs.items()}
+    except DeckError as error:
+        fail(str(error))
     try:
         parameters = readers.parameters(corner.name, kelvin, vdd, corner.folder / "ota_dc_gain.dat",
                                         outputs["th"], found["th"], outputs["join"], found["loop"],
