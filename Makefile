@@ -53,13 +53,15 @@ mismatch: build
 # datasheet's curves into doc/. RUN_NAME names that run in the tables and plots.
 RUN ?= build/signoff/hubcap
 RUN_NAME ?= $(RUN)
+# passed through the environment, so the shell never reads the name as a command
+export RUN_NAME
 model-records:
-	python3 model/records.py $(RUN) doc/model --name "$(RUN_NAME)"
+	python3 model/records.py $(RUN) doc/model --name "$$RUN_NAME"
 
 # The datasheet from the same run, with the drawn core's run for its area
 AMP_RUN ?= build/signoff/hubcap_amp
 datasheet: plots
-	python3 doc/datasheet.py $(RUN) --amp $(AMP_RUN) --name "$(RUN_NAME)"
+	python3 doc/datasheet.py $(RUN) --amp $(AMP_RUN) --name "$$RUN_NAME"
 
 plots: model-records
 	for plot in frame gain noise; do python3 doc/plots/$$plot.py $(RUN) || exit 1; done
