@@ -18,9 +18,13 @@ COLUMNS = ("time", "vout", "v(rdy)", "v(trk)", "v(en)", "rotor", "v(pos)", "cf_c
 SWEEP = (4, 4, 4, 4, 0, 2, 3, 4)
 
 # The output is read in the hold before XFER falls at cycle 15 and releases Cf. The reference for
-# the rotor step and the summing nodes is cycle 7.5, after CFV opens and before XFER and EXC rise.
+# the rotor step is cycle 7.5, after CFV opens and before XFER and EXC rise.
 READ_DELAY = 0.6 * CYCLE
 REFERENCE_LEAD = 6.5 * CYCLE
+
+# The summing nodes' charge is sealed when SMP opens at cycle 6, so their common-mode move is read
+# from cycle 6.1 to the hold. The far plates' step at cycle 7 counts only as far as it is left at the hold.
+SEAL_LEAD = 7.9 * CYCLE
 
 # the power bench probes TRK inside hubcap_top
 POWER_NAMES = {"v(x_top.trk)": "v(trk)"}
@@ -65,14 +69,15 @@ def crossings(time, signal, level, rising):
 
 def held_samples(waves):
     """One record per falling edge of TRK: hold time, held and ideal outputs, RDY, position and
-    the move of the summing nodes' common mode from before XFER to the hold."""
+    the move of the summing nodes' common mode from the fall of SMP to the hold."""
     time = waves["time"]
     vdd = np.max(waves["v(en)"])
     samples = []
     for hold in crossings(time, waves["v(trk)"], vdd / 2, rising=False):
         read = hold + READ_DELAY
         before = hold - REFERENCE_LEAD
-        if read > time[-1] or before < time[0]:
+        sealed = hold - SEAL_LEAD
+        if read > time[-1] or sealed < time[0]:
             continue
         at = lambda name, when: float(np.interp(when, time, waves[name]))
         rotor_step = at("rotor", hold) - at("rotor", before)
@@ -84,7 +89,7 @@ def held_samples(waves):
             "ideal": ideal,
             "ready": at("v(rdy)", hold + 0.5 * CYCLE) > vdd / 2,
             "position": round(at("v(pos)", hold)),
-            "shift": at("scm", hold) - at("scm", before),
+            "shift": at("scm", hold) - at("scm", sealed),
         })
     return samples
 

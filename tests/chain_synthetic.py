@@ -25,7 +25,12 @@ TRACK_SLOPE = 3e-3 / CYCLE
 HOLD_STEP = 6e-3
 RELEASE_KICK = -6e-3
 
-# CFV opening at cycle 7 moves the summing nodes by 2 mV, which the shift must not count.
+# The summing nodes sit 1 mV above VICM in SMP and take a -1 mV step as SMP opens at cycle 6,
+# before the charge is sealed. CFV opening at cycle 7 kicks them by 2 mV, which the input
+# common-mode loop removes by cycle 8. None of these is part of the move to the hold, so a
+# reference read a cycle early or late is off by 1 or 1.8 mV.
+SAMPLE_LEVEL = 1e-3
+SEAL_STEP = -1e-3
 CFV_STEP = 2e-3
 
 
@@ -57,10 +62,14 @@ def synthetic(positions, held, ready_from=2, rotor_step=VDD, shifts=None):
         vout[tracking] = value - HOLD_STEP - TRACK_SLOPE * (hold - time[tracking])
         vout[time >= hold] = value
         vout[time >= start + 15 * CYCLE] = value + RELEASE_KICK
-        scm[(time >= start + 7 * CYCLE) & (time < start + 16 * CYCLE)] = VDD / 4 + CFV_STEP
+        sealed = VDD / 4 + SAMPLE_LEVEL + SEAL_STEP
+        scm[(time >= start + 3 * CYCLE) & (time < start + 6 * CYCLE)] = VDD / 4 + SAMPLE_LEVEL
+        scm[(time >= start + 6 * CYCLE) & (time < start + 16 * CYCLE)] = sealed
+        kick = (time >= start + 7 * CYCLE) & (time < start + 8 * CYCLE)
+        scm[kick] = sealed + CFV_STEP * (1 - (time[kick] - start - 7 * CYCLE) / CYCLE)
         if shifts:
             transfer = (time >= start + 8 * CYCLE) & (time < start + 16 * CYCLE)
-            scm[transfer] = VDD / 4 + CFV_STEP + shifts[frame]
+            scm[transfer] = sealed + shifts[frame]
         if frame >= ready_from:
             rdy[(time >= hold) & (time < start + 15 * CYCLE)] = VDD
     en = np.where(time >= ENABLE, VDD, 0.0)

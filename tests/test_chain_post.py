@@ -68,17 +68,26 @@ def test_read_and_reference_as_placed():
     assert result["summing_shift_mv"] == pytest.approx(0.5, rel=1e-6)
 
 
-@pytest.mark.parametrize("read, reference", [
-    (chain_post.READ_DELAY - CYCLE, chain_post.REFERENCE_LEAD),
-    (chain_post.READ_DELAY + CYCLE, chain_post.REFERENCE_LEAD),
-    (chain_post.READ_DELAY, chain_post.REFERENCE_LEAD - CYCLE),
-    (chain_post.READ_DELAY, chain_post.REFERENCE_LEAD + CYCLE),
+# The rotor is low from RST to XFER, so only a rotor reference moved into XFER changes its step.
+@pytest.mark.parametrize("read, reference, seal", [
+    (chain_post.READ_DELAY - CYCLE, chain_post.REFERENCE_LEAD, chain_post.SEAL_LEAD),
+    (chain_post.READ_DELAY + CYCLE, chain_post.REFERENCE_LEAD, chain_post.SEAL_LEAD),
+    (chain_post.READ_DELAY, chain_post.REFERENCE_LEAD - CYCLE, chain_post.SEAL_LEAD),
+    (chain_post.READ_DELAY, chain_post.REFERENCE_LEAD, chain_post.SEAL_LEAD - CYCLE),
+    (chain_post.READ_DELAY, chain_post.REFERENCE_LEAD, chain_post.SEAL_LEAD + CYCLE),
 ])
-def test_moved_read_or_reference_is_seen(monkeypatch, read, reference):
+def test_moved_read_or_reference_is_seen(monkeypatch, read, reference, seal):
     monkeypatch.setattr(chain_post, "READ_DELAY", read)
     monkeypatch.setattr(chain_post, "REFERENCE_LEAD", reference)
+    monkeypatch.setattr(chain_post, "SEAL_LEAD", seal)
     result, _ = chain_post.figures(shifted_sweep())
     assert result["function_error_pct"] > 0.4 or abs(result["summing_shift_mv"] - 0.5) > 0.1
+
+
+# a known move at each instant: only what is left at the hold of the level sealed at SMP counts
+def test_summing_steps_before_the_seal_and_at_cfv_are_not_counted():
+    samples = chain_post.held_samples(shifted_sweep())
+    assert [round(sample["shift"] * 1e3, 6) for sample in samples] == [0, 0, 0.2, 0.5, 0, 0, 0, 0]
 
 
 def test_hold_on_rising_edge_is_seen(monkeypatch):
