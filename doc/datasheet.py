@@ -19,28 +19,71 @@ PLACEHOLDER = re.compile(r"\{\{(\w+)((?: [^}]+)?)\}\}")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 LOGS = ("run.log", "command.log", "post.log")
 
-# where each bench's figures come from
+# benches whose figures do not come from the analog blocks in ngspice
 SOURCES = {
-    "model": "model against transistors",
     "seq_bench": "RTL and gate netlist, Icarus",
     "seq_reset": "RTL and gate netlist, Icarus",
     "seq_flow": "routed block, OpenROAD",
 }
-TRANSISTORS = "transistors, OTA and CMFB extracted"
+LEAVES = ("bias", "ota", "cmfb", "cds", "th")
+LEAF = re.compile(r"\bhubcap_(bias|ota|cmfb|cds|th|core|top)\b")
+
+# the README's copy of the specification tables, between these lines
+README_START = "<!-- specification tables: written by doc/datasheet.py -->"
+README_END = "<!-- end of specification tables -->"
 
 
 class DataError(Exception):
     pass
 
 
+def configuration(name):
+    """The rows, benches and drawn cells of a signoff configuration and its locked limits."""
+    rows, benches, drawn = {}, {}, set()
+    with open(ROOT / "signoff" / f"{name}.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    with open(ROOT / config["include"], "rb") as handle:
+        limits = tomllib.load(handle)
+    for part, locked in ((limits, True), (config, False)):
+        for row in part.get("spec", []):
+            rows[row["name"]] = dict(row, locked=locked)
+    for bench in config.get("bench", []):
+        benches[bench["name"]] = bench
+    for cell in config.get("cell", []):
+        if cell.get("layout"):
+            drawn.add(cell["name"])
+    if config.get("library", {}).get("layout"):
+        drawn.update(config["library"]["cells"])
+    return rows, benches, drawn
+
+
+def blocks(bench, drawn):
+    """Which leaf blocks a bench simulates, extracted or from their schematics."""
+    if bench["name"] in SOURCES:
+        return SOURCES[bench["name"]]
+    if "deck" in bench:
+        found = set(LEAF.findall((ROOT / bench["deck"]).read_text()))
+        if found & {"core", "top"}:
+            found = set(LEAVES)
+    else:
+        cells = bench.get("cell", [])
+        found = {cell.removeprefix("hubcap_") for cell in ([cells] if isinstance(cells, str) else cells)}
+    names = {"bias": "bias", "ota": "OTA", "cmfb": "CMFB", "cds": "CDS", "th": "T/H"}
+    extracted = [names[leaf] for leaf in LEAVES if leaf in found and f"hubcap_{leaf}" in drawn]
+    schematic = [names[leaf] for leaf in LEAVES if leaf in found and f"hubcap_{leaf}" not in drawn]
+    parts = []
+    if extracted:
+        parts.append(" and ".join(extracted) + " extracted")
+    if schematic:
+        parts.append(", ".join(schematic) + " schematic")
+    prefix = "model against " if bench["name"] == "model" else ""
+    return prefix + "; ".join(parts)
+
+
 class Run:
-    def __init__(self, folder):
+    def __init__(self, folder, name="hubcap"):
         self.folder = folder
-        self.rows = {}
-        for path in (ROOT / "signoff" / "hubcap.limits.toml", ROOT / "signoff" / "hubcap.toml"):
-            with open(path, "rb") as handle:
-                for row in tomllib.load(handle).get("spec", []):
-                    self.rows[row["name"]] = dict(row, locked=path.name == "hubcap.limits.toml")
+        self.rows, self.benches, self.drawn = configuration(name)
         self.values = {}
         path = folder / "spec" / "values.csv"
         try:
@@ -76,26 +119,37 @@ class Run:
 
 
 def number(value):
+    """Four significant digits, so that a time of 1.805 us keeps its last digit."""
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
-    if abs(value) >= 100:
-        return f"{value:.1f}"
-    return f"{value:.4g}" if abs(value) < 1 else f"{value:.3g}"
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def margin(row, value):
+    """Distance of a value inside its limits to the nearer one; negative outside. None with no limit."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    return min(sides) if sides else None
 
 
 def worst(run, row):
+    """The value with the least margin, or the largest magnitude of a row with no limit."""
     values = run.values.get(row["name"])
     if not values:
         return None
-    if "min" in row and "max" not in row:
-        return min(values, key=lambda item: item[1])
-    if "max" in row and "min" not in row:
-        return max(values, key=lambda item: item[1])
-    return max(values, key=lambda item: abs(item[1]))
+    if "min" not in row and "max" not in row:
+        return max(values, key=lambda item: abs(item[1]))
+    return min(values, key=lambda item: margin(row, item[1]))
 
 
 def spec_table(run):
-    lines = ["| Row | Limit | Worst | Where | Source | Status |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Worst | Where | Least | Greatest | Margin | Blocks | Status |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for name, row in run.rows.items():
         unit = row.get("unit", "")
         limits = []
@@ -104,21 +158,40 @@ def spec_table(run):
         if "max" in row:
             limits.append(f"at most {number(row['max'])}")
         limit = " and ".join(limits) + (f" {unit}" if unit and limits else "") or "reported"
-        found = worst(run, row)
         bench = row["figure"].split(".")[0]
-        source = SOURCES.get(bench, TRANSISTORS)
+        source = blocks(run.benches[bench], run.drawn) if bench in run.benches else ""
+        found = worst(run, row)
         if found is None:
-            lines.append(f"| {row['about']} | {limit} | not measured | | {source} | open |")
+            lines.append(f"| {row['about']} | {limit} | not measured | | | | | {source} | open |")
             continue
         where, value = found
-        met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-        status = ("met" if met else "missed") if limits else "reported"
+        values = [item[1] for item in run.values[name]]
+        left = margin(row, value)
+        status = "reported" if left is None else ("met" if left >= 0 else "missed")
         if not row["locked"]:
             status += " (project row)"
         elif row.get("stretch"):
             status += " (stretch)"
-        lines.append(f"| {row['about']} | {limit} | {number(value)} {unit}".rstrip() + f" | {where} | {source} | {status} |")
+        spread = f"{number(min(values))} | {number(max(values))}"
+        room = "" if left is None else f"{number(left)} {unit}".rstrip()
+        lines.append(f"| {row['about']} | {limit} | {number(value)} {unit}".rstrip()
+                     + f" | {where} | {spread} | {room} | {source} | {status} |")
     return "\n".join(lines)
+
+
+def readme_tables(run, amp_run, name):
+    """The block of the README between its markers: both configurations' tables from these runs."""
+    return "\n".join([README_START, "",
+                       f"The readout, from {name}:", "", spec_table(run), "",
+                       "The drawn core alone, extracted:", "", spec_table(amp_run), "", README_END])
+
+
+def write_readme(path, block):
+    text = path.read_text()
+    start, end = text.find(README_START), text.find(README_END)
+    if start < 0 or end < start:
+        raise DataError(f"{path} has no specification-table markers")
+    path.write_text(text[:start] + block + text[end + len(README_END):])
 
 
 def device_table():
@@ -167,13 +240,15 @@ def output_range(run):
     return "\n".join(lines)
 
 
-def fill(template, run, amp, name):
+def fill(template, run, amp, amp_run, name):
     def replace(match):
         key, argument = match.group(1), match.group(2).strip()
         if key == "run":
             return name
         if key == "spec_table":
             return spec_table(run)
+        if key == "amp_table":
+            return spec_table(amp_run)
         if key == "range":
             return output_range(run)
         if key == "devices":
@@ -211,6 +286,8 @@ def main(arguments=None):
     parser.add_argument("--amp", type=Path, default=ROOT / "build" / "signoff" / "hubcap_amp",
                         help="the drawn core's run folder, for its area")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
+    parser.add_argument("--readme", type=Path, default=ROOT / "README.md",
+                        help="the README whose specification tables are written from the same runs")
     options = parser.parse_args(arguments)
     template = (ROOT / "doc" / "datasheet.template.md").read_text()
     try:
@@ -219,12 +296,15 @@ def main(arguments=None):
         print(f"datasheet: cannot read the drawn core's report: {error}", file=sys.stderr)
         return 1
     try:
-        text = fill(template, Run(options.run), amp, options.name)
+        run, amp_run = Run(options.run), Run(options.amp, "hubcap_amp")
+        text = fill(template, run, amp, amp_run, options.name)
+        block = readme_tables(run, amp_run, options.name)
+        write_readme(options.readme, block)
     except DataError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     options.output.write_text(text)
-    print(f"wrote {options.output}")
+    print(f"wrote {options.output} and the tables of {options.readme}")
     return 0
 
 
