@@ -9,6 +9,7 @@ CELLS := hubcap_bias hubcap_ota hubcap_cmfb hubcap_cds hubcap_th
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/hubcap.toml
 CORNER ?= tt_27C_1v20
+JOBS ?= 4
 
 .PHONY: all build netlists schematics seq seq-flow chain check test crossings mismatch model-records plots datasheet clean
 
@@ -41,7 +42,7 @@ chain: build
 
 # Block benches and the chain at the corner crossings, outside CI; the table lands in doc/
 crossings: build
-	signoff sim tb/crossings.toml chain loop cm_loop icm_loop ota_dc slew th -j 4 --samples 0 --out build/crossings; \
+	signoff sim tb/crossings.toml chain loop cm_loop icm_loop ota_dc slew th bias noise startup -j $(JOBS) --samples 0 --out build/crossings; \
 	  status=$$?; python3 scripts/crossings_table.py build/crossings/spec/table.md && exit $$status
 
 # The chain at typical with 10 fixed-seed mismatch samples, outside CI
