@@ -51,7 +51,10 @@ set num_threads=1
 optran 1 1 1 0 1n 0
 
 * three frames, the last sample held from 1.80 us and read before XFER releases Cf at 1.825 us
-tran 0.1n 1.82u
+* The chain's setting: 2 ns steps at most with trtol=100 gave the offset of 0.1 ns steps within a
+* few uV on five mismatch samples, at a sixth of the time.
+option trtol=100
+tran 2n 1.82u
 if length(time) < 10
   echo "offset: transient did not run"
   quit 1

@@ -52,7 +52,8 @@ Xcf_copy cf_copy 0 cap_cmim w=25.8u l=25.8u
 set num_threads=1
 
 * two frames, the second tracked from 1250 ns to 1400 ns
-tran 0.1n 1.4u
+* Steps of 0.5 ns at most give the slope of 0.1 ns steps within 0.2%; 2 ns steps read it 2% low.
+tran 0.5n 1.4u
 let vout = v(outp) - v(outn)
 let old = -10
 let new = -10

@@ -53,7 +53,7 @@ Ikickn senn 0 pulse(0 20u 1.2u 1n 1n 50n 10u)
 
 .control
 set num_threads=1
-tran 1n 2u uic
+tran 2n 2u uic
 
 let reference = @n.x_core.x_bias.xmp1.nsg13_lv_pmos[ids]
 let diode = @n.x_core.x_bias.xmp2.nsg13_lv_pmos[ids]
