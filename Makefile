@@ -61,8 +61,10 @@ model-records:
 
 # The datasheet from the same run, with the drawn core's run for its area
 AMP_RUN ?= build/signoff/hubcap_amp
+# CI_TIME is the report of /usr/bin/time -v on the .ci/run that made both run folders
 datasheet: plots
-	python3 doc/datasheet.py $(RUN) --amp $(AMP_RUN) --name "$$RUN_NAME"
+	@test -n "$(CI_TIME)" || { echo "datasheet: set CI_TIME to the /usr/bin/time -v report of the CI run"; exit 1; }
+	python3 doc/datasheet.py $(RUN) --amp $(AMP_RUN) --name "$$RUN_NAME" --ci-time "$(CI_TIME)"
 
 plots: model-records
 	for plot in frame gain noise; do python3 doc/plots/$$plot.py $(RUN) || exit 1; done

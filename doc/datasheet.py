@@ -179,11 +179,66 @@ def spec_table(run):
     return "\n".join(lines)
 
 
-def readme_tables(run, amp_run, name):
-    """The block of the README between its markers: both configurations' tables from these runs."""
-    return "\n".join([README_START, "",
-                       f"The readout, from {name}:", "", spec_table(run), "",
-                       "The drawn core alone, extracted:", "", spec_table(amp_run), "", README_END])
+def run_seconds(folder):
+    """Seconds of each simulation run in a signoff run folder, by bench: from the first to the last
+    write of the files in the run's own folder (its deck, its log and what its post script wrote)."""
+    found = {}
+    for log in sorted(folder.rglob("*.log")):
+        if log.name not in LOGS:
+            continue
+        place = log.parent
+        times = [path.stat().st_mtime for path in place.iterdir() if path.is_file()]
+        relative = place.relative_to(folder).parts
+        if len(relative) < 3:
+            continue
+        bench = "/".join(relative[:-1]).removeprefix("spec/")
+        found.setdefault(bench, {})[place] = max(times) - min(times)
+    if not found:
+        raise DataError(f"no run logs under {folder}")
+    return {bench: list(runs.values()) for bench, runs in found.items()}
+
+
+def ci_time(path):
+    """User plus system CPU seconds and wall seconds from the report of /usr/bin/time -v."""
+    fields = {}
+    try:
+        for line in path.read_text().splitlines():
+            key, _, value = line.strip().rpartition(": ")
+            fields[key] = value
+        cpu = float(fields["User time (seconds)"]) + float(fields["System time (seconds)"])
+        clock = [float(part) for part in fields["Elapsed (wall clock) time (h:mm:ss or m:ss)"].split(":")]
+    except (OSError, KeyError, ValueError) as error:
+        raise DataError(f"cannot read the CI time from {path}: {error}")
+    wall = sum(part * 60 ** index for index, part in enumerate(reversed(clock)))
+    return cpu, wall
+
+
+def time_table(runs):
+    """Seconds of every bench's runs, the most costly first."""
+    lines = ["| Bench | Runs | Each run (s) | All runs (s) |", "|---|---|---|---|"]
+    for bench, seconds in sorted(runs.items(), key=lambda item: -sum(item[1])):
+        each = f"{min(seconds):.0f} to {max(seconds):.0f}" if len(seconds) > 1 else f"{seconds[0]:.0f}"
+        lines.append(f"| {bench} | {len(seconds)} | {each} | {sum(seconds):.0f} |")
+    return "\n".join(lines)
+
+
+def readme_tables(run, amp_run, name, ci=None):
+    """The block of the README between its markers: both configurations' tables from these runs,
+    and the seconds of their runs with the CPU time of the whole CI run."""
+    parts = [README_START, "",
+             f"The readout, from {name}:", "", spec_table(run), "",
+             "The drawn core alone, extracted:", "", spec_table(amp_run), ""]
+    if ci is not None:
+        cpu, wall = ci
+        runs = run_seconds(run.folder)
+        runs.update({f"hubcap_amp {bench}": seconds for bench, seconds in run_seconds(amp_run.folder).items()})
+        parts += [f"The whole `.ci/run` of {name} took {cpu:.0f} CPU seconds (user and system, from "
+                  f"`/usr/bin/time -v`) and {wall / 60:.1f} minutes. The seconds of each bench's runs below are "
+                  "the time from the first to the last write in each run's folder. Each run is one ngspice "
+                  "thread (a bench's command runs its decks one after another), so a run's seconds bound its "
+                  "CPU time from above, and more so where runs waited for a core.", "",
+                  time_table(runs), ""]
+    return "\n".join(parts + [README_END])
 
 
 def write_readme(path, block):
@@ -288,6 +343,8 @@ def main(arguments=None):
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
     parser.add_argument("--readme", type=Path, default=ROOT / "README.md",
                         help="the README whose specification tables are written from the same runs")
+    parser.add_argument("--ci-time", type=Path, required=True,
+                        help="the report of /usr/bin/time -v on the whole .ci/run that made both runs")
     options = parser.parse_args(arguments)
     template = (ROOT / "doc" / "datasheet.template.md").read_text()
     try:
@@ -298,7 +355,7 @@ def main(arguments=None):
     try:
         run, amp_run = Run(options.run), Run(options.amp, "hubcap_amp")
         text = fill(template, run, amp, amp_run, options.name)
-        block = readme_tables(run, amp_run, options.name)
+        block = readme_tables(run, amp_run, options.name, ci_time(options.ci_time))
         write_readme(options.readme, block)
     except DataError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -74,3 +74,51 @@ def test_readme_block_replaced(tmp_path):
     readme.write_text(f"before\n{datasheet.README_START}\nold\n{datasheet.README_END}\nafter\n")
     datasheet.write_readme(readme, f"{datasheet.README_START}\nnew\n{datasheet.README_END}")
     assert readme.read_text() == f"before\n{datasheet.README_START}\nnew\n{datasheet.README_END}\nafter\n"
+
+
+TIME_REPORT = """\tCommand being timed: "bash .ci/run"
+\tUser time (seconds): 5012.31
+\tSystem time (seconds): 120.50
+\tPercent of CPU this job got: 512%
+\tElapsed (wall clock) time (h:mm:ss or m:ss): 0:16:42.08
+\tExit status: 0
+"""
+
+
+def test_ci_time(tmp_path):
+    path = tmp_path / "time.txt"
+    path.write_text(TIME_REPORT)
+    cpu, wall = datasheet.ci_time(path)
+    assert cpu == pytest.approx(5132.81)
+    assert wall == pytest.approx(1002.08)
+
+
+def test_ci_time_without_cpu_fails(tmp_path):
+    path = tmp_path / "time.txt"
+    path.write_text(TIME_REPORT.replace("User time", "Usr time"))
+    with pytest.raises(datasheet.DataError):
+        datasheet.ci_time(path)
+
+
+def test_run_seconds(tmp_path):
+    import os
+    for bench, run, start, end in (("slew", "tt_27C_1v20", 100, 148), ("slew", "ss_0C_1v08", 200, 262),
+                                   ("model", "tt_27C_1v20", 300, 700)):
+        place = tmp_path / "spec" / bench / run
+        place.mkdir(parents=True)
+        deck, log = place / "run.sp", place / ("command.log" if bench == "model" else "run.log")
+        deck.write_text("* deck\n")
+        log.write_text("figure = 1\n")
+        os.utime(deck, (start, start))
+        os.utime(log, (end, end))
+    seconds = datasheet.run_seconds(tmp_path)
+    assert sorted(seconds["slew"]) == [48, 62]
+    assert seconds["model"] == [400]
+    table = datasheet.time_table(seconds)
+    assert table.splitlines()[2] == "| model | 1 | 400 | 400 |"
+    assert table.splitlines()[3] == "| slew | 2 | 48 to 62 | 110 |"
+
+
+def test_run_seconds_of_an_empty_folder_fails(tmp_path):
+    with pytest.raises(datasheet.DataError):
+        datasheet.run_seconds(tmp_path)
