@@ -13,11 +13,15 @@ Rlogic logic_source logic_wire 1
 Llogic logic_wire vddd 1n
 
 * clock running throughout
-* EN rises at 50 ns, so the start count ends and the first frame starts at 705 ns. It falls at
-* 1.49 us, in cycle 15 of the second frame, with that frame's +FS sample on the T/H.
-Vclock clock_source 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)
+* EN rises at 50 ns, so the start count ends and the first frame starts at 380 ns. It falls at
+* 1.165 us, in cycle 15 of the second frame, with that frame's +FS sample on the T/H.
+* The start count runs at 80 MHz, so the first frame comes at 380 ns rather than 705 ns, and the
+* 40 MHz clock takes over in the low phase before its second cycle.
+Vclock_fast clock_fast 0 pulse(0 {vdd} 5n 0.5n 0.5n 5.75n 12.5n)
+Vclock_frame clock_frame 0 pulse(0 {vdd} 405n 0.5n 0.5n 12n 25n)
+Bclock clock_source 0 v = time < 390n ? v(clock_fast) : v(clock_frame)
 Rclock clock_source clk 50
-Venable en_source 0 pwl(0 0 50n 0 50.5n {vdd} 1490n {vdd} 1490.5n 0)
+Venable en_source 0 pwl(0 0 50n 0 50.5n {vdd} 1165n {vdd} 1165.5n 0)
 Renable en_source en 50
 
 * readout at +FS, loaded by the next stage
@@ -41,7 +45,7 @@ optran 1 1 1 0 1n 0
 * and 2 ns steps at most the run takes a third of the time, and the power-down current moves by
 * less than 0.1%.
 option trtol=100
-tran 2n 2.5u
+tran 2n 2.175u
 if length(time) < 10
   echo "pdown: transient did not run"
   quit 1
@@ -50,13 +54,13 @@ end
 * two frames converted, the second one held near +FS
 let second_hold = -1
 meas tran second_hold when v(x_top.trk)=0.6 fall=2
-if second_hold < 1.4u or second_hold > 1.5u
+if second_hold < 1.08u or second_hold > 1.18u
   echo "pdown: second frame not held where expected, TRK falls at $&second_hold"
   quit 1
 end
 let vout = v(outp) - v(outn)
 let held = -10
-meas tran held find vout at=1.47u
+meas tran held find vout at=1.145u
 if held < 0.3
   echo "pdown: second frame holds $&held V, not near +FS"
   quit 1
@@ -71,11 +75,11 @@ let ilogic = 1
 let ianalog_early = 1
 let ianalog_late = 1
 let pd_high = 1
-meas tran ianalog avg i(Vanalog) from=2.3u to=2.5u
-meas tran ilogic avg i(Vlogic) from=2.3u to=2.5u
-meas tran ianalog_early avg i(Vanalog) from=2.3u to=2.4u
-meas tran ianalog_late avg i(Vanalog) from=2.4u to=2.5u
-meas tran pd_high max v(x_top.pd_b) from=2.3u to=2.5u
+meas tran ianalog avg i(Vanalog) from=1.975u to=2.175u
+meas tran ilogic avg i(Vlogic) from=1.975u to=2.175u
+meas tran ianalog_early avg i(Vanalog) from=1.975u to=2.075u
+meas tran ianalog_late avg i(Vanalog) from=2.075u to=2.175u
+meas tran pd_high max v(x_top.pd_b) from=1.975u to=2.175u
 if ianalog > 0 or ilogic > 0 or ianalog_early > 0 or ianalog_late > 0 or pd_high > 0.1
   echo "pdown: a measure failed or PD_B is still high"
   quit 1

@@ -44,9 +44,9 @@ optran 1 1 1 0 1n 0
 * and at the default truncation tolerance those rings set most of the time steps. trtol=100 cuts
 * the run time to a third and moves the supply current by less than 0.1%. With 2 ns steps at most
 * the run stopped on a time step too small at 680 ns once the constant-current bias was in, so
-* the steps stay under 0.5 ns.
+* the steps stay under 1 ns.
 option trtol=100
-tran 0.5n 1.11u
+tran 1n 1.11u
 if length(time) < 10
   echo "power: transient did not run"
   quit 1

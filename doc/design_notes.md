@@ -217,3 +217,30 @@ The model bench runs the offset bench at every corner, where CI had run it only 
 ## Planted T/H fault named a check that cannot catch it
 
 The first CI run with the model (b0c917f) passed every row and then failed its fault check: the planted T/H dummy named the goal on the T/H's pedestal at zero input, and the goals check cannot catch a fault. The row th_zero_pedestal now gates by itself (it was a stretch row with a goal), and the fault names it.
+
+## Sign-off cost: time steps by figure
+
+CI took 12,866 CPU seconds for the last landed tree, most of it in decks that stepped finer than their figures need. The offset and slew decks stepped at 0.1 ns for their whole run, and the start-up deck at 1 ns. Each deck now steps as its figure needs, and each change was run side by side with the old deck (scratch copy of 78f95d7, one ngspice thread a run, fixed seeds). A figure may move by a tenth of its margin at most.
+
+The offset deck takes the chain's setting (`option trtol=100`, 2 ns at most). Its nominal offset is near zero by symmetry, so we compared five fixed mismatch seeds at tt_27C_1v20 and the three figures the model takes from the deck at ff_85C_1v32.
+
+| Run | Old deck | New deck | Change |
+|---|---|---|---|
+| offset_mv, seed 1, tt_27C_1v20 | 0.456482 mV | 0.456559 mV | +0.08 uV |
+| offset_mv, seed 2 | -0.06207 mV | -0.06165 mV | +0.42 uV |
+| offset_mv, seed 3 | -0.62048 mV | -0.61912 mV | +1.36 uV |
+| offset_mv, seed 4 | -0.10979 mV | -0.10877 mV | +1.02 uV |
+| offset_mv, seed 5 | 0.05362 mV | 0.05356 mV | -0.06 uV |
+| injection (offset_mv), ff_85C_1v32 | 6.84 uV | 6.52 uV | -0.33 uV |
+| CMFB residue (cm_residual_mv), ff_85C_1v32 | -4.340 mV | -4.238 mV | +0.10 mV |
+| summing-node move (summing_shift_mv), ff_85C_1v32 | 0.7351 mV | 0.7379 mV | +2.8 uV |
+| CPU, five samples at tt_27C_1v20 | 786 s | 111 s | |
+| CPU, nominal at ff_85C_1v32 | 141 s | 23 s | |
+
+Every sample moves by less than 1.4 uV against the 17 uV allowed a sample. The CMFB residue moves by 0.1 mV of the output common mode, which reaches the differential sample only through mismatch.
+
+The slew deck steps at 0.5 ns at most. It gave 88.38 against 88.71 V/us at tt_27C_1v20 and 62.47 against 62.54 V/us at ss_85C_1v08, where the row has 2.5 V/us of margin, in 48 and 53 s instead of 137 and 129 s. A 2 ns step took 2.2% off the slew, too much for that margin.
+
+The start-up deck steps at 2 ns at most. On the nominal run and the first three mismatch samples at tt_27C_1v20 and ss_0C_1v08, bias_start_us moved by 5 ns at most (0.5487 to 0.5538 us at ss_0C_1v08 nominal, against a 1 us row), the kick and the split by under 0.05 mV, and no run latched. The 31 runs at ss_0C_1v08 took 500 instead of 718 CPU s on a loaded machine.
+
+The power and power-down benches run the gate-level sequencer, where no step change of the analog decks helps. The power bench must average a frame after the bias has settled (within 2% only 0.52 to 0.58 us after EN), so its start count stays at 40 MHz and its frame at 705 ns. A run with the start count at 80 MHz put the frame at 380 ns, before the bias had settled, and moved the first held error from 0.067 to 0.090% FS, so it was dropped. Its steps went from 0.5 to 1 ns at most instead: at tt_27C_1v20 the active current moved from 0.77355 to 0.77357 mA and the held error from 0.0666 to 0.0669% FS, in 265 CPU s. The power-down bench measures the current after EN falls, which the first frames only have to reach, so its start count runs at 80 MHz, EN falls at 1.165 us in the second frame, and the run ends at 2.175 us. At ff_85C_1v32 it gave 1.6313 uA against 1.6304 uA in the landed run of 290a235, in 437 CPU s against 808 s of wall time there.
