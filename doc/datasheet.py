@@ -232,11 +232,15 @@ def readme_tables(run, amp_run, name, ci=None):
         cpu, wall = ci
         runs = run_seconds(run.folder)
         runs.update({f"hubcap_amp {bench}": seconds for bench, seconds in run_seconds(amp_run.folder).items()})
+        total = sum(sum(seconds) for seconds in runs.values())
         parts += [f"The whole `.ci/run` of {name} took {cpu:.0f} CPU seconds (user and system, from "
-                  f"`/usr/bin/time -v`) and {wall / 60:.1f} minutes. The seconds of each bench's runs below are "
-                  "the time from the first to the last write in each run's folder. Each run is one ngspice "
-                  "thread (a bench's command runs its decks one after another), so a run's seconds bound its "
-                  "CPU time from above, and more so where runs waited for a core.", "",
+                  f"`/usr/bin/time -v`) and {wall / 60:.1f} minutes. The seconds of each bench's runs below run "
+                  "from the first to the last write in each run's folder. Every run but seq_flow (OpenROAD on "
+                  "two threads) is one single-threaded process at a time (the model and icm_loop benches run "
+                  "their decks one after another), so a run's "
+                  "seconds bound its CPU seconds from above and equal them where it had a core to itself. "
+                  f"They add up to {total:.0f} s, against the {cpu:.0f} CPU seconds of the whole run with its "
+                  "builds, layout and tests.", "",
                   time_table(runs), ""]
     return "\n".join(parts + [README_END])
 
