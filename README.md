@@ -24,48 +24,10 @@ The amplifier is the single-stage multi-path OTA of Yavari and Moosazadeh ("A si
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives the figures of one run with their sources, the plots and the model's records. The tables below are the specification tables (spec/table.md) of that run: `.ci/run` on a clean clone of commit 290a235 on 25 December 2026, where `signoff run signoff/hubcap.toml` ended SIGNOFF OPEN, with only the rows of signoff/pending open, and `signoff run signoff/hubcap_amp.toml` ended SIGNOFF PASS. In the readout's table every figure simulates the OTA and its CMFB from their extracted layout (Magic, capacitance only) and the bias, CDS network and T/H from their schematics, with estimated wire loads and the kit's junction areas; signoff words every status as "on the schematic" because part of each netlist is. Each row is judged at tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32 unless it names its corner. The sequencer's rows come from Icarus (RTL and gate netlist) and the stock OpenROAD flow, and the model's row compares the model with a short chain at each corner.
+The datasheet, `doc/datasheet.md`, gives the figures of one run with their sources, the plots and the model's records. The tables below and the datasheet's are written by the same code (`doc/datasheet.py`) from the same run folders, so they cannot disagree. Each row is judged at tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32 unless it names its corner. The worst value of a row is the one with the least margin to its limits, and the Blocks column says which blocks its bench simulates extracted (the OTA and CMFB, from Magic with capacitance only) and which from their schematics, with estimated wire loads and the kit's junction areas. signoff words every status of the readout as "on the schematic" because part of each netlist is. The sequencer's rows come from Icarus (RTL and gate netlist) and the stock OpenROAD flow, and the model's rows compare the model with a short chain at each corner.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Enable to a held sample within 0.1% of its final value | at most 2 | 1.805 | us | tt_27C_1v20 | 1.805 | 1.805 | met on the schematic |
-| Error against the ideal charge transfer at the end of the transfer phase, % of FS | at most 0.5 | 0.1699 | % | ff_0C_1v32 | 0.05661 | 0.1699 | met on the schematic |
-| Closed-loop phase margin at the real feedback factor | at least 55 | 61.509 | deg | ff_85C_1v32 | 61.509 | 63.819 | met on the schematic |
-| Cross-coupled load latched after start-up (1 = latched) | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met on the schematic |
-| Cross-coupled load latched after start-up, 30 mismatch samples | at most 0 | 0 |  | tt_27C_1v20 sample 1 | 0 | 0 | met on the schematic |
-| Differential slew rate | at least 60 | 62.539 | V/us | ss_85C_1v08 | 62.539 | 107.96 | met on the schematic |
-| Output noise per sample after double sampling, rms, from .noise and sampled kT/C | at most 400 | 338.46 | uV | ff_85C_1v32 | 280.08 | 338.46 | met on the schematic |
-| Active supply current, sequencer included | at most 0.8 | 0.77355 | mA | tt_27C_1v20 | 0.77355 | 0.77355 | met on the schematic |
-| Power-down supply current, sequencer included, clock running | at most 5 | 1.6304 | uA | ff_85C_1v32 | 1.6304 | 1.6304 | met on the schematic |
-| Open-loop DC gain | at least 66 | 61.239 | dB | ss_85C_1v08 | 61.239 | 64.179 | missed on the schematic (stretch) |
-| Closed-loop phase margin, stretch | at least 62 | 61.509 | deg | ff_85C_1v32 | 61.509 | 63.819 | missed on the schematic (stretch) |
-| Differential output offset after double sampling, no trim, sigma of 30 mismatch samples | no limit | 0.57875 | mV | tt_27C_1v20, sigma of 30 samples | 0.57875 | 0.57875 | measured on the schematic (stretch) |
-| Worst held-sample error over the position sweep, typical corner | at most 2 | 0.1459 | % | tt_27C_1v20 | 0.1459 | 0.1459 | met on the schematic |
-| Worst held-sample error over the position sweep | at most 2 | 0.1699 | % | ff_0C_1v32 | 0.05661 | 0.1699 | met on the schematic |
-| Common-mode feedback loop phase margin | at least 55 | 63.809 | deg | ss_0C_1v08 | 63.809 | 81.615 | met on the schematic |
-| Enable to every bias current within 2% of its final value | at most 1 | 0.54869 | us | ss_0C_1v08 | 0.47239 | 0.54869 | met on the schematic |
-| Model against transistors, settled held output, % of FS | at most 0.1 | 0.03003 | % | ff_85C_1v32 | 0.01579 | 0.03003 | met on the schematic |
-| Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met |
-| Outputs unknown after reset | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met |
-| Worst setup slack, slow and fast corners | at least 0 | 4.5848 | ns | tt_27C_1v20 | 4.5848 | 4.5848 | met |
-| Worst hold slack, slow and fast corners | at least 0 | 0.1526 | ns | tt_27C_1v20 | 0.1526 | 0.1526 | met |
-| Violations after detailed routing | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met |
-| Project bound, second reading S1: move of the summing nodes' common mode at XFER | at most 0.6 | 1.383 | mV | ss_85C_1v08 | 0.5804 | 1.383 | missed on the schematic (stretch) |
-| Project bound, second reading S3: samples marked by RDY before the chain has settled | at most 0 | 0 |  | tt_27C_1v20 | 0 | 0 | met on the schematic (stretch) |
-| Project bound, second reading S2: time constant of the track-and-hold | at most 7 | 2.7628 | ns | ss_0C_1v08 | 1.1232 | 2.7628 | met on the schematic (stretch) |
-| Project row: differential output offset after double sampling, mean of 30 mismatch samples | no limit | 0.0079495 | mV | tt_27C_1v20, mean of 30 samples | 0.0079495 | 0.0079495 | measured on the schematic (stretch) |
-| Project row: differential output offset after double sampling, 3 sigma of 30 mismatch samples | no limit | -1.7283 | mV | tt_27C_1v20, 3sigma of 30 samples | -1.7283 | 1.7442 | measured on the schematic (stretch) |
-| Project bound: held-sample error of the gate-level sequencer's first frame, % of FS | at most 0.5 | 0.06663 | % | tt_27C_1v20 | 0.06663 | 0.06663 | met on the schematic (stretch) |
-| Project rule: least vds in the output stack at the peak swing, less 4 Ut + 20 mV | at least 0 | -78.804 | mV | ss_85C_1v08 | -78.804 | 19.537 | missed on the schematic (stretch) |
-| Project bound: phase margin of the input common-mode loop, SMP and XFER at +-FS | at least 55 | 74.46 | deg | ff_85C_1v32 | 74.46 | 76.56 | met on the schematic (stretch) |
-| Project bound: OTA tail current from the bias generator, 360 uA within 15% | at least 306, at most 414 | 339.01 | uA | ss_85C_1v08 | 339.01 | 362.63 | met on the schematic (stretch) |
-| Project bound: differential pedestal of the track-and-hold at zero input | at most 0.06 | 0.00824 | mV | ff_0C_1v32 | 0.00438 | 0.00824 | met on the schematic |
-
-The drawn core alone (DRC and LVS clean, OTA 13203 um2, CMFB 5163 um2), extracted:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Phase margin of the drawn OTA and CMFB at the real feedback factor | at least 55 | 56.836 | deg | ff_85C_1v32 | 56.836 | 61.351 | met |
+<!-- specification tables: written by doc/datasheet.py -->
+<!-- end of specification tables -->
 
 The rows from the second reading's S1 on are the project's own: three bounds from the second reading of the plan (S1 to S3), the offset's mean and 3 sigma, the gate-level sequencer's one judged conversion, the design review's headroom rule for the output stack, the input common-mode loop's margin, the bias's tail current and the T/H's pedestal at zero input. The summing-node bound and the headroom rule are missed and listed in `signoff/pending`. The corner crossings (`make crossings`, doc/crossings.md) and a 10-sample mismatch run of the chain (`make mismatch`, design notes) are run outside CI.
 
@@ -125,33 +87,10 @@ There are two configurations. `signoff/hubcap.toml` (kind models) holds every ro
 | `make seq-reset` | runs the sequencer's reset test in Icarus on both, and prints `unknown_outputs` |
 | `make model-records RUN=folder RUN_NAME=name` | writes the model's long records into `doc/model/` from a finished run folder of the readout (default `build/signoff/hubcap`) |
 | `make plots RUN=folder RUN_NAME=name` | the model's records, then `doc/frame.png`, `doc/gain.png`, `doc/noise.png` and `doc/transfer.png` for the datasheet from the same run folder, with `doc/plots/*.py` |
-| `make datasheet RUN=folder AMP_RUN=folder RUN_NAME=name` | the plots, then `doc/datasheet.md` from `doc/datasheet.template.md` and the figures of the two configurations' run folders |
+| `make datasheet RUN=folder AMP_RUN=folder RUN_NAME=name CI_TIME=file` | the plots, then `doc/datasheet.md` from `doc/datasheet.template.md` and the figures of the two configurations' run folders, and the README's specification tables and bench times from the same runs, with the whole CI run's CPU time from the report of `/usr/bin/time -v` in `CI_TIME` |
 | `make seq-flow` | takes the sequencer through the stock OpenROAD flow into `build/flow` and prints its slack and route figures |
 
 CI runs `.ci/run`, which installs its packages and calls `make check`.
-
-Wall time of each bench's runs in the CI run of 290a235, one ngspice thread a run, from the times of each run's files (several runs share the 8 cores). The readout's rows took 3271 s of its `signoff run` and the whole `.ci/run` 57 minutes, above the 30 minutes the project aims at: every bench simulates the extracted OTA with one device per finger (335 instances against 47 in the schematic), the offset bench runs 30 mismatch samples, and the model bench runs six block benches and a short chain at each corner.
-
-| Bench | Runs | Each run | All runs |
-|---|---|---|---|
-| offset | 30 | 248 to 364 s | 8618 s |
-| model (ota_dc, th, join, loop, slew, offset twice, short chain) | 5 | 1256 to 1321 s | 6516 s |
-| chain | 5 | 314 to 380 s | 1677 s |
-| startup | 35 | 30 to 46 s | 1159 s |
-| noise | 5 | 192 to 218 s | 1047 s |
-| slew | 5 | 196 to 215 s | 1019 s |
-| pdown (gate-level sequencer) | 1 | 808 s | 808 s |
-| power (gate-level sequencer) | 1 | 475 s | 475 s |
-| icm_loop | 5 | 56 to 95 s | 387 s |
-| cm_loop | 5 | 49 to 75 s | 307 s |
-| bias | 5 | 47 to 62 s | 265 s |
-| ota_dc | 5 | 33 to 48 s | 208 s |
-| loop | 5 | 30 to 66 s | 198 s |
-| th | 5 | 25 to 32 s | 138 s |
-| seq_flow (OpenROAD, two threads) | 1 | 88 s | 88 s |
-| ota_ac | 5 | 4 to 15 s | 42 s |
-| seq_bench (Icarus) | 1 | 2 s | 2 s |
-| seq_reset (Icarus) | 1 | 0 s | 0 s |
 
 ## Sequencer layout
 
