@@ -54,7 +54,7 @@ First review
      - A model with one centre-point gain is 0.14% FS off at +FS.
      - serious
      - The model reads the gain against output level and the measured injection and pedestal terms.
-     - Open: the model comes later.
+     - ``model`` at every corner (the locked agreement row and the stress rows of G7), ``tests/test_model.py``.
    * - R9
      - A whole-chain transient with the sequencer as transistors takes 20 to 37 minutes a corner.
      - serious
@@ -64,7 +64,7 @@ First review
      - SMP had no consumer and the ends of the offset sample were unordered.
      - minor
      - SMP connects the free plates of C_LS to the summing nodes and opens one cycle before CFV.
-     - The frame of the sequencer RTL, checked in the chain. The sequencer bench that checks the order comes later.
+     - The sequencer bench ``seq_bench`` (RTL and gate netlist side by side), which fails unless SMP rises as RST falls and every phase follows the frame, and the chain.
    * - R11
      - The output was given per side and the position sweep could not yield a settling time.
      - minor
@@ -97,7 +97,7 @@ Second reading
      - RDY marked the first two samples after enable, before the chain is required to have settled.
      - serious
      - RDY is held low in the first two frames after each enable, and the settling time is taken at the first sample that RDY marks.
-     - ``chain`` at every corner: ``settle_us``, and ``ready_unsettled`` in the project's row of that name and its goal. The sequencer bench's check of it comes later and is listed.
+     - ``chain`` at every corner: ``settle_us``, and ``ready_unsettled`` in the project's row of that name and its goal, and ``seq_bench``, which fails on RDY in the frames after enable that it must leave out.
 
 Review at the first landing
 ---------------------------
