@@ -112,7 +112,7 @@ Figures of `signoff sim signoff/hubcap.toml seq_flow --corner tt_27C_1v20 --out 
 | hold_slack_ns | 0.153 | bit 1 of the stage counter back to itself, fast corner (the worst removal check, at the INIT flop, has 0.166 ns) |
 | route_violations | 0 | |
 
-The block is 96.7 um square, with 1497 um2 of cells in the core at 43% utilisation. The platform's KLayout DRC (`make drc` of the flow, its minimal deck, run once on `build/flow` outside the bench) reports only the 15 density and fill-coverage rules, which are judged on the whole chip after metal fill.
+The block is 96.7 um square, with 1497 um2 of cells in the core at 43% utilisation. The platform's KLayout DRC (the flow's `make drc`, with its minimal deck `sg13g2_minimal.lydrc`) is not part of the bench. It was run on the result of `make seq-flow` at commit ffb7be4 (25 December 2026), whose flow gave the figures above again, and reported 15 results, one for each density and fill-coverage rule (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d) and nothing else. Those rules are judged on the whole chip after metal fill.
 
 ## Model
 
