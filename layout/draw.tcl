@@ -6,7 +6,8 @@ namespace eval draw {
     variable rows {}
     variable ports {}
     variable wide {}
-    variable apart {}
+    variable couples {}
+    variable axis {}
     variable obstacles {}
     variable tracks [dict create]
     variable grid 0.005
@@ -69,9 +70,15 @@ proc draw::array {name w l overlap fingers {options {}}} {
             error "array $name mixes $finger with another type or bulk"
         }
     }
-    set strips [strip_nets $name $overlap $fingers]
+    set flip [dict exists $options flip]
+    if {$flip} {
+        set strips [lreverse [strip_nets $name $overlap [lreverse $fingers]]]
+        dict unset options flip
+    } else {
+        set strips [strip_nets $name $overlap $fingers]
+    }
     dict set arrays $name [dict create w $w l $l overlap $overlap fingers $fingers \
-        type $type bulk $bulk strips $strips options $options kind mos]
+        type $type bulk $bulk strips $strips options $options kind mos flip $flip]
 }
 
 # A MIM capacitor of side w, top plate first
@@ -81,8 +88,10 @@ proc draw::cap {name w top bottom} {
 }
 
 # Strip nets from left to right. Overlap 0: two strips per finger, drain left on even
-# fingers as the generator draws them. Overlap 1: nf + 1 shared strips, each finger turned
-# so that it meets its neighbour on a common net.
+# fingers as the generator labels them. Overlap 1: nf + 1 shared strips, each finger turned
+# so that it meets its neighbour on a common net. An array with the option flip takes the
+# mirror image of what its fingers would get in reverse order, so that an array right of
+# the axis mirrors its partner on the left.
 proc draw::strip_nets {name overlap fingers} {
     variable devices
     set strips {}
@@ -120,22 +129,39 @@ proc draw::strip_nets {name overlap fingers} {
     error "array $name: fingers [lrange $fingers [expr {$k - 1}] $k] share no strip net"
 }
 
-# Tracks of the two halves of a differential path go to opposite ends of their group, so
-# that a quiet net lies between them wherever one is there
-proc draw::order {nets} {
-    variable apart
-    set first {}
-    set middle {}
-    set last {}
-    foreach net $nets {
-        set side 0
-        foreach couple $apart {
-            if {$net eq [lindex $couple 0]} {set side 1}
-            if {$net eq [lindex $couple 1]} {set side 2}
+# Tracks of a channel group as levels from the bottom, each level one net or a couple. A
+# couple whose halves keep to their own sides of the axis shares one level, as mirror images.
+# The halves of the other couples sit together in the middle of the channel, nested
+# (A1 A2 B2 B1), between the other nets of the two groups, so that each half has a long
+# track beside it. A group alone in its channel puts half of its other nets on each side.
+proc draw::order {xs side alone} {
+    variable couples
+    set shared {}
+    set lefts {}
+    set rights {}
+    set paired {}
+    foreach couple $couples {
+        lassign $couple left right
+        if {![dict exists $xs $left] || ![dict exists $xs $right]} continue
+        if {[tcl::mathfunc::max {*}[dict get $xs $left]] < -0.45 && [tcl::mathfunc::min {*}[dict get $xs $right]] > 0.45} {
+            lappend shared $couple
+        } else {
+            lappend lefts [list $left]
+            set rights [linsert $rights 0 [list $right]]
         }
-        lappend [lindex {middle first last} $side] $net
+        lappend paired $left $right
     }
-    return [concat $first $middle $last]
+    set singles {}
+    foreach net [dict keys $xs] {
+        if {$net ni $paired} {lappend singles [list $net]}
+    }
+    set nested [concat $lefts $rights]
+    if {$alone} {
+        set half [expr {[llength $singles] / 2}]
+        return [concat $shared [lrange $singles 0 [expr {$half - 1}]] $nested [lrange $singles $half end]]
+    }
+    if {$side eq "up"} {return [concat $shared $singles $nested]}
+    return [concat $nested $singles $shared]
 }
 
 proc draw::row {args} {
@@ -156,25 +182,6 @@ proc draw::unique {items} {
     return $out
 }
 
-# Nets that leave an array downwards (strips and bulk) and upwards (gates)
-proc draw::down_nets {name} {
-    variable arrays
-    set a [dict get $arrays $name]
-    if {[dict get $a kind] eq "cap"} {return [list [dict get $a top] [dict get $a bottom]]}
-    return [unique [concat [dict get $a strips] [list [dict get $a bulk]]]]
-}
-
-proc draw::up_nets {name} {
-    variable arrays
-    variable devices
-    set nets {}
-    if {[dict get $arrays $name kind] eq "cap"} {return {}}
-    foreach finger [dict get $arrays $name fingers] {
-        lappend nets [dict get $devices $finger g]
-    }
-    return [unique $nets]
-}
-
 # Generate an array with its lower-left guard ring corner at (x, y). A capacitor sits
 # 3.5 um higher, which leaves room below it for the plate connections.
 proc draw::generate {name x y} {
@@ -191,9 +198,10 @@ proc draw::generate {name x y} {
     }
     set nf [llength [dict get $a fingers]]
     set device [expr {[dict get $a type] eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set side [expr {[dict get $a flip] ? {viagl 0 viagr 100} : {viagl 100 viagr 0}}]
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     magic::gencell sg13g2::$device $name w [dict get $a w] l [dict get $a l] nf $nf \
-        guard 1 topc 1 botc 1 viagate 0 conn_gates 0 doverlap [dict get $a overlap] viagl 100 viasrc 80 viadrn 80 \
+        guard 1 topc 1 botc 1 viagate 0 conn_gates 0 doverlap [dict get $a overlap] {*}$side viasrc 80 viadrn 80 \
         {*}[dict get $a options]
     set fixed [cellname property [instance list celldef $name] FIXED_BBOX]
     set x0 [expr {$x - [lindex $fixed 0]}]
@@ -246,93 +254,75 @@ proc draw::pins {name} {
 }
 
 # Each channel holds, from the bottom, the gate tracks of the row below and then the
-# strip tracks of the row above, so that stubs from above and below never meet.
+# strip tracks of the row above, so that stubs from above and below never meet. A row is
+# generated before the channel under it is laid out, because the channel's order needs to
+# know which side of the axis each net's pins are on, and is then lifted onto it.
 proc draw::build {cell} {
     variable rows
     variable arrays
     variable channel_margin
-    variable array_gap
     variable track_space
     variable tracks
 
-    set channels {}
-    set count [llength $rows]
-    for {set r 0} {$r <= $count} {incr r} {
-        set up {}
-        set down {}
-        if {$r > 0} {foreach name [lindex $rows [expr {$r - 1}]] {lappend up {*}[up_nets $name]}}
-        if {$r < $count} {foreach name [lindex $rows $r] {lappend down {*}[down_nets $name]}}
-        lappend channels [list [order [unique $up]] [order [unique $down]]]
-    }
-
-    # Rows bottom to top, each centred on x = 0
-    set y 0.0
     set tracks [dict create]
+    set count [llength $rows]
     set pins {}
     set plates {}
+    set below {}
+    set y 0.0
     for {set r 0} {$r <= $count} {incr r} {
-        lassign [lindex $channels $r] up down
+        set names {}
+        set above {}
+        if {$r < $count} {
+            set names [lindex $rows $r]
+            place $names $y
+            foreach name $names {
+                lappend above {*}[lindex [connections $name] 0]
+            }
+        }
+
+        set start $y
         set y [expr {$y + $channel_margin}]
-        foreach side {up down} {
-            foreach net [set $side] {
-                set half [expr {[net_width $net] / 2.0}]
-                set y [expr {$y + $half}]
-                dict set tracks "$r:$side:$net" [dict create net $net y $y xs {}]
-                set y [expr {$y + $half + $track_space}]
+        set alone [expr {[llength $below] == 0 || [llength $above] == 0}]
+        set groups [list [order [xs_by_net $below] up $alone] [order [xs_by_net $above] down $alone]]
+        puts "channel $r: [join [concat {*}$groups] {, }]"
+        foreach side {up down} group $groups {
+            foreach level $group {
+                set width 0.0
+                foreach net $level {
+                    set width [expr {max($width, [net_width $net])}]
+                }
+                set y [expr {$y + $width / 2.0}]
+                foreach net $level {
+                    dict set tracks "$r:$side:$net" [dict create net $net y $y xs {}]
+                }
+                set y [expr {$y + $width / 2.0 + $track_space}]
             }
         }
         set y [expr {$y + $channel_margin}]
+        foreach pin $below {
+            lassign $pin px py net width
+            lappend pins [list $px $py "$r:up:$net" $width]
+        }
         if {$r == $count} break
 
-        set names [lindex $rows $r]
-        set x 0.0
+        lift $names [expr {$y - $start}]
+        set below {}
         set top $y
         foreach name $names {
-            generate $name $x $y
             lassign [dict get $arrays $name box] x1 y1 x2 y2
             set top [expr {max($top, $y2)}]
-            set x [expr {$x2 + $array_gap}]
-        }
-        set shift [snap [expr {-($x - $array_gap) / 2.0}]]
-        foreach name $names {
-            select cell $name
-            move e $shift
-            lassign [dict get $arrays $name box] x1 y1 x2 y2
-            dict set arrays $name box [list [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2]
-        }
-        select clear
-        foreach name $names {
-            lassign [dict get $arrays $name box] x1 y1 x2 y2
             if {[dict get $arrays $name kind] eq "cap"} {
                 lappend plates [list $name $r]
                 continue
             }
-            lassign [pins $name] gates strips
-            set own [expr {[dict exists [dict get $arrays $name options] viasrc] \
-                && [dict get $arrays $name options viasrc] == 0}]
-            foreach pin $strips {
-                lassign $pin px py net
-                if {$own} {
-                    rect metal1 [expr {$px - 0.145}] [expr {$py - 0.165}] [expr {$px + 0.145}] [expr {$py + 0.165}]
-                    rect via1 [expr {$px - 0.1}] [expr {$py - 0.16}] [expr {$px + 0.1}] [expr {$py + 0.04}]
-                    set py [expr {$py + 0.085}]
-                }
-                lappend pins [list $px $py "$r:down:$net"]
+            pads $name
+            lassign [connections $name] down up
+            foreach pin $down {
+                lassign $pin px py net width
+                lappend pins [list $px $py "$r:down:$net" $width]
             }
-
-            # Bulk from the via strip on the left side of the guard ring
-            lappend pins [list $x1 [expr {$y1 + 0.3}] "$r:down:[dict get $arrays $name bulk]" 0.145]
-
-            # Gate pads as the generator draws them with vias, the via on the top one only
-            set pad [expr {max(0.215, [dict get $arrays $name l] / 2.0 - 0.06)}]
-            foreach pin $gates {
-                lassign $pin px py net
-                set bottom [expr {$y1 + $y2 - $py}]
-                rect metal1 [expr {$px - $pad}] [expr {$py - 0.105}] [expr {$px + $pad}] [expr {$py + 0.105}]
-                rect metal1 [expr {$px - $pad}] [expr {$bottom - 0.105}] [expr {$px + $pad}] [expr {$bottom + 0.105}]
-                rect via1 [expr {$px - 0.115}] [expr {$py - 0.1}] [expr {$px + 0.115}] [expr {$py + 0.1}]
-                lappend pins [list $px [expr {$py - 0.145}] "[expr {$r + 1}]:up:$net" 0.115]
-            }
+            lappend below {*}$up
         }
         set y $top
     }
@@ -346,6 +336,106 @@ proc draw::build {cell} {
     trunks
     labels
     return $cell
+}
+
+# Arrays of a row side by side from their lower-left corners at y, then centred on x = 0
+proc draw::place {names y} {
+    variable arrays
+    variable array_gap
+    set x 0.0
+    foreach name $names {
+        generate $name $x $y
+        lassign [dict get $arrays $name box] x1 y1 x2 y2
+        set x [expr {$x2 + $array_gap}]
+    }
+    move_row $names e [snap [expr {-($x - $array_gap) / 2.0}]]
+}
+
+proc draw::lift {names dy} {
+    move_row $names n [snap $dy]
+}
+
+proc draw::move_row {names direction distance} {
+    variable arrays
+    foreach name $names {
+        select cell $name
+        move $direction $distance
+        lassign [dict get $arrays $name box] x1 y1 x2 y2
+        if {$direction eq "e"} {
+            dict set arrays $name box [list [expr {$x1 + $distance}] $y1 [expr {$x2 + $distance}] $y2]
+        } else {
+            dict set arrays $name box [list $x1 [expr {$y1 + $distance}] $x2 [expr {$y2 + $distance}]]
+        }
+    }
+    select clear
+}
+
+# Pins of an array as {x y net stub-half-width}: strips, bulk and capacitor plates leave
+# downwards, gates upwards. Fingers with their own strip via (viasrc 0) take the stub a
+# little higher.
+proc draw::connections {name} {
+    variable arrays
+    set a [dict get $arrays $name]
+    lassign [dict get $a box] x1 y1 x2 y2
+    if {[dict get $a kind] eq "cap"} {
+        lassign [plate_xs $name] bx tx
+        return [list [list [list $bx $y1 [dict get $a bottom] 0.1] [list $tx $y1 [dict get $a top] 0.1]] {}]
+    }
+    lassign [pins $name] gates strips
+    set lift [expr {[own_vias $name] ? 0.085 : 0.0}]
+    set down {}
+    foreach pin $strips {
+        lassign $pin px py net
+        lappend down [list $px [expr {$py + $lift}] $net 0.1]
+    }
+
+    # Bulk from the via strip on the guard ring's outer side, the right side when flipped
+    set bx [expr {[dict get $a flip] ? $x2 : $x1}]
+    lappend down [list $bx [expr {$y1 + 0.3}] [dict get $a bulk] 0.145]
+    set up {}
+    foreach pin $gates {
+        lassign $pin px py net
+        lappend up [list $px [expr {$py - 0.145}] $net 0.115]
+    }
+    return [list $down $up]
+}
+
+proc draw::own_vias {name} {
+    variable arrays
+    set options [dict get $arrays $name options]
+    return [expr {[dict exists $options viasrc] && [dict get $options viasrc] == 0}]
+}
+
+# Gate pads as the generator draws them with vias, the via on the top one only, and the
+# strip vias of fingers too short for the generator's
+proc draw::pads {name} {
+    variable arrays
+    lassign [dict get $arrays $name box] x1 y1 x2 y2
+    lassign [pins $name] gates strips
+    if {[own_vias $name]} {
+        foreach pin $strips {
+            lassign $pin px py net
+            rect metal1 [expr {$px - 0.145}] [expr {$py - 0.165}] [expr {$px + 0.145}] [expr {$py + 0.165}]
+            rect via1 [expr {$px - 0.1}] [expr {$py - 0.16}] [expr {$px + 0.1}] [expr {$py + 0.04}]
+        }
+    }
+    set pad [expr {max(0.215, [dict get $arrays $name l] / 2.0 - 0.06)}]
+    foreach pin $gates {
+        lassign $pin px py net
+        set bottom [expr {$y1 + $y2 - $py}]
+        rect metal1 [expr {$px - $pad}] [expr {$py - 0.105}] [expr {$px + $pad}] [expr {$py + 0.105}]
+        rect metal1 [expr {$px - $pad}] [expr {$bottom - 0.105}] [expr {$px + $pad}] [expr {$bottom + 0.105}]
+        rect via1 [expr {$px - 0.115}] [expr {$py - 0.1}] [expr {$px + 0.115}] [expr {$py + 0.1}]
+    }
+}
+
+proc draw::xs_by_net {pins} {
+    set xs [dict create]
+    foreach pin $pins {
+        lassign $pin px py net
+        dict lappend xs $net $px
+    }
+    return $xs
 }
 
 # A metal2 stub from a pin to its track, with a via2 on the track
@@ -367,21 +457,28 @@ proc draw::stub {x y key {width 0.1}} {
 
 # Capacitor plates reach the channel below in metal4. The bottom plate takes a metal5 tab
 # with a via4 well clear of the MIM edge. The top plate comes out in TopMetal1 past the
-# bottom plate and goes down by TopVia1 to a metal5 island.
+# bottom plate and goes down by TopVia1 to a metal5 island. A capacitor right of the axis
+# takes the mirror image, bottom plate on its right.
 proc draw::plates {name r} {
     variable arrays
     lassign [dict get $arrays $name box] x1 y1 x2 y2
-    set bx [expr {$x1 + 1.5}]
+    lassign [plate_xs $name] bx tx
     rect metal5 [expr {$bx - 0.5}] [expr {$y1 - 1.7}] [expr {$bx + 0.5}] [expr {$y1 + 0.3}]
     rect via4 [expr {$bx - 0.3}] [expr {$y1 - 1.6}] [expr {$bx + 0.3}] [expr {$y1 - 1.0}]
     plate_strap $bx [expr {$y1 - 0.95}] "$r:down:[dict get $arrays $name bottom]"
 
-    set tx [expr {$x2 - 2.0}]
     rect metal6 [expr {$tx - 1.0}] [expr {$y1 - 3.4}] [expr {$tx + 1.0}] [expr {$y1 + 2.0}]
     rect metal5 [expr {$tx - 0.6}] [expr {$y1 - 3.1}] [expr {$tx + 0.6}] [expr {$y1 - 1.9}]
     rect via5 [expr {$tx - 0.4}] [expr {$y1 - 2.9}] [expr {$tx + 0.4}] [expr {$y1 - 2.1}]
     rect via4 [expr {$tx - 0.3}] [expr {$y1 - 2.8}] [expr {$tx + 0.3}] [expr {$y1 - 2.2}]
     plate_strap $tx [expr {$y1 - 2.15}] "$r:down:[dict get $arrays $name top]"
+}
+
+proc draw::plate_xs {name} {
+    variable arrays
+    lassign [dict get $arrays $name box] x1 y1 x2 y2
+    if {$x1 + $x2 > 0} {return [list [expr {$x2 - 1.5}] [expr {$x1 + 2.0}]]}
+    return [list [expr {$x1 + 1.5}] [expr {$x2 - 2.0}]]
 }
 
 proc draw::plate_strap {x y key} {
@@ -398,10 +495,14 @@ proc draw::plate_strap {x y key} {
     lappend obstacles [list $x 0.6 [expr {$ty - $half}] $y]
 }
 
-# Each net on more than one track gets a metal4 trunk. Trunks take the free slot nearest
-# to the mean of their pins, on a fixed pitch, so no two trunks overlap.
+# Each net on more than one track gets metal4 trunks, drawn as mirror images about the axis
+# x = 0: the halves of a couple at -x and +x, a net of the axis list once at x = 0, and any
+# other net twice, at -x and +x. A trunk takes the free slot nearest to the mean distance of
+# its pins from the axis, on a fixed pitch, and keeps 0.4 um from every other trunk.
 proc draw::trunks {} {
     variable tracks
+    variable couples
+    variable axis
     variable trunk_pitch
     variable trunk_slots
     variable obstacles
@@ -413,71 +514,131 @@ proc draw::trunks {} {
         }
         dict lappend nets [dict get $t net] $key
     }
+    set many {}
+    dict for {net keys} $nets {
+        if {[llength $keys] > 1} {lappend many $net}
+    }
+
+    # Axis nets first, then the couples in their given order, then the rest by name
+    set plan {}
+    set done {}
+    foreach net $axis {
+        if {$net in $many} {
+            lappend plan [list $net]
+            lappend done $net
+        }
+    }
+    foreach couple $couples {
+        lassign $couple left right
+        if {($left in $many || $right in $many) && $left ni $done && $right ni $done} {
+            foreach net $couple {
+                if {![dict exists $nets $net]} {error "couple $couple: $net has no track"}
+            }
+            lappend plan $couple
+            lappend done {*}$couple
+        }
+    }
+    foreach net [lsort $many] {
+        if {$net ni $done} {lappend plan [list $net $net]}
+    }
+
     set placed $obstacles
     set trunk_slots [dict create]
-    foreach net [lsort [dict keys $nets]] {
-        set keys [dict get $nets $net]
-        if {[llength $keys] < 2} {
-            set t [dict get $tracks [lindex $keys 0]]
-            set xs [lsort -real [dict get $t xs]]
-            set y [dict get $t y]
-            set half [expr {[net_width $net] / 2.0}]
-            rect metal3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.25}] [expr {$y + $half}]
-            continue
-        }
+    foreach group $plan {
+        set lows {}
+        set highs {}
         set sum 0.0
         set n 0
-        set ys {}
-        foreach key $keys {
-            foreach x [dict get $tracks $key xs] {
-                set sum [expr {$sum + $x}]
-                incr n
+        set width 0.3
+        foreach net [unique $group] {
+            set width [expr {max($width, [net_width $net])}]
+            set half [expr {[net_width $net] / 2.0}]
+            foreach key [dict get $nets $net] {
+                lappend lows [expr {[dict get $tracks $key y] - $half}]
+                lappend highs [expr {[dict get $tracks $key y] + $half}]
+                foreach x [dict get $tracks $key xs] {
+                    set sum [expr {$sum + abs($x)}]
+                    incr n
+                }
             }
-            lappend ys [dict get $tracks $key y]
         }
-        set ylo [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
-        set yhi [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
-        set width [expr {max([net_width $net], 0.3)}]
-        set want [expr {round($sum / $n / $trunk_pitch)}]
-        for {set step 0} {$step < 400} {incr step} {
-            set slot [expr {$want + (($step % 2) ? ($step + 1) / 2 : -$step / 2)}]
-            set x [expr {$slot * $trunk_pitch}]
-            set free 1
-            foreach other $placed {
-                lassign $other ox ow olo ohi
-                if {abs($x - $ox) < ($width + $ow) / 2.0 + 0.4 && $ylo < $ohi + 0.4 && $yhi > $olo - 0.4} {
-                    set free 0
+        set ylo [expr {[tcl::mathfunc::min {*}$lows] - 0.35}]
+        set yhi [expr {[tcl::mathfunc::max {*}$highs] + 0.35}]
+        if {[llength $group] == 1} {
+            if {![free $placed 0.0 $width $ylo $yhi]} {error "no room on the axis for [lindex $group 0]"}
+            set xs {0.0}
+        } else {
+            set want [expr {max(1, round($sum / $n / $trunk_pitch))}]
+            set found 0
+            for {set step 0} {$step < 400} {incr step} {
+                set slot [expr {$want + (($step % 2) ? ($step + 1) / 2 : -$step / 2)}]
+                set x [expr {$slot * $trunk_pitch}]
+                if {$slot < 1 || 2 * $x < $width + 0.4} continue
+                if {[free $placed -$x $width $ylo $yhi] && [free $placed $x $width $ylo $yhi]} {
+                    set found 1
                     break
                 }
             }
-            if {$free} break
+            if {!$found} {error "no free trunk slots for $group"}
+            set xs [list -$x $x]
         }
-        if {!$free} {error "no free trunk slot for $net"}
-        lappend placed [list $x $width $ylo $yhi]
-        dict set trunk_slots $net [list $x $ylo $yhi $width]
-        rect metal4 [expr {$x - $width / 2.0}] $ylo [expr {$x + $width / 2.0}] $yhi
-        foreach key $keys {
-            set t [dict get $tracks $key]
-            set xs [lsort -real [concat [dict get $t xs] [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]]]
-            set y [dict get $t y]
-            set half [expr {[net_width $net] / 2.0}]
-            rect metal3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.25}] [expr {$y + $half}]
+        foreach x $xs net $group {
+            lappend placed [list $x $width $ylo $yhi]
+            dict lappend trunk_slots $net [list $x $ylo $yhi $width]
+            rect metal4 [expr {$x - $width / 2.0}] $ylo [expr {$x + $width / 2.0}] $yhi
+        }
+    }
+
+    # Tracks from their first pin or trunk to their last, with a via3 on each trunk
+    dict for {key t} $tracks {
+        set net [dict get $t net]
+        set y [dict get $t y]
+        set half [expr {[net_width $net] / 2.0}]
+        set xs [dict get $t xs]
+        set trunks {}
+        if {[dict exists $trunk_slots $net]} {set trunks [dict get $trunk_slots $net]}
+        foreach trunk $trunks {
+            lassign $trunk x ylo yhi width
+            lappend xs [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]
+        }
+        set xs [lsort -real $xs]
+        rect metal3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.25}] [expr {$y + $half}]
+        foreach trunk $trunks {
+            lassign $trunk x ylo yhi width
             rect via3 [expr {$x - $width / 2.0 + 0.05}] [expr {$y - $half + 0.05}] [expr {$x + $width / 2.0 - 0.05}] [expr {$y + $half - 0.05}]
         }
     }
 }
 
-# Port labels on the trunk, or on the track of a net with one track
+proc draw::free {placed x width ylo yhi} {
+    foreach other $placed {
+        lassign $other ox ow olo ohi
+        if {abs($x - $ox) < ($width + $ow) / 2.0 + 0.4 && $ylo < $ohi + 0.4 && $yhi > $olo - 0.4} {return 0}
+    }
+    return 1
+}
+
+# Net labels on the first trunk, or on the track of a net with one track. Ports are labelled
+# and numbered in their given order, and every other net is labelled too, so that the
+# extracted netlist names it.
 proc draw::labels {} {
     variable ports
     variable trunk_slots
     variable tracks
+    set names [dict create]
+    dict for {key t} $tracks {
+        dict set names [dict get $t net] 1
+    }
     set index 0
-    foreach net $ports {
-        incr index
+    set others {}
+    foreach net [lsort [dict keys $names]] {
+        if {$net ni $ports} {lappend others $net}
+    }
+    foreach net [concat $ports $others] {
+        set port [expr {$net in $ports}]
+        if {$port} {incr index}
         if {[dict exists $trunk_slots $net]} {
-            lassign [dict get $trunk_slots $net] x ylo yhi width
-            rect metal4 [expr {$x - $width / 2.0}] $ylo [expr {$x + $width / 2.0}] $yhi
+            lassign [lindex [dict get $trunk_slots $net] 0] x ylo yhi width
             set layer metal4
             set y [expr {($ylo + $yhi) / 2.0}]
         } else {
@@ -503,7 +664,7 @@ proc draw::labels {} {
         }
         box values [snap [expr {$x - 0.05}]] [snap [expr {$y - 0.05}]] [snap [expr {$x + 0.05}]] [snap [expr {$y + 0.05}]]
         label $net c $layer
-        port make $index
+        if {$port} {port make $index}
     }
 }
 
@@ -521,7 +682,43 @@ proc draw::finish {cell} {
     puts "magic drc: $errors errors"
     writeall force
     gds write ../$cell.gds
+    balance $cell
     quit -noprompt
+}
+
+# Wiring capacitance of each couple's halves from Magic's own extraction, coupling included,
+# and a count of the couples more than 5% apart or missing
+proc draw::balance {cell} {
+    variable couples
+    extract all
+    ext2spice cthresh 0
+    ext2spice -o $cell.wiring.spice
+    set totals [dict create]
+    set file [open $cell.wiring.spice]
+    while {[gets $file line] >= 0} {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([a-zA-Z]?)} $line -> a b value unit]} continue
+        set farad [dict get {f 1.0 p 1000.0 a 0.001 n 1e6 {} 1e15} [string tolower $unit]]
+        foreach net [list $a $b] {
+            if {![dict exists $totals $net]} {dict set totals $net 0.0}
+            dict set totals $net [expr {[dict get $totals $net] + $value * $farad}]
+        }
+    }
+    close $file
+    set apart 0
+    foreach couple $couples {
+        lassign $couple left right
+        if {![dict exists $totals $left] || ![dict exists $totals $right]} {
+            puts "magic balance: $left or $right missing from the extraction"
+            incr apart
+            continue
+        }
+        set a [dict get $totals $left]
+        set b [dict get $totals $right]
+        set spread [expr {abs($a - $b) / max(min($a, $b), 1e-3) * 100.0}]
+        if {$spread > 5.0} {incr apart}
+        puts [format "magic balance: %s %.1f fF, %s %.1f fF, %.1f%% apart" $left $a $right $b $spread]
+    }
+    puts "magic balance: $apart of [llength $couples] couples more than 5% apart"
 }
 
 # Blocks of each couple spread evenly along a row, by the position each block would take
@@ -610,6 +807,14 @@ proc draw::centroid_rows {couples dummy} {
         lappend second [dict get $swap $unit]
     }
     return [list $first $second]
+}
+
+# The two halves of a finger list, split at its middle strip, so that another array can sit
+# on the axis between them
+proc draw::halves {fingers} {
+    set half [expr {[llength $fingers] / 2}]
+    if {[llength $fingers] % 2} {error "an odd finger list has no middle strip"}
+    return [list [lrange $fingers 0 [expr {$half - 1}]] [lrange $fingers $half end]]
 }
 
 # Centroid of each device over rows of equal pitch, in unit pitches from the array centre

@@ -24,10 +24,11 @@ set casc_units 10
 set casc_a_units 5
 set casc_c_units 5
 set casc_b_w 6
-set source_w 8.8
+set source_w 6.6
 set source_l 0.4
-set source_units 12
-set source_b_units 6
+set source_units 16
+set source_b_units 8
+set pcasc_w 8.8
 set pcasc_units 12
 set pcasc_b_units 6
 set switch_w 1
@@ -83,24 +84,32 @@ draw::array pair_top $pair_w $pair_l 0 $pair_top
 draw::array pair_bottom $pair_w $pair_l 0 $pair_bottom
 foreach line [draw::centroids [list $pair_bottom $pair_top]] {puts "pair: $line"}
 
-# Mirrors interdigitated on shared diffusion
-draw::array sinks $sink_w $sink_l 1 [draw::interdigitate [list [list M3 M4 $sink_units] \
-    [list M3a M4a $sink_a_units] [list M3c M4c $sink_c_units]] dummy_vss]
-draw::array cross $cross_w $sink_l 1 [list M3b M4b]
+# Mirrors interdigitated on shared diffusion. The sinks are split at their middle strip, so
+# that the cross-coupled pair, each with a dummy on its outer side, sits on the axis between
+# the halves. Arrays right of the axis are flipped into mirror images of their partners.
+lassign [draw::halves [draw::interdigitate [list [list M3 M4 $sink_units] \
+    [list M3a M4a $sink_a_units] [list M3c M4c $sink_c_units]] dummy_vss]] sinks_left sinks_right
+draw::array sinks_left $sink_w $sink_l 1 $sinks_left
+draw::array sinks_right $sink_w $sink_l 1 $sinks_right {flip 1}
+draw::array cross_left $cross_w $sink_l 0 [list dummy_vss M3b]
+draw::array cross_right $cross_w $sink_l 0 [list M4b dummy_vss] {flip 1}
 draw::array cm $cm_w $cm_l 1 [draw::interdigitate [list [list M3d M4d $cm_units]] dummy_vss]
 draw::array sources $source_w $source_l 1 [draw::interdigitate [list [list M9 M10 $source_units] \
     [list M9b M10b $source_b_units]] dummy_vdd]
-draw::array tail $tail_w $tail_l 1 [lrepeat $tail_units M11]
+draw::array tail_left $tail_w $tail_l 1 [lrepeat [expr {$tail_units / 2}] M11]
+draw::array tail_right $tail_w $tail_l 1 [lrepeat [expr {$tail_units / 2}] M11] {flip 1}
 
-# Cascodes, one array per device, mirrored about the middle
-foreach {name device w units} [list casc_5c M5c $casc_w $casc_c_units casc_5a M5a $casc_w $casc_a_units \
-    casc_5b M5b $casc_b_w 1 casc_5 M5 $casc_w $casc_units casc_6 M6 $casc_w $casc_units \
-    casc_6b M6b $casc_b_w 1 casc_6a M6a $casc_w $casc_a_units casc_6c M6c $casc_w $casc_c_units] {
-    draw::array $name $w $casc_l 1 [lrepeat $units $device]
+# Cascodes, one array per device, the right half the mirror image of the left
+foreach {left right device partner w units} [list casc_6c casc_5c M6c M5c $casc_w $casc_c_units \
+    casc_5a casc_6a M5a M6a $casc_w $casc_a_units casc_5b casc_6b M5b M6b $casc_b_w 1 \
+    casc_5 casc_6 M5 M6 $casc_w $casc_units] {
+    draw::array $left $w $casc_l 1 [lrepeat $units $device]
+    draw::array $right $w $casc_l 1 [lrepeat $units $partner] {flip 1}
 }
-foreach {name device units} [list pcasc_7b M7b $pcasc_b_units pcasc_7 M7 $pcasc_units \
-    pcasc_8 M8 $pcasc_units pcasc_8b M8b $pcasc_b_units] {
-    draw::array $name $source_w $source_l 1 [lrepeat $units $device]
+foreach {left right device partner units} [list pcasc_7b pcasc_8b M7b M8b $pcasc_b_units \
+    pcasc_7 pcasc_8 M7 M8 $pcasc_units] {
+    draw::array $left $pcasc_w $source_l 1 [lrepeat $units $device]
+    draw::array $right $pcasc_w $source_l 1 [lrepeat $units $partner] {flip 1}
 }
 
 # Half-length strip vias leave room for the gate via on these short fingers
@@ -110,16 +119,19 @@ foreach name {M12 M13 M14} {
 
 # Rows from the bottom
 draw::row cm
-draw::row sinks cross
+draw::row sinks_left cross_left cross_right sinks_right
 draw::row pair_bottom
 draw::row pair_top
-draw::row tail switch_M12
-draw::row casc_5c casc_5a casc_5b casc_5 casc_6 casc_6b casc_6a casc_6c
+draw::row tail_left switch_M12 tail_right
+draw::row casc_6c casc_5a casc_5b casc_5 casc_6 casc_6b casc_6a casc_5c
 draw::row pcasc_7b pcasc_7 pcasc_8 pcasc_8b
 draw::row switch_M13 sources switch_M14
 
-set draw::wide [dict create VDD 0.8 VSS 0.8 tail 0.6]
-set draw::apart {{fold_n fold_p} {diode_n diode_p} {INP INN} {mirror_n mirror_p} {OUTN OUTP} {casc_n casc_p}}
+# Differential couples, the half drawn left of the axis first
+set draw::wide [dict create VDD 2.0 VSS 2.0 tail 1.2]
+set draw::couples {{fold_n fold_p} {OUTN OUTP} {INP INN} {diode_n diode_p} {mirror_n mirror_p}
+    {casc_n casc_p} {casc_9b casc_10b} {src_3a src_4a} {src_3b src_4b} {src_4c src_3c}}
+set draw::axis {tail}
 draw::port VDD VSS INP INN OUTP OUTN VCMFB VBP VBPC VBNC PD_B
 draw::build hubcap_ota
 
