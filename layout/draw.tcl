@@ -6,6 +6,7 @@ namespace eval draw {
     variable rows {}
     variable ports {}
     variable wide {}
+    variable strapped {}
     variable couples {}
     variable axis {}
     variable obstacles {}
@@ -182,6 +183,19 @@ proc draw::unique {items} {
     return $out
 }
 
+# The guard ring's bulk via strip is on its left side, on the right side of a flipped array,
+# and on both sides of an array that the row will centre on the axis by itself
+proc draw::bulk_side {name x} {
+    variable arrays
+    variable rows
+    set side [dict get $arrays $name flip]
+    foreach row $rows {
+        if {$row eq [list $name]} {set side 2}
+    }
+    dict set arrays $name bulk_side $side
+    return $side
+}
+
 # Generate an array with its lower-left guard ring corner at (x, y). A capacitor sits
 # 3.5 um higher, which leaves room below it for the plate connections.
 proc draw::generate {name x y} {
@@ -198,7 +212,7 @@ proc draw::generate {name x y} {
     }
     set nf [llength [dict get $a fingers]]
     set device [expr {[dict get $a type] eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    set side [expr {[dict get $a flip] ? {viagl 0 viagr 100} : {viagl 100 viagr 0}}]
+    set side [lindex {{viagl 100 viagr 0} {viagl 0 viagr 100} {viagl 100 viagr 100}} [bulk_side $name $x]]
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     magic::gencell sg13g2::$device $name w [dict get $a w] l [dict get $a l] nf $nf \
         guard 1 topc 1 botc 1 viagate 0 conn_gates 0 doverlap [dict get $a overlap] {*}$side viasrc 80 viadrn 80 \
@@ -375,6 +389,7 @@ proc draw::move_row {names direction distance} {
 # little higher.
 proc draw::connections {name} {
     variable arrays
+    variable track_width
     set a [dict get $arrays $name]
     lassign [dict get $a box] x1 y1 x2 y2
     if {[dict get $a kind] eq "cap"} {
@@ -386,12 +401,14 @@ proc draw::connections {name} {
     set down {}
     foreach pin $strips {
         lassign $pin px py net
-        lappend down [list $px [expr {$py + $lift}] $net 0.1]
+        set half [expr {[net_width $net] > $track_width ? 0.15 : 0.1}]
+        lappend down [list $px [expr {$py + $lift}] $net $half]
     }
 
-    # Bulk from the via strip on the guard ring's outer side, the right side when flipped
-    set bx [expr {[dict get $a flip] ? $x2 : $x1}]
-    lappend down [list $bx [expr {$y1 + 0.3}] [dict get $a bulk] 0.145]
+    # Bulk from the via strips of the guard ring
+    set side [dict get $a bulk_side]
+    if {$side != 1} {lappend down [list $x1 [expr {$y1 + 0.3}] [dict get $a bulk] 0.145]}
+    if {$side != 0} {lappend down [list $x2 [expr {$y1 + 0.3}] [dict get $a bulk] 0.145]}
     set up {}
     foreach pin $gates {
         lassign $pin px py net
@@ -438,7 +455,8 @@ proc draw::xs_by_net {pins} {
     return $xs
 }
 
-# A metal2 stub from a pin to its track, with a via2 on the track
+# A metal2 stub from a pin to its track, with a via2 on the track. On a wide track the via2
+# runs across it, so that a supply finger sees several cuts rather than one 9 ohm cut.
 proc draw::stub {x y key {width 0.1}} {
     variable tracks
     set t [dict get $tracks $key]
@@ -449,7 +467,8 @@ proc draw::stub {x y key {width 0.1}} {
     } else {
         rect metal2 [expr {$x - $width}] [expr {$ty - $half}] [expr {$x + $width}] $y
     }
-    rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+    set reach [expr {max(0.1, $half - 0.05)}]
+    rect via2 [expr {$x - 0.1}] [expr {$ty - $reach}] [expr {$x + 0.1}] [expr {$ty + $reach}]
     set xs [dict get $tracks $key xs]
     lappend xs $x
     dict set tracks $key xs $xs
@@ -506,6 +525,7 @@ proc draw::trunks {} {
     variable trunk_pitch
     variable trunk_slots
     variable obstacles
+    variable strapped
     set nets [dict create]
     dict for {key t} $tracks {
         if {[llength [dict get $t xs]] == 0} {
@@ -586,6 +606,10 @@ proc draw::trunks {} {
             lappend placed [list $x $width $ylo $yhi]
             dict lappend trunk_slots $net [list $x $ylo $yhi $width]
             rect metal4 [expr {$x - $width / 2.0}] $ylo [expr {$x + $width / 2.0}] $yhi
+            if {$net in $strapped} {
+                rect metal5 [expr {$x - $width / 2.0}] $ylo [expr {$x + $width / 2.0}] $yhi
+                rect via4 [expr {$x - $width / 2.0 + 0.1}] [expr {$ylo + 0.1}] [expr {$x + $width / 2.0 - 0.1}] [expr {$yhi - 0.1}]
+            }
         }
     }
 
@@ -687,9 +711,13 @@ proc draw::finish {cell} {
 }
 
 # Wiring capacitance of each couple's halves from Magic's own extraction, coupling included,
-# and a count of the couples more than 5% apart or missing
+# and a count of the couples more than 5% apart or missing. The cell is flattened first,
+# because the hierarchical extraction shares out the coupling between a generated device
+# and the wires over it differently on the two sides of the axis.
 proc draw::balance {cell} {
     variable couples
+    flatten ${cell}_flat
+    load ${cell}_flat
     extract all
     ext2spice cthresh 0
     ext2spice -o $cell.wiring.spice
@@ -708,15 +736,18 @@ proc draw::balance {cell} {
     foreach couple $couples {
         lassign $couple left right
         if {![dict exists $totals $left] || ![dict exists $totals $right]} {
-            puts "magic balance: $left or $right missing from the extraction"
+            puts "magic unbalanced: $left/$right, a half missing from the extraction"
             incr apart
             continue
         }
         set a [dict get $totals $left]
         set b [dict get $totals $right]
         set spread [expr {abs($a - $b) / max(min($a, $b), 1e-3) * 100.0}]
-        if {$spread > 5.0} {incr apart}
         puts [format "magic balance: %s %.1f fF, %s %.1f fF, %.1f%% apart" $left $a $right $b $spread]
+        if {$spread > 5.0} {
+            puts [format "magic unbalanced: %s/%s %.1f against %.1f fF, %.1f%% apart (5%% at most)" $left $right $a $b $spread]
+            incr apart
+        }
     }
     puts "magic balance: $apart of [llength $couples] couples more than 5% apart"
 }

@@ -49,21 +49,26 @@ foreach {name type d g s b} {
     draw::device $name $type $d $g $s $b
 }
 
-# Arrays of separate unit fingers, one per device size. The two halves' switches are mirror
-# images about the axis, the right-hand array flipped. Half-length strip vias leave room
+# Arrays of separate unit fingers, one per device size. The devices of the two halves are
+# mirror images about the axis, each right-hand array flipped. Half-length strip vias leave room
 # for the gate via on short fingers.
 set short {viasrc 50 viadrn 50}
-draw::array logic_n $logic_wn $logic_l 0 {M4 M6 M10 M12 M16 M18 M20 M22 M45} $short
-draw::array logic_n_half $logic_wn_half $logic_l 0 {M2 M8 M14 M30 M46 M41} {viasrc 0 viadrn 0}
-draw::array hold $logic_wn $logic_l 0 {M29 M33 M44 M40} $short
-draw::array logic_p $logic_wp $logic_l 0 {M3 M5 M9 M11 M15 M17 M19 M21}
+draw::array logic_n $logic_wn $logic_l 0 {M4 M6 M10 M12 M45 M16 M18 M20 M22} $short
+draw::array logic_n_half_left $logic_wn_half $logic_l 0 {M2 M8 M14} {viasrc 0 viadrn 0}
+draw::array logic_n_half_right $logic_wn_half $logic_l 0 {M30 M46 M41} {viasrc 0 viadrn 0 flip 1}
+draw::array hold_p $logic_wn $logic_l 0 {M29 M33} $short
+draw::array hold_n $logic_wn $logic_l 0 {M44 M40} [concat $short flip 1]
+draw::array logic_p_left $logic_wp $logic_l 0 {M3 M5 M9 M11}
 draw::array logic_p_first $logic_wp_first $logic_l 0 {M1 M7 M13} $short
+draw::array logic_p_right $logic_wp $logic_l 0 {M15 M17 M19 M21} {flip 1}
 draw::array switch_n_p $switch_w $switch_l 0 {M25 M27 M31} $short
 draw::array switch_n_n $switch_w $switch_l 0 {M42 M38 M36} [concat $short flip 1]
 draw::array switch_p_p $switch_w $switch_l 0 {M26 M28 M32} $short
 draw::array switch_p_n $switch_w $switch_l 0 {M43 M39 M37} [concat $short flip 1]
-draw::array sense_n $sense_wn $switch_l 0 {M23 M34}
-draw::array sense_p $sense_wp $switch_l 0 [concat [lrepeat $sense_wp_units M24] [lrepeat $sense_wp_units M35]]
+draw::array sense_n_p $sense_wn $switch_l 0 {M23}
+draw::array sense_n_n $sense_wn $switch_l 0 {M34} {flip 1}
+draw::array sense_p_p $sense_wp $switch_l 0 [lrepeat $sense_wp_units M24]
+draw::array sense_p_n $sense_wp $switch_l 0 [lrepeat $sense_wp_units M35] {flip 1}
 
 # Cc and Cs of each output, top plate first
 draw::cap cc_p $cc_side VCMFB plate_p
@@ -72,11 +77,11 @@ draw::cap cs_n $cs_side sense_n hold_n
 draw::cap cc_n $cc_side VCMFB plate_n
 
 # Rows from the bottom
-draw::row logic_n logic_n_half
-draw::row hold
-draw::row switch_n_p sense_n switch_n_n
-draw::row switch_p_p sense_p switch_p_n
-draw::row logic_p logic_p_first
+draw::row logic_n_half_left logic_n logic_n_half_right
+draw::row hold_p hold_n
+draw::row switch_n_p sense_n_p sense_n_n switch_n_n
+draw::row switch_p_p sense_p_p sense_p_n switch_p_n
+draw::row logic_p_left logic_p_first logic_p_right
 draw::row cs_p cs_n
 draw::row cc_p cc_n
 

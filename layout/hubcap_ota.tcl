@@ -128,7 +128,8 @@ draw::row pcasc_7b pcasc_7 pcasc_8 pcasc_8b
 draw::row switch_M13 sources switch_M14
 
 # Differential couples, the half drawn left of the axis first
-set draw::wide [dict create VDD 2.0 VSS 2.0 tail 1.2]
+set draw::wide [dict create VDD 3.0 VSS 3.0 tail 1.2 fold_n 0.8 fold_p 0.8]
+set draw::strapped {VDD VSS}
 set draw::couples {{fold_n fold_p} {OUTN OUTP} {INP INN} {diode_n diode_p} {mirror_n mirror_p}
     {casc_n casc_p} {casc_9b casc_10b} {src_3a src_4a} {src_3b src_4b} {src_4c src_3c}}
 set draw::axis {tail}

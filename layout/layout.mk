@@ -15,6 +15,21 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep -q "^magic drc: 0 errors" build/layout/$*.log && test -s $@ \
 	  || { grep -i "error\|magic drc" build/layout/$*.log | head -20; echo "no clean layout for $*"; rm -f $@; exit 1; }
 
+# The halves of every differential couple within 5% of each other in wiring capacitance, from
+# the extraction at the end of each layout log. The check sits in build rather than in the
+# GDS rule, because the layout fault must still build and reach LVS.
+.PHONY: layout-balance
+
+build: layout-balance
+
+layout-balance: $(LAYOUTS)
+	@status=0; for cell in $(LAYOUTS:build/layout/%.gds=%); do \
+	  log=build/layout/$$cell.log; \
+	  grep "^magic balance" $$log | sed "s/^magic balance/$$cell/"; \
+	  grep -q "^magic balance: [0-9]* of [1-9]" $$log || { echo "$$cell: no capacitance balance in $$log"; status=1; }; \
+	  grep "^magic unbalanced" $$log | sed "s/^magic unbalanced/$$cell out of balance/" | grep . && status=1; \
+	done; exit $$status
+
 # The picture in doc/ needs KLayout's Python module
 PYTHON_EXE ?= python3
 
@@ -22,3 +37,22 @@ PYTHON_EXE ?= python3
 
 layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) doc/plot_layout.py
+
+# amp_loop on the drawn OTA and CMFB with their wire resistance extracted, beside the same run
+# with capacitance only, outside CI. It prints the crossover and phase margin of both.
+AMP_RC_CORNER ?= tt_27C_1v20
+
+.PHONY: amp-rc
+
+amp-rc: build
+	signoff sim signoff/hubcap_amp.toml amp_loop --corner $(AMP_RC_CORNER) --out build/amp_rc/c
+	signoff sim layout/amp_rc.toml amp_loop --corner $(AMP_RC_CORNER) --out build/amp_rc/rc
+	@for run in c rc; do \
+	  log=build/amp_rc/$$run/spec/amp_loop/$(AMP_RC_CORNER)/run.log; \
+	  awk -v run=$$run '/^ugf_mhz = /{ugf = $$3} /^pm_deg = /{pm = $$3} \
+	    END {if (ugf == "" || pm == "") exit 1; printf "%-2s crossover %.3f MHz, phase margin %.2f deg\n", run, ugf, pm}' $$log \
+	  || { echo "amp-rc: no crossover in $$log"; exit 1; }; \
+	done
+	@awk '/^ugf_mhz = /{ugf[FILENAME] = $$3} END {c = ugf[ARGV[1]]; rc = ugf[ARGV[2]]; \
+	  printf "rc crossover %+.2f%% from c at $(AMP_RC_CORNER)\n", (rc / c - 1) * 100}' \
+	  build/amp_rc/c/spec/amp_loop/$(AMP_RC_CORNER)/run.log build/amp_rc/rc/spec/amp_loop/$(AMP_RC_CORNER)/run.log

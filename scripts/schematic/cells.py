@@ -62,7 +62,7 @@ def ota(s):
     sources = [
         pmos("M9", "casc_n", "mirror_n", "VDD", *s["m9"], comment=s["c_m9"]),
         pmos("M7", "OUTN", "VBPC", "casc_n", *s["m7"], comment=s["c_m7"]),
-        pmos("M9b", "casc_9b", "mirror_n", "VDD", *s["m9b"], comment="q = 2, M9 over M9b"),
+        pmos("M9b", "casc_9b", "mirror_n", "VDD", *s["m9b"], comment=s["c_m9b"]),
         pmos("M7b", "mirror_n", "VBPC", "casc_9b", *s["m7b"], comment="wide-swing diode, gate of M9 on its drain"),
         pmos("M10", "casc_p", "mirror_p", "VDD", *s["m9"], comment="matches M9"),
         pmos("M8", "OUTP", "VBPC", "casc_p", *s["m7"], comment="matches M7"),

@@ -10,8 +10,8 @@ OTA = dict(
     m3d=(112, 2, 16), c_m3d="120 uA (tt), long L for output resistance",
     m5=(66, 1.6, 10), c_m5="91 uA at gm/Id 14 (tt), wide for headroom",
     m5a=(33, 1.6, 5), m5b=(6, 1.6, 1), m5c=(33, 1.6, 5),
-    m9=(105.6, 0.4, 12), c_m9="91 uA at gm/Id 16 (tt), short L keeps the node C pole high",
-    m9b=(52.8, 0.4, 6),
+    m9=(105.6, 0.4, 16), c_m9="91 uA at gm/Id 16 (tt), short L keeps the node C pole high",
+    m9b=(52.8, 0.4, 8), c_m9b="q = 2, M9 over M9b, 8 fingers for whole quads in the common centroid",
     m7=(105.6, 0.4, 12), c_m7="91 uA at gm/Id 16 (tt)", m7b=(52.8, 0.4, 6),
 )
 BIAS = dict(
