@@ -94,8 +94,9 @@ draw::array sinks_right $sink_w $sink_l 1 $sinks_right {flip 1}
 draw::array cross_left $cross_w $sink_l 0 [list dummy_vss M3b]
 draw::array cross_right $cross_w $sink_l 0 [list M4b dummy_vss] {flip 1}
 draw::array cm $cm_w $cm_l 1 [draw::interdigitate [list [list M3d M4d $cm_units]] dummy_vss]
-draw::array sources $source_w $source_l 1 [draw::interdigitate [list [list M9 M10 $source_units] \
-    [list M9b M10b $source_b_units]] dummy_vdd]
+set sources [draw::interdigitate [list [list M9 M10 $source_units] [list M9b M10b $source_b_units]] dummy_vdd]
+draw::array sources $source_w $source_l 1 $sources
+foreach line [draw::centroids [list $sources]] {puts "sources: $line"}
 draw::array tail_left $tail_w $tail_l 1 [lrepeat [expr {$tail_units / 2}] M11]
 draw::array tail_right $tail_w $tail_l 1 [lrepeat [expr {$tail_units / 2}] M11] {flip 1}
 

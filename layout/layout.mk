@@ -39,20 +39,12 @@ layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) doc/plot_layout.py
 
 # amp_loop on the drawn OTA and CMFB with their wire resistance extracted, beside the same run
-# with capacitance only, outside CI. It prints the crossover and phase margin of both.
-AMP_RC_CORNER ?= tt_27C_1v20
+# with capacitance only, outside CI. The table lands in doc/amp_rc.md.
+AMP_RC_CORNERS ?= tt_27C_1v20,ss_0C_1v08,ss_85C_1v08,ff_0C_1v32,ff_85C_1v32
 
 .PHONY: amp-rc
 
-amp-rc: build
-	signoff sim signoff/hubcap_amp.toml amp_loop --corner $(AMP_RC_CORNER) --out build/amp_rc/c
-	signoff sim layout/amp_rc.toml amp_loop --corner $(AMP_RC_CORNER) --out build/amp_rc/rc
-	@for run in c rc; do \
-	  log=build/amp_rc/$$run/spec/amp_loop/$(AMP_RC_CORNER)/run.log; \
-	  awk -v run=$$run '/^ugf_mhz = /{ugf = $$3} /^pm_deg = /{pm = $$3} \
-	    END {if (ugf == "" || pm == "") exit 1; printf "%-2s crossover %.3f MHz, phase margin %.2f deg\n", run, ugf, pm}' $$log \
-	  || { echo "amp-rc: no crossover in $$log"; exit 1; }; \
-	done
-	@awk '/^ugf_mhz = /{ugf[FILENAME] = $$3} END {c = ugf[ARGV[1]]; rc = ugf[ARGV[2]]; \
-	  printf "rc crossover %+.2f%% from c at $(AMP_RC_CORNER)\n", (rc / c - 1) * 100}' \
-	  build/amp_rc/c/spec/amp_loop/$(AMP_RC_CORNER)/run.log build/amp_rc/rc/spec/amp_loop/$(AMP_RC_CORNER)/run.log
+amp-rc: netlists layout-balance
+	signoff sim signoff/hubcap_amp.toml amp_loop -j 2 --corner $(AMP_RC_CORNERS) --out build/amp_rc/c
+	signoff sim layout/amp_rc.toml amp_loop -j 2 --corner $(AMP_RC_CORNERS) --out build/amp_rc/rc
+	python3 scripts/amp_rc_table.py build/amp_rc
