@@ -32,6 +32,7 @@ set draw::track_width 0.3
 set draw::track_space 0.34
 set draw::trunk_pitch 0.8
 set draw::channel_margin 0.6
+set draw::couple_space 1.0
 set draw::array_gap 2.0
 
 proc draw::snap {value} {
@@ -165,6 +166,15 @@ proc draw::order {xs side alone} {
     return [concat $nested $singles $shared]
 }
 
+proc draw::partners {first second} {
+    variable couples
+    if {[llength $first] != 1 || [llength $second] != 1} {return 0}
+    foreach couple $couples {
+        if {$couple eq [list $first $second] || $couple eq [list $second $first]} {return 1}
+    }
+    return 0
+}
+
 proc draw::row {args} {
     variable rows
     lappend rows $args
@@ -276,6 +286,7 @@ proc draw::build {cell} {
     variable arrays
     variable channel_margin
     variable track_space
+    variable couple_space
     variable tracks
 
     set tracks [dict create]
@@ -300,8 +311,13 @@ proc draw::build {cell} {
         set alone [expr {[llength $below] == 0 || [llength $above] == 0}]
         set groups [list [order [xs_by_net $below] up $alone] [order [xs_by_net $above] down $alone]]
         puts "channel $r: [join [concat {*}$groups] {, }]"
+        set previous {}
         foreach side {up down} group $groups {
             foreach level $group {
+                # The two halves of a couple on neighbouring tracks get a wider gap, because
+                # a differential signal sees their coupling twice
+                if {[partners $previous $level]} {set y [expr {$y + $couple_space}]}
+                set previous $level
                 set width 0.0
                 foreach net $level {
                     set width [expr {max($width, [net_width $net])}]
