@@ -727,9 +727,8 @@ proc draw::finish {cell} {
 }
 
 # Wiring capacitance of each couple's halves from Magic's own extraction, coupling included,
-# and a count of the couples more than 5% apart or missing. The cell is flattened first,
-# because the hierarchical extraction shares out the coupling between a generated device
-# and the wires over it differently on the two sides of the axis.
+# and a count of the couples more than 5% apart or missing. The cell is flattened first, as
+# for LVS, so that the figures agree with the netlist that the benches simulate.
 proc draw::balance {cell} {
     variable couples
     flatten ${cell}_flat
