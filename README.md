@@ -80,6 +80,8 @@ There are two configurations. `signoff/hubcap.toml` (kind models) holds every ro
 | `make check` | the test command: builds everything, runs `signoff run` on both configurations whole, prints `signoff/pending` and runs the project's own tests (`python3 -m pytest -q tests`) |
 | `make schematics` | types the OTA, bias, CDS and CMFB schematics out of their device lists in `scripts/schematic` |
 | `make layout` | draws the OTA and CMFB from `layout/*.tcl` in Magic, into `build/layout` |
+| `make layout-balance` | extracts the drawn OTA and CMFB as sign-off does and prints the wiring capacitance of both halves of each differential pair; it fails past 5% apart and is part of `make build` |
+| `make amp-rc` | runs amp_loop on the drawn core with and without wire resistance at the five corners, outside CI, and writes `doc/amp_rc.md`; it fails where the crossover moves by more than 1% |
 | `make layout-png` | draws `doc/hubcap_amp_layout.png` (needs `$PYTHON_EXE` with KLayout's module) |
 | `make crossings` | runs the block benches and the chain at the corner crossings of `tb/crossings.toml`, outside CI, and writes `doc/crossings.md` |
 | `make mismatch` | runs the chain with 10 fixed-seed mismatch samples at tt_27C_1v20, outside CI (`tb/mismatch.toml`) |

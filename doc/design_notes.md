@@ -244,3 +244,11 @@ The slew deck steps at 0.5 ns at most. It gave 88.38 against 88.71 V/us at tt_27
 The start-up deck steps at 2 ns at most. On the nominal run and the first three mismatch samples at tt_27C_1v20 and ss_0C_1v08, bias_start_us moved by 5 ns at most (0.5487 to 0.5538 us at ss_0C_1v08 nominal, against a 1 us row), the kick and the split by under 0.05 mV, and no run latched. The 31 runs at ss_0C_1v08 took 500 instead of 718 CPU s on a loaded machine.
 
 The power and power-down benches run the gate-level sequencer, where no step change of the analog decks helps. The power bench must average a frame after the bias has settled (within 2% only 0.52 to 0.58 us after EN), so its start count stays at 40 MHz and its frame at 705 ns. A run with the start count at 80 MHz put the frame at 380 ns, before the bias had settled, and moved the first held error from 0.067 to 0.090% FS, so it was dropped. Its steps went from 0.5 to 1 ns at most instead: at tt_27C_1v20 the active current moved from 0.77355 to 0.77357 mA and the held error from 0.0666 to 0.0669% FS, in 265 CPU s. The power-down bench measures the current after EN falls, which the first frames only have to reach, so its start count runs at 80 MHz, EN falls at 1.165 us in the second frame, and the run ends at 2.175 us. At ff_85C_1v32 it gave 1.6313 uA against 1.6304 uA in the landed run of 290a235, in 437 CPU s against 808 s of wall time there.
+
+## Drawn core: supply wiring and differential symmetry
+
+The drawn OTA's supply trunks were single 0.8 um Metal4 wires and its tail 0.6 um, and an RC extraction lowered the closed-loop crossover by 2.7%. The VDD and VSS trunks and channel tracks are now 3 um wide, each trunk is strapped in Metal5 along its length, and the via2 of a wide track runs across it so that every finger sees several cuts. The tail is 1.2 um and the fold nodes 0.8 um. The fold width mattered: with the fold nodes at 0.3 um the RC run still moved the crossover by -1.17 to -1.38%. `make amp-rc`, outside CI, compares amp_loop with and without wire resistance at every corner and gave -0.73 to -0.81% (doc/amp_rc.md, commit da5482c).
+
+The differential wiring was not mirror-symmetric (INP/INN 68.9/83.8 fF, fold_n/fold_p 160.0/143.8 fF) because the channel order put the halves of a pair at opposite ends and the trunks went in alphabetical order. The trunks of each pair are now mirror images about the cell's axis and the channel order nests the halves. M3b and M4b carry a dummy on their outer sides and face each other across the axis. M9/M10 have 16 fingers and M9b/M10b 8, all 6.6 um, so the sources array is built of whole ABBA quads and every centroid sits on the axis (M9b/M10b were AABB, with centroids 0.33 pitch either side). The layout script extracts the cell as sign-off does and prints each pair's wiring capacitance, and `make build` fails past 5%: the 14 pairs are within 4.2% (casc_n/casc_p 61.6/59.2 fF, INP/INN 79.7/81.3 fF).
+
+Balancing first put the two halves of several pairs on neighbouring tracks across full-width rows. That raised the INP-INN coupling from 7 to 23 fF and diode_n-diode_p from 3 to 23.5 fF, and with the wider fold nodes the loop's phase margin fell by about 0.6 degrees (62.34 to 61.75 at ss_85C_1v08). Neighbouring tracks of a pair's halves now get 1 um more space, which gives back all but 0.13 degrees (62.21 at ss_85C_1v08, 61.37 at ff_85C_1v32, single runs with `--samples 0`). A 2 um gap gained only 0.02 degrees and took casc_n/casc_p to 4.9% apart, so 1 um stays. The drawn core's own margin (amp_loop) is 0.2 degrees lower than before at every corner, 56.63 degrees at ff_85C_1v32.
