@@ -22,8 +22,11 @@ HOLD = 14
 BREAK = 1e-9
 
 # The chain reads the held output 0.6 cycles after TRK falls, the T/H bench 19.25 ns after.
-READ_DELAY = 0.6 * CYCLE
+READ_CYCLES = 0.6
 TH_READ_DELAY = 19.25e-9
+
+# The chain reads O 5 ns before the hold.
+OTA_READ_LEAD = 5e-9
 
 
 # numpy before 2.0 names the trapezoid rule trapz
@@ -76,7 +79,7 @@ class Loop:
         slewing = max(0.0, (size - linear) / slew)
         if time <= slewing:
             return math.copysign(size - slew * time, step)
-        return math.copysign(min(size, linear) * self.residue(time - slewing), step)
+        return math.copysign(min(size, linear), step) * self.residue(time - slewing)
 
     def settle_rate(self, step, slew, time):
         size = abs(step)
@@ -84,7 +87,7 @@ class Loop:
         slewing = max(0.0, (size - linear) / slew)
         if time <= slewing:
             return -math.copysign(slew, step)
-        return math.copysign(min(size, linear) * self.rate(time - slewing), step)
+        return math.copysign(min(size, linear), step) * self.rate(time - slewing)
 
 
 @dataclass
@@ -167,9 +170,23 @@ class Summing:
         return self.zero + (self.full - self.zero) * (held / self.level) ** 2
 
 
+@dataclass(frozen=True)
+class Timing:
+    """How a run clocks its frame: the clock period, and whether LSH runs or is held low."""
+    cycle: float = CYCLE
+    shift: bool = True
+
+
+NOMINAL = Timing()
+
+
 @dataclass
 class Parameters:
-    """One corner's parameters, each from a block bench at that corner."""
+    """One corner's parameters, each from a block bench at that corner and at the run's timing.
+
+    injection, common_mode and summing are whole-core figures: the model bench takes them from
+    the analog core with the sensor at d = 0 and +FS (tb/model_offset.spice), which are positions
+    where the model is judged. The others come from block benches."""
     corner: str
     kelvin: float
     gain: Gain
@@ -182,6 +199,7 @@ class Parameters:
     common_mode: float
     summing: Summing
     vdd: float
+    timing: Timing = NOMINAL
 
     def share(self):
         """k = C_CLS / (C_CLS + C_Y), the share of a step of O that reaches Y in LSH: the feedback
@@ -197,11 +215,33 @@ def ideal(difference, rotor_step, feedback):
 def held(parameters, target):
     """Held differential output for an ideal transfer `target`, with each term of the budget."""
     p = parameters
+    cycle = p.timing.cycle
+    estimate_static = p.gain.input_for(target, p.common_mode) / p.estimate.beta
+    if p.timing.shift:
+        level, terms = shifted(p, target, estimate_static)
+    else:
+        level, terms = estimated(p, target, estimate_static)
+
+    pedestal = p.track_hold.at(p.track_hold.pedestal, level)
+    droop = p.track_hold.at(p.track_hold.droop, level) * (READ_CYCLES * cycle - TH_READ_DELAY)
+    injection = p.injection - p.track_hold.at(p.track_hold.pedestal, 0.0)
+
+    # The summing nodes' charge is fixed from the offset sample on. A common-mode move of S by then
+    # takes C1 dS and C2 dS from the two sides, which the rotor's step of VDD turns into a gain error.
+    summing = -target * p.summing.at(target) / p.vdd
+
+    terms.update(pedestal=pedestal, droop=droop, injection=injection, summing=summing)
+    value = level + terms["th_lag"] + pedestal + droop + injection + summing
+    return value, terms
+
+
+def shifted(p, target, estimate_static):
+    """Y before the T/H when LSH runs: the estimate, then the level shift."""
+    cycle = p.timing.cycle
     centre_gain = p.gain.at(2 * abs(p.common_mode))
 
     # estimate: static residue of the gain curve, and what its settling leaves after three cycles
-    estimate_static = p.gain.input_for(target, p.common_mode) / p.estimate.beta
-    estimate_time = (SHIFT_START - ESTIMATE_START) * CYCLE - BREAK
+    estimate_time = (SHIFT_START - ESTIMATE_START) * cycle - BREAK
     estimate_dynamic = p.estimate.settle(target, p.slew, estimate_time)
 
     # The level shift starts from the estimate's shortfall, less the charge that the join and plate
@@ -213,20 +253,16 @@ def held(parameters, target):
     static = (join - estimate_static - estimate_dynamic) / division
 
     # O returns from the estimate to the centre, and Y follows it through k until the hold
-    shift_time = (HOLD - SHIFT_START) * CYCLE
+    shift_time = (HOLD - SHIFT_START) * cycle
     dynamic = p.share() * p.shift.settle(estimate, p.slew, shift_time)
     lag = -p.track_hold.tau * p.share() * p.shift.settle_rate(estimate, p.slew, shift_time)
 
+    # Y = Y_start + k O, so O ends where it moves Y from the estimate and the join's charge to its level
+    ota_level = ((target + static - estimate - join) / p.share()
+                 + p.shift.settle(estimate, p.slew, shift_time - OTA_READ_LEAD))
+
     level = target + static + dynamic
-    pedestal = p.track_hold.at(p.track_hold.pedestal, level)
-    droop = p.track_hold.at(p.track_hold.droop, level) * (READ_DELAY - TH_READ_DELAY)
-    injection = p.injection - p.track_hold.at(p.track_hold.pedestal, 0.0)
-
-    # The summing nodes' charge is fixed from the offset sample on. A common-mode move of S by then
-    # takes C1 dS and C2 dS from the two sides, which the rotor's step of VDD turns into a gain error.
-    summing = -target * p.summing.at(target) / p.vdd
-
-    terms = {
+    return level, {
         "estimate_static": -estimate_static,
         "estimate_dynamic": -estimate_dynamic,
         "join": join,
@@ -234,13 +270,24 @@ def held(parameters, target):
         "static": static,
         "shift_dynamic": dynamic,
         "th_lag": lag,
-        "pedestal": pedestal,
-        "droop": droop,
-        "injection": injection,
-        "summing": summing,
+        "ota_level": ota_level,
     }
-    value = target + static + dynamic + lag + pedestal + droop + injection + summing
-    return value, terms
+
+
+def estimated(p, target, estimate_static):
+    """Y before the T/H with LSH held low: the join stays closed and the estimate runs to the hold."""
+    estimate_time = (HOLD - ESTIMATE_START) * p.timing.cycle
+    estimate_dynamic = p.estimate.settle(target, p.slew, estimate_time)
+    lag = p.track_hold.tau * p.estimate.settle_rate(target, p.slew, estimate_time)
+    ota_level = target - estimate_static - p.estimate.settle(target, p.slew, estimate_time - OTA_READ_LEAD)
+    level = target - estimate_static - estimate_dynamic
+    return level, {
+        "estimate_static": -estimate_static,
+        "estimate_dynamic": -estimate_dynamic,
+        "static": -estimate_static - estimate_dynamic,
+        "th_lag": lag,
+        "ota_level": ota_level,
+    }
 
 
 def error_pct(model, transistors):

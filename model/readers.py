@@ -1,5 +1,6 @@
 """Block-bench outputs read into the model's parameters."""
 
+import math
 import re
 
 import numpy as np
@@ -87,11 +88,22 @@ def loops(figures):
     return estimate, shift
 
 
+def offset_terms(zero_figures, full_figures):
+    """Injection, CMFB residue and summing-node move from the model's offset deck at d = 0 and +FS."""
+    return {
+        "injection": need(zero_figures, "offset_mv", "offset") * 1e-3,
+        "common_mode": need(zero_figures, "cm_residual_mv", "offset") * 1e-3,
+        "summing": Summing(need(zero_figures, "summing_shift_mv", "offset") * 1e-3,
+                           need(full_figures, "summing_shift_mv", "offset at +FS") * 1e-3,
+                           need(full_figures, "offset_mv", "offset at +FS") * 1e-3),
+    }
+
+
 def parameters(corner, kelvin, vdd, gain_path, th_log, th_figures, join_log, loop_figures, slew_figures,
                offset_figures, full_figures):
     estimate, shift = loops(loop_figures)
     slew = need(slew_figures, "sr_vus", "slew") * 1e6
-    if slew <= 0:
+    if not slew > 0:
         raise ModelError("slew rate is not positive")
     return Parameters(
         corner=corner,
@@ -102,24 +114,28 @@ def parameters(corner, kelvin, vdd, gain_path, th_log, th_figures, join_log, loo
         slew=slew,
         track_hold=track_hold(th_log, vdd, need(th_figures, "tau_ns", "th")),
         join=join(join_log),
-        injection=need(offset_figures, "offset_mv", "offset") * 1e-3,
-        common_mode=need(offset_figures, "cm_residual_mv", "offset") * 1e-3,
-        summing=Summing(need(offset_figures, "summing_shift_mv", "offset") * 1e-3,
-                        need(full_figures, "summing_shift_mv", "offset at +FS") * 1e-3,
-                        need(full_figures, "offset_mv", "offset at +FS") * 1e-3),
         vdd=vdd,
+        **offset_terms(offset_figures, full_figures),
     )
 
 
 def noise(log):
-    """Each event's noise at d = 0 and the worse of +-FS, in uV, from the noise bench's log."""
+    """Each event's noise at d = 0 and the worse of +-FS, in uV, from the noise bench's log.
+
+    The bench lists its largest events; the rest of its total (the bias and the devices it does not
+    list) is carried as the event "other", as the bench's other_uv is."""
     runs = {}
     for line in log.splitlines():
         match = NOISE_LINE.match(line.strip())
         if match:
-            runs[match.group(1)] = [number(text, "noise") for text in match.groups()[2:]]
+            total, *events = [number(text, "noise") for text in match.groups()[1:]]
+            rest = total ** 2 - sum(event ** 2 for event in events)
+            if rest < -1e-6 * total ** 2:
+                raise ModelError(f"noise at {match.group(1)}: the listed events exceed the total")
+            runs[match.group(1)] = events + [math.sqrt(max(rest, 0.0))]
     if set(runs) != {"zero", "plus", "minus"}:
         raise ModelError(f"noise printed positions {sorted(runs)}, expected zero, plus and minus")
-    zero = dict(zip(NOISE_EVENTS, runs["zero"]))
-    full = {name: max(plus, minus) for name, plus, minus in zip(NOISE_EVENTS, runs["plus"], runs["minus"])}
+    names = NOISE_EVENTS + ("other",)
+    zero = dict(zip(names, runs["zero"]))
+    full = {name: max(plus, minus) for name, plus, minus in zip(names, runs["plus"], runs["minus"])}
     return zero, full

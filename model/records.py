@@ -39,7 +39,7 @@ def corner_model(run, corner):
         th_log = (folder / "th.log").read_text()
     except (OSError, ValueError) as error:
         raise hubcap.ModelError(f"{folder}: {error}")
-    found = {name: figures(folder / f"{name}.log") for name in ("th", "loop", "slew", "offset", "offset_full")}
+    found = {name: figures(folder / f"{name}.log") for name in ("th", "loop", "slew", "offset_zero", "offset_full")}
     try:
         join_log = (folder / "join.log").read_text()
     except OSError as error:
@@ -47,7 +47,7 @@ def corner_model(run, corner):
     setting = record["parameters"]
     parameters = readers.parameters(corner, setting["kelvin"], setting["vdd"], folder / "ota_dc_gain.dat",
                                     th_log, found["th"], join_log, found["loop"], found["slew"],
-                                    found["offset"], found["offset_full"])
+                                    found["offset_zero"], found["offset_full"])
     return parameters, record["positions"]["plus"]["ideal"]
 
 
@@ -146,7 +146,7 @@ def main(arguments=None):
     try:
         models = {corner: corner_model(options.run, corner) for corner in CORNERS}
         curve = transfer(models)
-        noise_rows, _ = noise(options.run)
+        noise_rows, events = noise(options.run)
         rates = settling(models)
         starts = start(options.run)
     except hubcap.ModelError as error:
@@ -159,6 +159,13 @@ def main(arguments=None):
             f"# {note}; held error at {corner}\nposition,error_pct\n" + "".join(f"{row[0] * 100:.4g},{row[index + 1]:.5g}\n" for row in curve))
     header = ["position_fs"] + list(CORNERS)
     write_table(options.out / "noise.csv", header, noise_rows, note + "; output noise per sample, uV rms")
+    names = list(next(iter(events.values())).zero)
+    (options.out / "noise_events.csv").write_text(
+        f"# {note}; noise per event at d = 0 and the worse of +-FS, uV rms\ncorner,position,{','.join(names)},total\n"
+        + "".join(f"{corner},{label},{','.join(f'{table[name]:.5g}' for name in names)},"
+                  f"{model.total(fraction):.5g}\n"
+                  for corner, model in events.items()
+                  for label, table, fraction in (("zero", model.zero, 0.0), ("full", model.full, 1.0))))
     write_table(options.out / "settling.csv", ["rate_msps"] + list(CORNERS), rates,
                 note + "; settling error at +FS, % of FS")
     (options.out / "start.csv").write_text(

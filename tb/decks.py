@@ -1,7 +1,9 @@
 """Bench decks of tb/ run by a command bench, under the corner header and cells that signoff hands it."""
 
+import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -29,6 +31,7 @@ class Corner:
         if not kit.is_file():
             raise DeckError(f"no kit .spiceinit at {kit}")
         shutil.copy(kit, self.folder / ".spiceinit")
+        self.cpu = {}
 
     def write(self, body, name, cells=None, parameters=None):
         """A deck from the lines of a tb/ deck: title, header, cells, then the body with rooted includes."""
@@ -55,16 +58,23 @@ class Corner:
     def run(self, path, timeout=3600):
         """ngspice on one deck in the run folder; its output, or DeckError when it fails."""
         environment = dict(os.environ, PDK="ihp-sg13g2")
+        before = self.children_cpu()
         try:
             run = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=environment,
                                  capture_output=True, text=True, timeout=timeout)
         except subprocess.TimeoutExpired:
             raise DeckError(f"ngspice timed out on {path.name}")
+        self.cpu[path.stem] = self.children_cpu() - before
         log = path.with_suffix(".log")
         log.write_text(run.stdout + run.stderr)
         if run.returncode != 0:
             raise DeckError(f"ngspice failed on {path.name}, see {log}")
         return run.stdout
+
+    @staticmethod
+    def children_cpu():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
 
     def bench(self, name, edits=(), cells=None, parameters=None, timeout=3600, run_name=None):
         """Runs tb/NAME.spice with each (old, new) edit made once, as RUN_NAME.sp; returns its output."""
@@ -84,7 +94,10 @@ def figures(text):
         match = FIGURE.match(line.strip())
         if match:
             try:
-                found[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
                 raise DeckError(f"unreadable figure: {line.strip()}")
+            if not math.isfinite(value):
+                raise DeckError(f"figure not finite: {line.strip()}")
+            found[match.group(1)] = value
     return found

@@ -1,29 +1,47 @@
 #!/usr/bin/env python3
 """Model bench: block benches and a short chain at one corner, then the model against the chain."""
 
+import dataclasses
 import json
+import math
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import chain_post  # noqa: E402
 from decks import Corner, DeckError, figures  # noqa: E402
-from hubcap import FULL_SCALE, ModelError, error_pct, held  # noqa: E402
+from hubcap import CYCLE, FULL_SCALE, HOLD, ModelError, Timing, error_pct, held  # noqa: E402
 import readers  # noqa: E402
 
-# +FS for the two frames that RDY leaves out, then +FS, +FS/2, 0 and -FS, a step in RST of each frame
-POSITIONS = (4, 4, 4, 3, 2, 0)
-CHAIN_EDITS = (
-    ("Vposition pos 0 pwl(0 4 2490n 4 2495n 0 2890n 0 2895n 2 3290n 2 3295n 3 3690n 3 3695n 4)",
-     "Vposition pos 0 pwl(0 4 2090n 4 2095n 3 2490n 3 2495n 2 2890n 2 2895n 0)"),
-    ("tran 2n 4.03u", "tran 2n 3.23u"),
-    ("find ota_out at=4u", "find ota_out at=3.2u"),
+UNIT = 0.125e-12
+FIRST_FRAME = 855e-9
+
+# Two +FS frames that RDY leaves out, then seven positions from -FS to +FS in sensor units, where
+# 0.5 and 3.5 are -3FS/4 and +3FS/4 on the sensor in eighths. O is read in the last one.
+NOMINAL_FRAMES = (
+    (4, None), (4, None),
+    (0, "minus"), (0.5, "minus_three_quarters"), (1, "minus_half"), (2, "zero"),
+    (3, "plus_half"), (3.5, "plus_three_quarters"), (4, "plus"),
 )
-NAMES = {4: "plus", 3: "half", 2: "zero", 0: "minus"}
+
+# The stress runs follow at the corners where the OTA's terms are largest. LSH held low leaves
+# the estimate alone on Y. The fast clock leaves the estimate, the level shift and the input
+# common-mode loop short of settling, with two frames to reach the new clock's steady state.
+STRESS_CORNERS = ("ss_85C_1v08", "ff_85C_1v32")
+FAST_CYCLE = 10e-9
+STRESS = {
+    "estimate": (Timing(shift=False), ((4, "plus"), (0, "minus"))),
+    "settling": (Timing(cycle=FAST_CYCLE), ((4, None), (4, None), (4, "plus"), (0, "minus"))),
+}
+LEAST_CHANGE_PCT = 0.3
+
 BUDGET = ("static", "join", "shift_dynamic", "th_lag", "pedestal", "droop", "injection", "summing")
+SLEW_STEP = "tran 0.5n 1.4u"
 
 
 def fail(message):
@@ -33,95 +51,271 @@ def fail(message):
 
 def environment_number(name):
     try:
-        return float(os.environ[name])
+        value = float(os.environ[name])
     except (KeyError, ValueError):
         fail(f"{name} is not set to a number")
+    if not math.isfinite(value):
+        fail(f"{name} is not finite")
+    return value
+
+
+@dataclasses.dataclass
+class Frame:
+    position: float
+    name: str
+    timing: Timing
+    start: float
+
+    @property
+    def hold(self):
+        return self.start + HOLD * self.timing.cycle
+
+
+def frame_plan(stress):
+    """Every frame of the short chain with its start, as the sequencer counts from EN at 200 ns."""
+    plan = [(position, name, Timing()) for position, name in NOMINAL_FRAMES]
+    for kind in stress:
+        timing, frames = STRESS[kind]
+        plan += [(position, name and f"{kind}_{name}", timing) for position, name in frames]
+    frames, start = [], FIRST_FRAME
+    for position, name, timing in plan:
+        frames.append(Frame(position, name, timing, start))
+        start += 16 * timing.cycle
+    return frames
+
+
+def line_starting(text, prefix):
+    """The one line of a deck that starts with `prefix`, so that an edit survives a change of its values."""
+    lines = [line for line in text.splitlines() if line.startswith(prefix)]
+    if len(lines) != 1:
+        raise DeckError(f"expected one line starting '{prefix}', found {len(lines)}")
+    return lines[0]
+
+
+def chain_edits(frames):
+    """Edits of tb/chain.spice for the frames: sensor in eighths, positions, clock, LSH and stop."""
+    text = (ROOT / "tb" / "chain.spice").read_text()
+
+    # positions step in RST, 1.4 cycles into a frame
+    points = [f"0 {frames[0].position:g}"]
+    for before, frame in zip(frames, frames[1:]):
+        if frame.position != before.position:
+            at = frame.start + 1.4 * frame.timing.cycle
+            points.append(f"{at * 1e9:g}n {before.position:g} {at * 1e9 + 5:g}n {frame.position:g}")
+    edits = [
+        (line_starting(text, "Vposition pos 0 "), f"Vposition pos 0 pwl({' '.join(points)})"),
+        ("x_sensor rot senp senn pos 0 hubcap_sensor",
+         "x_sensor rot senp senn pos 0 hubcap_sensor_eighths\n.include tb/sensor_eighths.spice"),
+    ]
+
+    # O at the end of the last nominal frame, 5 ns before its hold
+    last = next(frame for frame in frames if frame.name == "plus")
+    edits.append(("find ota_out at=4u", f"find ota_out at={(last.hold - 5e-9) * 1e9:g}n"))
+
+    # LSH held low through the frames that ask for it, from the end of the frame before
+    low = [frame for frame in frames if not frame.timing.shift]
+    if low:
+        fall = low[0].start - 15e-9
+        rise = low[-1].start + 16 * low[-1].timing.cycle - 5e-9
+        core = line_starting(text, "x_core ")
+        if core.count(" lsh ") != 1:
+            raise DeckError("the chain's core line has no single lsh port")
+        edits.append((core, core.replace(" lsh ", " lsh_gated ") + "\n"
+                      f"Vshift_gate shift_gate 0 pwl(0 1 {fall * 1e9:g}n 1 {fall * 1e9 + 1:g}n 0"
+                      f" {rise * 1e9:g}n 0 {rise * 1e9 + 1:g}n 1)\n"
+                      "Bshift_gated lsh_gated 0 v = v(lsh) * v(shift_gate)"))
+
+    # the clock changes period at a frame boundary, between two of its falling edges
+    fast = [frame for frame in frames if frame.timing.cycle != CYCLE]
+    if fast:
+        cycle = fast[0].timing.cycle
+        change = fast[0].start
+        edits.append((line_starting(text, "Vclock clock_source 0 "),
+                      "Vclock_slow clock_slow 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)\n"
+                      f"Vclock_fast clock_fast 0 pulse(0 {{vdd}} {change * 1e9:g}n 0.5n 0.5n"
+                      f" {(cycle / 2 - 0.5e-9) * 1e9:g}n {cycle * 1e9:g}n)\n"
+                      f"Bclock clock_source 0 v = time < {(change - 5e-9) * 1e9:g}n ? v(clock_slow) : v(clock_fast)"))
+
+    end = frames[-1].hold + 0.8 * frames[-1].timing.cycle
+    edits.append((line_starting(text, "tran "), f"tran 2n {end * 1e9:g}n"))
+    return edits
+
+
+def chain_samples(waves, frames):
+    """One record per frame: held output 0.6 cycles after TRK falls, and the ideal transfer from the
+    rotor step since 6.5 cycles before the hold, RDY and the position."""
+    time = waves["time"]
+    vdd = np.max(waves["v(en)"])
+    holds = chain_post.crossings(time, waves["v(trk)"], vdd / 2, rising=False)
+    if len(holds) != len(frames):
+        raise ModelError(f"the chain held {len(holds)} samples, expected {len(frames)}")
+    samples = []
+    for hold, frame in zip(holds, frames):
+        cycle = frame.timing.cycle
+        if abs(hold - frame.hold) > cycle / 4:
+            raise ModelError(f"a sample held at {hold * 1e9:.1f} ns, expected {frame.hold * 1e9:.1f} ns")
+        at = lambda name, when: float(np.interp(when, time, waves[name]))
+        position = at("v(pos)", hold)
+        if abs(position - frame.position) > 0.01:
+            raise ModelError(f"the sensor sits at {position:.3f} at {hold * 1e9:.1f} ns, expected {frame.position}")
+        rotor_step = at("rotor", hold) - at("rotor", hold - 6.5 * cycle)
+        samples.append({
+            "name": frame.name,
+            "timing": frame.timing,
+            "held": at("vout", hold + 0.6 * cycle),
+            "ideal": 2 * UNIT * (position - 2) * rotor_step / at("cf_column", hold),
+            "ready": at("v(rdy)", hold + 0.5 * cycle) > vdd / 2,
+        })
+    if [sample["ready"] for sample in samples] != [False, False] + [True] * (len(samples) - 2):
+        raise ModelError("RDY does not mark every frame after the first two")
+    return samples
+
+
+def offset_runs(corner, timing):
+    """The model's offset deck at d = 0 and +FS with this timing, the hold near 1.8 us."""
+    frames = max(3, round((1.15e-6 - HOLD * timing.cycle) / (16 * timing.cycle)) + 1)
+    found = []
+    for position in (2, 4):
+        name = f"offset_{'zero' if position == 2 else 'full'}"
+        if timing != Timing():
+            name += "_" + ("shift_low" if not timing.shift else f"cycle_{timing.cycle * 1e9:g}n")
+        print(f"running {name}", flush=True)
+        parameters = {"cycle": timing.cycle, "frames": frames, "shift": int(timing.shift),
+                      "position": position, "step": 2e-9 * timing.cycle / CYCLE}
+        found.append(figures(corner.bench("model_offset", parameters=parameters, run_name=name)))
+    return found
 
 
 def block_benches(corner):
-    """Each block bench at this corner, in the run folder."""
     outputs = {}
-    for name in ("ota_dc", "th", "join", "loop", "slew", "offset"):
+    for name in ("ota_dc", "th", "join", "loop"):
         print(f"running {name}", flush=True)
         outputs[name] = corner.bench(name)
 
-    # The summing nodes' common-mode move depends on the position, so the offset bench runs at +FS
-    # too. Only that move and the held level that places it are read from this run.
-    print("running offset at +FS", flush=True)
-    outputs["offset_full"] = corner.bench("offset", [("Vposition position 0 2", "Vposition position 0 4")],
-                                          run_name="offset_full")
+    # The slew rate matters only where the OTA slews; a 0.5 ns step holds it within 0.5%.
+    print("running slew", flush=True)
+    text = (ROOT / "tb" / "slew.spice").read_text()
+    outputs["slew"] = corner.bench("slew", [(line_starting(text, "tran "), SLEW_STEP)])
     return outputs
 
 
-def chain_samples(corner):
+def run_chain(corner, frames):
     print("running the short chain", flush=True)
-    corner.bench("chain", CHAIN_EDITS)
+    output = corner.bench("chain", chain_edits(frames))
+    level = figures(output).get("ota_level_mv")
+    if level is None:
+        raise DeckError("the chain printed no ota_level_mv")
     try:
-        samples = chain_post.held_samples(chain_post.read_waves(corner.folder / "chain.dat"))
-        chain_post.check_frames(samples, POSITIONS)
+        waves = chain_post.read_waves(corner.folder / "chain.dat")
     except chain_post.ChainDataError as error:
-        fail(f"short chain: {error}")
-    ready = [sample for sample in samples[2:] if sample["ready"]]
-    if [sample["position"] for sample in ready] != [4, 3, 2, 0]:
-        fail("short chain: RDY does not mark the last four frames")
-    return ready
+        raise DeckError(f"short chain: {error}")
+    return chain_samples(waves, frames), level * 1e-3
+
+
+def change(sample, nominal, value, reference):
+    """The stress run's move of the held error from the nominal frame, in the chain and the model."""
+    chain = (sample["held"] - sample["ideal"]) - (nominal["held"] - nominal["ideal"])
+    model = (value - sample["ideal"]) - (reference - nominal["ideal"])
+    return chain, model
 
 
 def main():
     try:
         corner = Corner(ROOT)
-        outputs = block_benches(corner)
     except DeckError as error:
         fail(str(error))
     vdd = environment_number("SIGNOFF_VDD")
     kelvin = environment_number("SIGNOFF_TEMP") + 273.15
+    stress = tuple(STRESS) if corner.name in STRESS_CORNERS else ()
+    frames = frame_plan(stress)
+
     try:
+        outputs = block_benches(corner)
         found = {name: figures(text) for name, text in outputs.items()}
-    except DeckError as error:
+        offsets = {Timing(): offset_runs(corner, Timing())}
+        for kind in stress:
+            offsets[STRESS[kind][0]] = offset_runs(corner, STRESS[kind][0])
+        samples, ota_level = run_chain(corner, frames)
+    except (DeckError, ModelError) as error:
         fail(str(error))
+
     try:
-        parameters = readers.parameters(corner.name, kelvin, vdd, corner.folder / "ota_dc_gain.dat",
-                                        outputs["th"], found["th"], outputs["join"], found["loop"],
-                                        found["slew"], found["offset"], found["offset_full"])
+        nominal = readers.parameters(corner.name, kelvin, vdd, corner.folder / "ota_dc_gain.dat",
+                                     outputs["th"], found["th"], outputs["join"], found["loop"],
+                                     found["slew"], *offsets[Timing()])
+        conditions = {timing: dataclasses.replace(nominal, timing=timing, **readers.offset_terms(*pair))
+                      for timing, pair in offsets.items()}
+        models = {}
+        for sample in samples:
+            if sample["name"]:
+                models[sample["name"]] = held(conditions[sample["timing"]], sample["ideal"])
     except ModelError as error:
         fail(str(error))
 
-    try:
-        samples = chain_samples(corner)
-    except DeckError as error:
-        fail(str(error))
-
-    # The target is the ideal transfer of the sensor's step at this corner, as the chain bench
-    # defines it from the rotor step of the run and a copy of Cf.
-    worst = 0.0
-    record = {"corner": corner.name, "positions": {}}
-    for sample in samples:
-        name = NAMES[sample["position"]]
-        try:
-            value, terms = held(parameters, sample["ideal"])
-        except ModelError as error:
-            fail(f"{name}: {error}")
+    # nominal frames against the model, and against the ideal transfer alone
+    record = {"corner": corner.name, "positions": {}, "stress": {}}
+    worst = ideal_worst = 0.0
+    judged = {sample["name"]: sample for sample in samples if sample["name"]}
+    for name in (name for _, name in NOMINAL_FRAMES if name):
+        sample, (value, terms) = judged[name], models[name]
         error = error_pct(value, sample["held"])
-        worst = max(worst, error)
+        ideal_error = error_pct(sample["ideal"], sample["held"])
+        if not (math.isfinite(error) and math.isfinite(ideal_error)):
+            fail(f"{name}: the model or the chain is not finite")
+        worst, ideal_worst = max(worst, error), max(ideal_worst, ideal_error)
         record["positions"][name] = {"ideal": sample["ideal"], "held": sample["held"], "model": value,
                                      "terms": terms}
-        print(f"# {name:5s} ideal {sample['ideal'] * 1e3:9.3f} mV  transistors {sample['held'] * 1e3:9.3f} mV"
+        print(f"# {name:21s} ideal {sample['ideal'] * 1e3:9.3f} mV  transistors {sample['held'] * 1e3:9.3f} mV"
               f"  model {value * 1e3:9.3f} mV  difference {error:.4f} % FS")
-        print("#       " + "  ".join(f"{key} {terms[key] * 1e3:.4f}" for key in BUDGET) + " (mV)")
+        print("#   " + "  ".join(f"{key} {terms[key] * 1e3:.4f}" for key in BUDGET) + " (mV)")
+
+    # O at the end of LSH at +FS
+    ota_model = models["plus"][1]["ota_level"]
+    ota_error = abs(ota_model - ota_level) * 1e3
+    if not math.isfinite(ota_error):
+        fail("O's level is not finite")
+    print(f"# O at the end of LSH, +FS: transistors {ota_level * 1e3:.3f} mV  model {ota_model * 1e3:.3f} mV")
+
+    # stress runs: the chain's move from the nominal frame against the model's
+    stress_figures = {}
+    for kind in stress:
+        errors, moves = [], []
+        for position in ("plus", "minus"):
+            sample, nominal_sample = judged[f"{kind}_{position}"], judged[position]
+            value, terms = models[f"{kind}_{position}"]
+            chain, model = change(sample, nominal_sample, value, models[position][0])
+            if not (math.isfinite(chain) and math.isfinite(model)):
+                fail(f"{kind} at {position}: the change is not finite")
+            chain_pct, model_pct = chain / FULL_SCALE * 100, model / FULL_SCALE * 100
+            print(f"# {kind} {position:5s}: chain moves {chain_pct:+.4f} % FS, model {model_pct:+.4f} % FS")
+            if abs(chain_pct) < LEAST_CHANGE_PCT:
+                fail(f"{kind} stress at {position} moves the chain by {chain_pct:+.4f} % FS, less than"
+                     f" {LEAST_CHANGE_PCT} % FS, so it cannot judge the model")
+            errors.append(abs(model - chain) / abs(chain) * 100)
+            moves.append(abs(chain_pct))
+            record["stress"][f"{kind}_{position}"] = {"ideal": sample["ideal"], "held": sample["held"],
+                                                      "model": value, "chain_change": chain,
+                                                      "model_change": model, "terms": terms}
+        stress_figures[f"stress_{kind}_change_pct_fs"] = min(moves)
+        stress_figures[f"stress_{kind}_change_error_pct"] = max(errors)
 
     record["parameters"] = {
         "kelvin": kelvin,
         "vdd": vdd,
-        "slew_vus": parameters.slew / 1e6,
-        "estimate": vars(parameters.estimate),
-        "shift": vars(parameters.shift),
-        "th_tau_ns": parameters.track_hold.tau * 1e9,
-        "injection_mv": parameters.injection * 1e3,
-        "cm_residual_mv": parameters.common_mode * 1e3,
-        "summing_shift_mv": parameters.summing.zero * 1e3,
-        "summing_shift_full_mv": parameters.summing.full * 1e3,
-        "gain_centre": parameters.gain.at(0.0),
+        "slew_vus": nominal.slew / 1e6,
+        "estimate": vars(nominal.estimate),
+        "shift": vars(nominal.shift),
+        "th_tau_ns": nominal.track_hold.tau * 1e9,
+        "gain_centre": nominal.gain.at(0.0),
+        "conditions": [{"cycle_ns": timing.cycle * 1e9, "shift": timing.shift,
+                        "injection_mv": condition.injection * 1e3,
+                        "cm_residual_mv": condition.common_mode * 1e3,
+                        "summing_shift_mv": condition.summing.zero * 1e3,
+                        "summing_shift_full_mv": condition.summing.full * 1e3}
+                       for timing, condition in conditions.items()],
     }
+    record["ota_level"] = {"chain": ota_level, "model": ota_model}
+    record["cpu_s"] = corner.cpu
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1))
 
     for name, position in record["positions"].items():
@@ -133,7 +327,16 @@ def main():
     for key in BUDGET:
         print(f"budget_{key}_pct = {terms[key] / FULL_SCALE * 100:.4g}")
     print(f"shift_division = {terms['shift_division']:.4g}")
+    print(f"ota_level_mv = {ota_level * 1e3:.5g}")
+    print(f"ota_level_model_mv = {ota_model * 1e3:.5g}")
+    print(f"ota_level_error_mv = {ota_error:.4g}")
+    for name, value in stress_figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"ideal_error_pct_fs = {ideal_worst:.4g}")
     print(f"error_pct_fs = {worst:.4g}")
+    for name, seconds in corner.cpu.items():
+        print(f"# cpu {name} {seconds:.1f} s")
+    print(f"cpu_s = {sum(corner.cpu.values()):.4g}")
 
 
 if __name__ == "__main__":

@@ -19,14 +19,29 @@ def flat_gain(value):
     return hubcap.Gain(level, np.full_like(level, value))
 
 
-def parameters(gain=1000.0, beta=0.15, shift_beta=0.03, pedestal=0.0, summing_shift=0.0, join=0.0):
+def parameters(gain=1000.0, beta=0.15, shift_beta=0.03, pedestal=0.0, summing_shift=0.0, join=0.0,
+               pedestal_zero=0.0, droop=0.0, injection=0.0, common_mode=0.0, tau=1.4e-9,
+               estimate=None, shift=None, slew=80e6, timing=hubcap.NOMINAL, gain_curve=None):
     level = np.linspace(-0.8, 0.8, 9)
     return hubcap.Parameters(
-        corner="tt_27C_1v20", kelvin=300.15, gain=flat_gain(gain),
-        estimate=hubcap.Loop(40e6, 63, beta), shift=hubcap.Loop(19e6, 80, shift_beta),
-        slew=80e6, track_hold=hubcap.TrackHold(level, pedestal * level, 0 * level, 1.4e-9),
+        corner="tt_27C_1v20", kelvin=300.15, gain=gain_curve or flat_gain(gain),
+        estimate=estimate or hubcap.Loop(40e6, 63, beta), shift=shift or hubcap.Loop(19e6, 80, shift_beta),
+        slew=slew,
+        track_hold=hubcap.TrackHold(level, pedestal * level + pedestal_zero, droop + 0 * level, tau),
         join=hubcap.Join(level, join * level),
-        injection=0.0, common_mode=0.0, summing=hubcap.Summing(summing_shift, summing_shift, 0.6), vdd=1.2)
+        injection=injection, common_mode=common_mode,
+        summing=hubcap.Summing(summing_shift, summing_shift, 0.6), vdd=1.2, timing=timing)
+
+
+def linear_gain(centre, slope):
+    """A gain that falls linearly with the output level: A(v) = centre - slope |v|."""
+    level = np.linspace(-0.9, 0.9, 1801)
+    return hubcap.Gain(level, centre - slope * np.abs(level))
+
+
+# single-pole loops without slewing, so each phase leaves exp(-2 pi f t) of its step
+def fast_single_pole(crossover, beta):
+    return hubcap.Loop(crossover, 89.999, beta)
 
 
 # single pole: a margin of almost 90 degrees leaves one pole at the crossover
@@ -201,3 +216,167 @@ def test_records_without_a_run(tmp_path):
     status = records.main([str(tmp_path / "run"), str(tmp_path / "out"), "--name", "nothing"])
     assert status == 1
     assert not list((tmp_path / "out").glob("*.png"))
+
+
+# A two-pole loop with 45 degrees of margin has its second pole at the crossover, and its loop gain
+# of one there needs a gain-bandwidth of sqrt(2) times the crossover: s^2 + wc s + sqrt(2) wc^2.
+def test_two_pole_loop_at_45_degrees():
+    crossover = 2 * math.pi * 20e6
+    first, second = hubcap.Loop(20e6, 45, 0.1).roots()
+    assert (first + second).real == pytest.approx(-crossover, rel=1e-9)
+    assert (first * second).real == pytest.approx(math.sqrt(2) * crossover ** 2, rel=1e-9)
+    assert abs(first.imag) == pytest.approx(math.sqrt(math.sqrt(2) - 0.25) * crossover, rel=1e-9)
+
+
+# A gain falling linearly with level has the closed form (1 / b) ln((a - 2 b s) / (a - b (V + 2 s)))
+# for the input that holds V with a common-mode error s.
+def test_common_mode_shift_in_the_gain_integral():
+    gain = linear_gain(1000.0, 1000.0)
+    shift, level = 0.05, 0.6
+    exact = math.log((1000 - 2000 * shift) / (1000 - 1000 * (level + 2 * shift))) / 1000
+    assert gain.input_for(level, shift) == pytest.approx(exact, rel=1e-4)
+    assert gain.input_for(-level, -shift) == pytest.approx(-exact, rel=1e-4)
+    assert gain.input_for(level) == pytest.approx(math.log(1000 / 400) / 1000, rel=1e-4)
+
+
+def test_common_mode_shift_in_the_model():
+    p = parameters(gain_curve=linear_gain(1000.0, 1000.0), common_mode=0.05)
+    _, terms = hubcap.held(p, 0.6)
+    exact = math.log(900 / 300) / 1000
+    assert terms["estimate_static"] == pytest.approx(-exact / 0.15, rel=1e-4)
+    assert terms["shift_division"] == pytest.approx(1 + 900 * 0.03, rel=1e-9)
+
+
+# the slew ends where the linear response asks for the slew rate, slew / (2 pi fc) from the end
+def test_slew_hand_over():
+    loop = hubcap.Loop(10e6, 89.999, 0.1)
+    linear = 2e7 / (2 * math.pi * 10e6)
+    slewing = (1.0 - linear) / 2e7
+    assert loop.settle(1.0, 2e7, slewing) == pytest.approx(linear, rel=1e-6)
+    assert loop.settle(1.0, 2e7, 50e-9) == pytest.approx(linear * math.exp(-2 * math.pi * 10e6 * (50e-9 - slewing)),
+                                                         rel=1e-3)
+    before = loop.settle_rate(1.0, 2e7, slewing * 0.999)
+    after = loop.settle_rate(1.0, 2e7, slewing * 1.001)
+    assert after == pytest.approx(before, rel=0.01)
+
+
+def test_settling_error_known_answer():
+    estimate, shift = fast_single_pole(10e6, 0.15), fast_single_pole(5e6, 0.03)
+    p = parameters(estimate=estimate, shift=shift, slew=1e12, gain=1000.0)
+    rate = 5e6
+    scale = (1 / rate) / hubcap.FRAME
+    left = 0.6 * math.exp(-2 * math.pi * 10e6 * (3 * hubcap.CYCLE - hubcap.BREAK) * scale)
+    returning = (0.6 - left) * math.exp(-2 * math.pi * 5e6 * 3 * hubcap.CYCLE * scale)
+    exact = -left / (1 + 1000 * 0.03) + 0.2 * returning
+    assert hubcap.settling_error(p, 0.6, rate) == pytest.approx(exact, rel=1e-3)
+
+
+# The T/H output trails Y by tau times Y's rate: above Y while Y falls back to its level.
+def test_th_lag_follows_y():
+    shift = fast_single_pole(3e6, 0.03)
+    p = parameters(shift=shift, tau=2e-9)
+    _, terms = hubcap.held(p, 0.6)
+    estimate = 0.6 + terms["estimate_static"] + terms["estimate_dynamic"]
+    time = 3 * hubcap.CYCLE
+    rate = 0.2 * (shift.settle(estimate, p.slew, time + 1e-12) - shift.settle(estimate, p.slew, time - 1e-12)) / 2e-12
+    assert rate < 0
+    assert terms["th_lag"] == pytest.approx(-2e-9 * rate, rel=1e-4)
+    assert terms["th_lag"] > 0
+
+
+# The T/H bench reads 19.25 ns after the hold and the chain 0.6 cycles after, so a falling
+# output has drooped less in the chain.
+def test_droop_known_answer():
+    _, terms = hubcap.held(parameters(droop=-1e3), 0.6)
+    assert terms["droop"] == pytest.approx(-1e3 * (15e-9 - 19.25e-9), rel=1e-9)
+    assert terms["droop"] > 0
+
+
+# The offset bench's held output at zero input already holds the T/H's pedestal there.
+def test_zero_input_pedestal_counted_once():
+    p = parameters(pedestal_zero=0.5e-3, injection=0.5e-3, gain=1e9)
+    value, terms = hubcap.held(p, 0.0)
+    assert terms["pedestal"] == pytest.approx(0.5e-3)
+    assert terms["injection"] == pytest.approx(0.0, abs=1e-12)
+    assert value == pytest.approx(0.5e-3, abs=1e-9)
+
+
+# With LSH held low the estimate runs six cycles to the hold and its residue reaches the output whole.
+def test_shift_held_low():
+    p = parameters(timing=hubcap.Timing(shift=False))
+    value, terms = hubcap.held(p, 0.6)
+    assert terms["estimate_static"] == pytest.approx(-0.6 / 150, rel=1e-6)
+    assert terms["estimate_dynamic"] == pytest.approx(-p.estimate.settle(0.6, p.slew, 6 * hubcap.CYCLE), rel=1e-9)
+    assert "join" not in terms and "shift_division" not in terms
+    assert value == pytest.approx(0.6 - 0.6 / 150, rel=1e-4)
+
+
+# a faster clock shortens every phase in proportion
+def test_fast_clock_shortens_the_phases():
+    cycle = 10e-9
+    p = parameters(timing=hubcap.Timing(cycle=cycle), droop=-1e3)
+    _, terms = hubcap.held(p, 0.6)
+    estimate = 0.6 + terms["estimate_static"] + terms["estimate_dynamic"]
+    assert terms["estimate_dynamic"] == pytest.approx(-p.estimate.settle(0.6, p.slew, 3 * cycle - hubcap.BREAK))
+    assert terms["shift_dynamic"] == pytest.approx(0.2 * p.shift.settle(estimate, p.slew, 3 * cycle))
+    assert terms["droop"] == pytest.approx(-1e3 * (6e-9 - 19.25e-9))
+
+
+# O ends where Y = Y_start + k O puts Y at its level: the estimate's shortfall over k, less the division
+def test_ota_level_known_answer():
+    p = parameters(gain=1000.0, beta=0.15, shift_beta=0.03, estimate=fast_single_pole(1e9, 0.15),
+                   shift=fast_single_pole(1e9, 0.03), slew=1e12)
+    _, terms = hubcap.held(p, 0.6)
+    short = 0.6 / 150
+    assert terms["ota_level"] == pytest.approx(short * (1 - 1 / 31) / 0.2, rel=1e-4)
+    _, terms = hubcap.held(parameters(timing=hubcap.Timing(shift=False), estimate=fast_single_pole(1e9, 0.15),
+                                      slew=1e12), 0.6)
+    assert terms["ota_level"] == pytest.approx(0.6 - short, rel=1e-6)
+
+
+# noise: the events the bench does not list are carried, so the model's total is the bench's
+def test_noise_carries_other():
+    zero, full = readers.noise((CASES / "noise_good.log").read_text())
+    assert zero["other"] == pytest.approx(118.52, rel=1e-4)
+    assert hubcap.Noise(zero, full).total(0) == pytest.approx(295.757, rel=1e-6)
+    assert hubcap.Noise(zero, full).total(1) >= 302.22
+
+
+def test_noise_events_above_total():
+    log = (CASES / "noise_good.log").read_text().replace("total 295.757", "total 95.757")
+    with pytest.raises(hubcap.ModelError):
+        readers.noise(log)
+
+
+def test_noise_nan():
+    log = (CASES / "noise_good.log").read_text().replace("T/H 43.4446", "T/H nan")
+    with pytest.raises(hubcap.ModelError):
+        readers.noise(log)
+
+
+# deck figures: nan and garbled numbers stop the bench
+def test_figures_not_finite():
+    sys.path.insert(0, str(ROOT / "tb"))
+    import decks
+    assert decks.figures("sr_vus = 62.5\n") == {"sr_vus": 62.5}
+    for text in ("sr_vus = nan\n", "sr_vus = inf\n", "sr_vus = -nan\n"):
+        with pytest.raises(decks.DeckError):
+            decks.figures(text)
+    with pytest.raises(decks.DeckError):
+        decks.figures("sr_vus = 6x2\n")
+
+
+def test_slew_not_a_number():
+    with pytest.raises(hubcap.ModelError):
+        readers.number("nan", "slew")
+
+
+# an underdamped loop overshoots: the error left changes sign before it dies away
+def test_overshoot_keeps_its_sign():
+    loop = hubcap.Loop(20e6, 45, 0.1)
+    times = np.linspace(0, 100e-9, 2001)
+    residues = np.array([loop.residue(time) for time in times])
+    assert residues.min() < -0.05
+    low = times[residues.argmin()]
+    assert loop.settle(0.1, 1e12, low) == pytest.approx(0.1 * residues.min(), rel=1e-6)
+    assert loop.settle(-0.1, 1e12, low) == pytest.approx(-0.1 * residues.min(), rel=1e-6)
