@@ -380,3 +380,21 @@ def test_overshoot_keeps_its_sign():
     low = times[residues.argmin()]
     assert loop.settle(0.1, 1e12, low) == pytest.approx(0.1 * residues.min(), rel=1e-6)
     assert loop.settle(-0.1, 1e12, low) == pytest.approx(-0.1 * residues.min(), rel=1e-6)
+
+
+def test_settle_rate_is_the_derivative():
+    loop = hubcap.Loop(10e6, 63, 0.1)
+    for time in (10e-9, 30e-9, 50e-9, 80e-9):
+        slope = (loop.settle(1.0, 2e7, time + 1e-12) - loop.settle(1.0, 2e7, time - 1e-12)) / 2e-12
+        assert loop.settle_rate(1.0, 2e7, time) == pytest.approx(slope, rel=1e-4)
+
+
+# With LSH held low Y is O, still rising to its level at the hold, and the T/H output trails below it.
+def test_th_lag_with_shift_held_low():
+    estimate = fast_single_pole(4e6, 0.15)
+    p = parameters(estimate=estimate, tau=2e-9, timing=hubcap.Timing(shift=False))
+    _, terms = hubcap.held(p, 0.6)
+    time = 6 * hubcap.CYCLE
+    rising = -(estimate.settle(0.6, p.slew, time + 1e-12) - estimate.settle(0.6, p.slew, time - 1e-12)) / 2e-12
+    assert rising > 0
+    assert terms["th_lag"] == pytest.approx(-2e-9 * rising, rel=1e-4)
