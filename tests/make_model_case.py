@@ -1,0 +1,67 @@
+"""Writes tests/cases/model/bench/ from one corner's folder of the model bench, thinned to what it reads."""
+
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CASE = Path(__file__).resolve().parent / "cases" / "model" / "bench"
+LOGS = ("ota_dc", "th", "join", "loop", "slew", "offset_zero", "offset_full", "chain")
+
+READ = re.compile(r"^[A-Za-z_][A-Za-z0-9_]* = \S+$")
+
+# rows of the chain's waves kept either side of each instant the bench reads
+MARGIN = 3
+
+
+def thin_log(source, target):
+    """Keeps the figure lines and the per-level lines that the bench reads."""
+    lines = [line for line in source.read_text().splitlines()
+             if READ.match(line.strip()) or line.startswith("level ")]
+    target.write_text("\n".join(lines) + "\n")
+
+
+def thin_gain(source, target):
+    lines = source.read_text().splitlines()
+    target.write_text("\n".join(lines[:1] + lines[1::20]) + "\n")
+
+
+def thin_chain(source, target, cycles):
+    """Keeps the rows about each hold, its read and its rotor reference, and a row in fifty."""
+    lines = source.read_text().splitlines()
+    header = lines[0].split()
+    table = np.array([line.split() for line in lines[1:]], dtype=float)
+    time, track = table[:, header.index("time")], table[:, header.index("v(trk)")]
+    high = track.max() / 2
+    falls = np.nonzero((track[:-1] > high) & (track[1:] <= high))[0]
+    if len(falls) != len(cycles):
+        raise SystemExit(f"{len(falls)} holds in {source}, expected {len(cycles)}")
+    keep = set(range(0, len(table), 50)) | {len(table) - 1}
+    for index, cycle in zip(falls, cycles):
+        hold = time[index]
+        for when in (hold, hold + 0.5 * cycle, hold + 0.6 * cycle, hold - 6.5 * cycle):
+            row = int(np.searchsorted(time, when))
+            keep |= set(range(max(0, row - MARGIN), min(len(table), row + MARGIN + 1)))
+        keep |= set(range(max(0, index - MARGIN), min(len(table), index + MARGIN + 2)))
+    target.write_text("\n".join([lines[0]] + [lines[row + 1] for row in sorted(keep)]) + "\n")
+
+
+def main(folder):
+    folder = Path(folder)
+    root = Path(__file__).resolve().parents[1]
+    sys.path.insert(0, str(root / "tb"))
+    CASE.mkdir(parents=True, exist_ok=True)
+    for name in LOGS:
+        thin_log(folder / f"{name}.log", CASE / f"{name}.log")
+    thin_gain(folder / "ota_dc_gain.dat", CASE / "ota_dc_gain.dat")
+    spec = importlib.util.spec_from_file_location("model_bench", root / "tb" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    cycles = [frame.timing.cycle for frame in bench.frame_plan(())]
+    thin_chain(folder / "chain.dat", CASE / "chain.dat", cycles)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

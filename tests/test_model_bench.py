@@ -1,0 +1,100 @@
+import importlib.util
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# logs and thinned waves of the model bench at tt_27C_1v20, written by tests/make_model_case.py
+CASE = ROOT / "tests" / "cases" / "model" / "bench"
+
+
+def load_bench():
+    sys.path.insert(0, str(ROOT / "tb"))
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "tb" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class CannedCorner:
+    """Hands the bench the canned output of each run in place of ngspice."""
+
+    def __init__(self, folder, logs):
+        self.folder = folder
+        self.name = "tt_27C_1v20"
+        self.cpu = {}
+        self.logs = logs
+        self.edits = {}
+
+    def bench(self, name, edits=(), cells=None, parameters=None, timeout=3600, run_name=None):
+        run = run_name or name
+        self.edits[run] = list(edits)
+        for data in ("ota_dc_gain.dat", "chain.dat"):
+            if data.startswith(name):
+                shutil.copy(CASE / data, self.folder / data)
+        self.cpu[run] = 1.0
+        return self.logs[run]
+
+
+def run(tmp_path, monkeypatch, capsys, change=None):
+    """The bench on the canned logs, with `change` = (run, figure, text) giving one figure's line new text."""
+    logs = {path.stem: path.read_text() for path in CASE.glob("*.log")}
+    if change:
+        name, figure, text = change
+        logs[name], count = re.subn(rf"^{figure} = \S+$", text, logs[name], flags=re.M)
+        assert count == 1
+    bench = load_bench()
+    corners = []
+    monkeypatch.setattr(bench, "Corner", lambda root: corners.append(CannedCorner(tmp_path, logs)) or corners[0])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    try:
+        bench.main()
+        status = 0
+    except SystemExit as exit:
+        status = exit.code
+    out, err = capsys.readouterr()
+    found = {}
+    for line in out.splitlines():
+        if " = " in line and not line.startswith("#"):
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return status, found, err, corners[0]
+
+
+def test_canned_run(tmp_path, monkeypatch, capsys):
+    status, found, err, corner = run(tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    for name in ("plus", "plus_three_quarters", "plus_half", "zero", "minus_half", "minus_three_quarters", "minus"):
+        assert f"held_{name}_mv" in found and f"model_{name}_mv" in found
+    assert 0 < found["error_pct_fs"] < 0.1
+    assert found["ideal_error_pct_fs"] > found["error_pct_fs"]
+    assert found["ota_level_error_mv"] >= 0
+    assert not any(name.startswith("stress_") for name in found)
+    assert (tmp_path / "model.json").is_file()
+
+    # the chain's sensor counts eighths, and no stress edit reaches a corner without stress runs
+    edits = "\n".join(new for _, new in corner.edits["chain"])
+    assert "hubcap_sensor_eighths" in edits and "3.5" in edits
+    assert "lsh_gated" not in edits and "clock_fast" not in edits
+
+
+@pytest.mark.parametrize("change", [
+    ("slew", "sr_vus", "sr_vus = 6x2.4"),
+    ("slew", "sr_vus", "sr_vus = nan"),
+    ("offset_zero", "offset_mv", "offset_mv = nan"),
+    ("offset_full", "summing_shift_mv", "summing_shift_mv = inf"),
+    ("loop", "beta_shift", "beta_shift = -nan"),
+    ("chain", "ota_level_mv", "ota_level_mv = nan"),
+    ("th", "tau_ns", "tau_ns = 1.4.5"),
+    ("loop", "ugf_shift_mhz", "ugf_shift = 19"),
+])
+def test_bad_figure_fails_in_one_line(tmp_path, monkeypatch, capsys, change):
+    status, found, err, _ = run(tmp_path, monkeypatch, capsys, change)
+    assert status == 1
+    assert "error_pct_fs" not in found
+    assert len(err.strip().splitlines()) == 1 and err.startswith("model: ")
