@@ -245,10 +245,15 @@ def main():
                                      found["slew"], *offsets[Timing()])
         conditions = {timing: dataclasses.replace(nominal, timing=timing, **readers.offset_terms(*pair))
                       for timing, pair in offsets.items()}
-        models = {}
+
+        # The whole-core terms at the nominal clock give the part of a stress run's change that the
+        # block benches alone predict.
+        models, block_only = {}, {}
         for sample in samples:
             if sample["name"]:
                 models[sample["name"]] = held(conditions[sample["timing"]], sample["ideal"])
+                blocks = dataclasses.replace(nominal, timing=sample["timing"])
+                block_only[sample["name"]] = held(blocks, sample["ideal"])[0]
     except ModelError as error:
         fail(str(error))
 
@@ -284,10 +289,13 @@ def main():
             sample, nominal_sample = judged[f"{kind}_{position}"], judged[position]
             value, terms = models[f"{kind}_{position}"]
             chain, model = change(sample, nominal_sample, value, models[position][0])
-            if not (math.isfinite(chain) and math.isfinite(model)):
+            _, blocks = change(sample, nominal_sample, block_only[f"{kind}_{position}"], models[position][0])
+            if not all(math.isfinite(value) for value in (chain, model, blocks)):
                 fail(f"{kind} at {position}: the change is not finite")
             chain_pct, model_pct = chain / FULL_SCALE * 100, model / FULL_SCALE * 100
-            print(f"# {kind} {position:5s}: chain moves {chain_pct:+.4f} % FS, model {model_pct:+.4f} % FS")
+            whole_core_pct = (model - blocks) / FULL_SCALE * 100
+            print(f"# {kind} {position:5s}: chain moves {chain_pct:+.4f} % FS, model {model_pct:+.4f} % FS,"
+                  f" of which {whole_core_pct:+.4f} % FS from the whole-core terms")
             if abs(chain_pct) < LEAST_CHANGE_PCT:
                 fail(f"{kind} stress at {position} moves the chain by {chain_pct:+.4f} % FS, less than"
                      f" {LEAST_CHANGE_PCT} % FS, so it cannot judge the model")
@@ -295,7 +303,8 @@ def main():
             moves.append(abs(chain_pct))
             record["stress"][f"{kind}_{position}"] = {"ideal": sample["ideal"], "held": sample["held"],
                                                       "model": value, "chain_change": chain,
-                                                      "model_change": model, "terms": terms}
+                                                      "model_change": model, "whole_core_change": model - blocks,
+                                                      "terms": terms}
         stress_figures[f"stress_{kind}_change_pct_fs"] = min(moves)
         stress_figures[f"stress_{kind}_change_error_pct"] = max(errors)
 
