@@ -61,12 +61,14 @@ let swing = 2 * 0.2778 * v(vdd)
 set swing = $&swing
 
 * Each level is a run: Y_d before LSH, and once O is back at VOCM
+* Steps of 0.5 ns at most leave every level within 12 uV of Y of 0.05 ns steps at tt_27C_1v20 and
+* ff_85C_1v32, under 1 uV once the level shift divides it, at a third of the time.
 set runs = 0
 foreach level -1 -0.75 -0.5 -0.25 0 0.25 0.5 0.75 1
   let target = $level * $swing
   set target = $&target
   alter @Vestimate[dc] = $target
-  tran 0.05n 160n
+  tran 0.5n 160n
   let ydiff = v(loadp) - v(loadn)
   let before = -10
   let after = -10

@@ -41,7 +41,6 @@ STRESS = {
 LEAST_CHANGE_PCT = 0.3
 
 BUDGET = ("static", "join", "shift_dynamic", "th_lag", "pedestal", "droop", "injection", "summing")
-SLEW_STEP = "tran 0.5n 1.4u"
 
 
 def fail(message):
@@ -171,14 +170,19 @@ def chain_samples(waves, frames):
     return samples
 
 
+def offset_run_name(position, timing):
+    name = f"offset_{'zero' if position == 2 else 'full'}"
+    if timing != Timing():
+        name += "_" + ("shift_low" if not timing.shift else f"cycle_{timing.cycle * 1e9:g}n")
+    return name
+
+
 def offset_runs(corner, timing):
     """The model's offset deck at d = 0 and +FS with this timing, the hold near 1.8 us."""
     frames = max(3, round((1.15e-6 - HOLD * timing.cycle) / (16 * timing.cycle)) + 1)
     found = []
     for position in (2, 4):
-        name = f"offset_{'zero' if position == 2 else 'full'}"
-        if timing != Timing():
-            name += "_" + ("shift_low" if not timing.shift else f"cycle_{timing.cycle * 1e9:g}n")
+        name = offset_run_name(position, timing)
         print(f"running {name}", flush=True)
         parameters = {"cycle": timing.cycle, "frames": frames, "shift": int(timing.shift),
                       "position": position, "step": 2e-9 * timing.cycle / CYCLE}
@@ -188,14 +192,9 @@ def offset_runs(corner, timing):
 
 def block_benches(corner):
     outputs = {}
-    for name in ("ota_dc", "th", "join", "loop"):
+    for name in ("ota_dc", "th", "join", "loop", "slew"):
         print(f"running {name}", flush=True)
         outputs[name] = corner.bench(name)
-
-    # The slew rate matters only where the OTA slews; a 0.5 ns step holds it within 0.5%.
-    print("running slew", flush=True)
-    text = (ROOT / "tb" / "slew.spice").read_text()
-    outputs["slew"] = corner.bench("slew", [(line_starting(text, "tran "), SLEW_STEP)])
     return outputs
 
 
@@ -282,7 +281,7 @@ def main():
     print(f"# O at the end of LSH, +FS: transistors {ota_level * 1e3:.3f} mV  model {ota_model * 1e3:.3f} mV")
 
     # stress runs: the chain's move from the nominal frame against the model's
-    stress_figures = {}
+    stress_figures, too_small = {}, []
     for kind in stress:
         errors, moves = [], []
         for position in ("plus", "minus"):
@@ -290,15 +289,16 @@ def main():
             value, terms = models[f"{kind}_{position}"]
             chain, model = change(sample, nominal_sample, value, models[position][0])
             _, blocks = change(sample, nominal_sample, block_only[f"{kind}_{position}"], models[position][0])
-            if not all(math.isfinite(value) for value in (chain, model, blocks)):
+            if not all(math.isfinite(number) for number in (chain, model, blocks)):
                 fail(f"{kind} at {position}: the change is not finite")
             chain_pct, model_pct = chain / FULL_SCALE * 100, model / FULL_SCALE * 100
             whole_core_pct = (model - blocks) / FULL_SCALE * 100
             print(f"# {kind} {position:5s}: chain moves {chain_pct:+.4f} % FS, model {model_pct:+.4f} % FS,"
-                  f" of which {whole_core_pct:+.4f} % FS from the whole-core terms")
+                  f" of which {whole_core_pct:+.4f} % FS from the whole-core terms,"
+                  f" {abs(model - chain) / abs(chain) * 100:.1f} % off")
             if abs(chain_pct) < LEAST_CHANGE_PCT:
-                fail(f"{kind} stress at {position} moves the chain by {chain_pct:+.4f} % FS, less than"
-                     f" {LEAST_CHANGE_PCT} % FS, so it cannot judge the model")
+                too_small.append(f"{kind} stress at {position} moves the chain by {chain_pct:+.4f} % FS, less than"
+                                 f" {LEAST_CHANGE_PCT} % FS, so it cannot judge the model")
             errors.append(abs(model - chain) / abs(chain) * 100)
             moves.append(abs(chain_pct))
             record["stress"][f"{kind}_{position}"] = {"ideal": sample["ideal"], "held": sample["held"],
@@ -307,6 +307,10 @@ def main():
                                                       "terms": terms}
         stress_figures[f"stress_{kind}_change_pct_fs"] = min(moves)
         stress_figures[f"stress_{kind}_change_error_pct"] = max(errors)
+
+    # every stress line is printed before a run too small to judge stops the bench
+    if too_small:
+        fail(too_small[0])
 
     record["parameters"] = {
         "kelvin": kelvin,

@@ -1,4 +1,5 @@
-"""Writes tests/cases/model/bench/ from one corner's folder of the model bench, thinned to what it reads."""
+"""Writes tests/cases/model/bench/ (or bench_stress/ from a stress corner) from one corner's folder of the
+model bench, thinned to what it reads."""
 
 import importlib.util
 import re
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-CASE = Path(__file__).resolve().parent / "cases" / "model" / "bench"
+CASES = Path(__file__).resolve().parent / "cases" / "model"
 LOGS = ("ota_dc", "th", "join", "loop", "slew", "offset_zero", "offset_full", "chain")
 
 READ = re.compile(r"^[A-Za-z_][A-Za-z0-9_]* = \S+$")
@@ -52,15 +53,21 @@ def main(folder):
     folder = Path(folder)
     root = Path(__file__).resolve().parents[1]
     sys.path.insert(0, str(root / "tb"))
-    CASE.mkdir(parents=True, exist_ok=True)
-    for name in LOGS:
-        thin_log(folder / f"{name}.log", CASE / f"{name}.log")
-    thin_gain(folder / "ota_dc_gain.dat", CASE / "ota_dc_gain.dat")
     spec = importlib.util.spec_from_file_location("model_bench", root / "tb" / "model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    cycles = [frame.timing.cycle for frame in bench.frame_plan(())]
-    thin_chain(folder / "chain.dat", CASE / "chain.dat", cycles)
+
+    # the folder is named after its corner
+    stress = tuple(bench.STRESS) if folder.name in bench.STRESS_CORNERS else ()
+    case = CASES / ("bench_stress" if stress else "bench")
+    case.mkdir(parents=True, exist_ok=True)
+    logs = LOGS + tuple(bench.offset_run_name(position, bench.STRESS[kind][0])
+                        for kind in stress for position in (2, 4))
+    for name in logs:
+        thin_log(folder / f"{name}.log", case / f"{name}.log")
+    thin_gain(folder / "ota_dc_gain.dat", case / "ota_dc_gain.dat")
+    cycles = [frame.timing.cycle for frame in bench.frame_plan(stress)]
+    thin_chain(folder / "chain.dat", case / "chain.dat", cycles)
 
 
 if __name__ == "__main__":

@@ -8,8 +8,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# logs and thinned waves of the model bench at tt_27C_1v20, written by tests/make_model_case.py
+# logs and thinned waves of the model bench at tt_27C_1v20 and at ss_85C_1v08 with its stress runs,
+# written by tests/make_model_case.py
 CASE = ROOT / "tests" / "cases" / "model" / "bench"
+STRESS_CASE = ROOT / "tests" / "cases" / "model" / "bench_stress"
 
 
 def load_bench():
@@ -23,9 +25,10 @@ def load_bench():
 class CannedCorner:
     """Hands the bench the canned output of each run in place of ngspice."""
 
-    def __init__(self, folder, logs):
+    def __init__(self, folder, logs, case=CASE, name="tt_27C_1v20"):
         self.folder = folder
-        self.name = "tt_27C_1v20"
+        self.name = name
+        self.case = case
         self.cpu = {}
         self.logs = logs
         self.edits = {}
@@ -35,23 +38,27 @@ class CannedCorner:
         self.edits[run] = list(edits)
         for data in ("ota_dc_gain.dat", "chain.dat"):
             if data.startswith(name):
-                shutil.copy(CASE / data, self.folder / data)
+                shutil.copy(self.case / data, self.folder / data)
         self.cpu[run] = 1.0
         return self.logs[run]
 
 
-def run(tmp_path, monkeypatch, capsys, change=None):
+def run(tmp_path, monkeypatch, capsys, change=None, case=CASE, corner="tt_27C_1v20", vdd="1.2", temp="27",
+        least_change=None):
     """The bench on the canned logs, with `change` = (run, figure, text) giving one figure's line new text."""
-    logs = {path.stem: path.read_text() for path in CASE.glob("*.log")}
+    logs = {path.stem: path.read_text() for path in case.glob("*.log")}
     if change:
         name, figure, text = change
         logs[name], count = re.subn(rf"^{figure} = \S+$", text, logs[name], flags=re.M)
         assert count == 1
     bench = load_bench()
     corners = []
-    monkeypatch.setattr(bench, "Corner", lambda root: corners.append(CannedCorner(tmp_path, logs)) or corners[0])
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(bench, "Corner",
+                        lambda root: corners.append(CannedCorner(tmp_path, logs, case, corner)) or corners[0])
+    if least_change is not None:
+        monkeypatch.setattr(bench, "LEAST_CHANGE_PCT", least_change)
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
     try:
         bench.main()
         status = 0
@@ -95,6 +102,48 @@ def test_canned_run(tmp_path, monkeypatch, capsys):
 ])
 def test_bad_figure_fails_in_one_line(tmp_path, monkeypatch, capsys, change):
     status, found, err, _ = run(tmp_path, monkeypatch, capsys, change)
+    assert status == 1
+    assert "error_pct_fs" not in found
+    assert len(err.strip().splitlines()) == 1 and err.startswith("model: ")
+
+
+def run_stress(tmp_path, monkeypatch, capsys, **options):
+    return run(tmp_path, monkeypatch, capsys, case=STRESS_CASE, corner="ss_85C_1v08", vdd="1.08", temp="85",
+               **options)
+
+
+def test_canned_stress_run(tmp_path, monkeypatch, capsys):
+    status, found, err, corner = run_stress(tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    for kind in ("estimate", "settling"):
+        assert found[f"stress_{kind}_change_pct_fs"] >= 0.3
+        assert found[f"stress_{kind}_change_error_pct"] >= 0
+    assert 0 < found["error_pct_fs"] < 0.1
+
+    # LSH gated low and the fast clock reach the chain, and the offset deck runs at both conditions
+    edits = "\n".join(new for _, new in corner.edits["chain"])
+    assert "lsh_gated" in edits and "clock_fast" in edits
+    assert {"offset_zero_shift_low", "offset_full_shift_low", "offset_zero_cycle_10n",
+            "offset_full_cycle_10n"} <= set(corner.edits)
+
+    # every stress line says what the whole-core terms give of the model's change
+    out = (tmp_path / "model.json").read_text()
+    assert "whole_core_change" in out
+
+
+def test_stress_too_small_fails(tmp_path, monkeypatch, capsys):
+    status, found, err, _ = run_stress(tmp_path, monkeypatch, capsys, least_change=100.0)
+    assert status == 1
+    assert "error_pct_fs" not in found
+    assert len(err.strip().splitlines()) == 1 and "cannot judge the model" in err
+
+
+@pytest.mark.parametrize("change", [
+    ("offset_full_cycle_10n", "summing_shift_mv", "summing_shift_mv = nan"),
+    ("offset_zero_shift_low", "offset_mv", "offset_mv = inf"),
+])
+def test_bad_stress_figure_fails_in_one_line(tmp_path, monkeypatch, capsys, change):
+    status, found, err, _ = run_stress(tmp_path, monkeypatch, capsys, change=change)
     assert status == 1
     assert "error_pct_fs" not in found
     assert len(err.strip().splitlines()) == 1 and err.startswith("model: ")
