@@ -30,8 +30,10 @@ NOMINAL_FRAMES = (
 )
 
 # The stress runs follow at the corners where the OTA's terms are largest. LSH held low leaves
-# the estimate alone on Y. The fast clock leaves the estimate, the level shift and the input
-# common-mode loop short of settling, with two frames to reach the new clock's steady state.
+# the estimate alone on Y, in frames after the nominal ones. The fast clock leaves the estimate,
+# the level shift and the input common-mode loop short of settling. It runs in a short chain of its
+# own from the first frame on, whose two unready frames reach the new clock's steady state, because
+# its time step must shrink with the cycle and would cost too much over the nominal frames.
 STRESS_CORNERS = ("ss_85C_1v08", "ff_85C_1v32")
 FAST_CYCLE = 10e-9
 STRESS = {
@@ -70,17 +72,25 @@ class Frame:
         return self.start + HOLD * self.timing.cycle
 
 
-def frame_plan(stress):
-    """Every frame of the short chain with its start, as the sequencer counts from EN at 200 ns."""
-    plan = [(position, name, Timing()) for position, name in NOMINAL_FRAMES]
+def chain_plans(stress):
+    """Every frame of each short chain with its start, as the sequencer counts from EN at 200 ns: the
+    nominal chain with the stress runs at the nominal clock, and a chain of each faster clock."""
+    plans = {"chain": [(position, name, Timing()) for position, name in NOMINAL_FRAMES]}
     for kind in stress:
         timing, frames = STRESS[kind]
-        plan += [(position, name and f"{kind}_{name}", timing) for position, name in frames]
-    frames, start = [], FIRST_FRAME
-    for position, name, timing in plan:
-        frames.append(Frame(position, name, timing, start))
-        start += 16 * timing.cycle
-    return frames
+        plan = [(position, name and f"{kind}_{name}", timing) for position, name in frames]
+        if timing.cycle == CYCLE:
+            plans["chain"] += plan
+        else:
+            plans[f"chain_{kind}"] = plan
+    chains = {}
+    for chain, plan in plans.items():
+        frames, start = [], FIRST_FRAME
+        for position, name, timing in plan:
+            frames.append(Frame(position, name, timing, start))
+            start += 16 * timing.cycle
+        chains[chain] = frames
+    return chains
 
 
 def line_starting(text, prefix):
@@ -91,8 +101,9 @@ def line_starting(text, prefix):
     return lines[0]
 
 
-def chain_edits(frames):
-    """Edits of tb/chain.spice for the frames: sensor in eighths, positions, clock, LSH and stop."""
+def chain_edits(frames, name="chain"):
+    """Edits of tb/chain.spice for the frames: sensor in eighths, positions, clock, LSH, step, stop and
+    the name of its waves."""
     text = (ROOT / "tb" / "chain.spice").read_text()
 
     # positions step in RST, 1.4 cycles into a frame
@@ -107,9 +118,9 @@ def chain_edits(frames):
          "x_sensor rot senp senn pos 0 hubcap_sensor_eighths\n.include tb/sensor_eighths.spice"),
     ]
 
-    # O at the end of the last nominal frame, 5 ns before its hold
-    last = next(frame for frame in frames if frame.name == "plus")
-    edits.append(("find ota_out at=4u", f"find ota_out at={(last.hold - 5e-9) * 1e9:g}n"))
+    # O at the end of the chain's first +FS frame, 5 ns before its hold
+    plus = next(frame for frame in frames if frame.name and frame.name.split("_")[-1] == "plus")
+    edits.append(("find ota_out at=4u", f"find ota_out at={(plus.hold - 5e-9) * 1e9:g}n"))
 
     # LSH held low through the frames that ask for it, from the end of the frame before
     low = [frame for frame in frames if not frame.timing.shift]
@@ -126,6 +137,8 @@ def chain_edits(frames):
 
     # the clock changes period at a frame boundary, between two of its falling edges
     fast = [frame for frame in frames if frame.timing.cycle != CYCLE]
+    if fast and fast[-1] is not frames[-1]:
+        raise DeckError("the fast clock must run to the end of its chain")
     if fast:
         cycle = fast[0].timing.cycle
         change = fast[0].start
@@ -135,8 +148,19 @@ def chain_edits(frames):
                       f" {(cycle / 2 - 0.5e-9) * 1e9:g}n {cycle * 1e9:g}n)\n"
                       f"Bclock clock_source 0 v = time < {(change - 5e-9) * 1e9:g}n ? v(clock_slow) : v(clock_fast)"))
 
+    # Steps of 2 ns suit the nominal clock. At a 10 ns clock they moved the offset deck's held +FS
+    # sample by 0.29 mV at ff_85C_1v32, where 0.8 ns came within 15 uV of 0.4 ns, so the step
+    # shrinks with the cycle.
     end = frames[-1].hold + 0.8 * frames[-1].timing.cycle
-    edits.append((line_starting(text, "tran "), f"tran 2n {end * 1e9:g}n"))
+    step = 2e-9 * min(frame.timing.cycle for frame in frames) / CYCLE
+    edits.append((line_starting(text, "tran "), f"tran {step * 1e9:g}n {end * 1e9:g}n"))
+
+    # Cf's copy is read over the chain's own length
+    edits.append((line_starting(text, "meas tran cf_current "),
+                  f"meas tran cf_current avg i(Vcf_ramp) from=0.5u to={(end - 20e-9) * 1e9:g}n"))
+    if name != "chain":
+        edits.append((line_starting(text, "wrdata chain.dat "),
+                      line_starting(text, "wrdata chain.dat ").replace("chain.dat", f"{name}.dat")))
     return edits
 
 
@@ -198,16 +222,16 @@ def block_benches(corner):
     return outputs
 
 
-def run_chain(corner, frames):
-    print("running the short chain", flush=True)
-    output = corner.bench("chain", chain_edits(frames))
+def run_chain(corner, name, frames):
+    print(f"running the short chain {name}", flush=True)
+    output = corner.bench("chain", chain_edits(frames, name), run_name=name)
     level = figures(output).get("ota_level_mv")
     if level is None:
-        raise DeckError("the chain printed no ota_level_mv")
+        raise DeckError(f"{name} printed no ota_level_mv")
     try:
-        waves = chain_post.read_waves(corner.folder / "chain.dat")
+        waves = chain_post.read_waves(corner.folder / f"{name}.dat")
     except chain_post.ChainDataError as error:
-        raise DeckError(f"short chain: {error}")
+        raise DeckError(f"{name}: {error}")
     return chain_samples(waves, frames), level * 1e-3
 
 
@@ -226,7 +250,7 @@ def main():
     vdd = environment_number("SIGNOFF_VDD")
     kelvin = environment_number("SIGNOFF_TEMP") + 273.15
     stress = tuple(STRESS) if corner.name in STRESS_CORNERS else ()
-    frames = frame_plan(stress)
+    chains = chain_plans(stress)
 
     try:
         outputs = block_benches(corner)
@@ -234,7 +258,10 @@ def main():
         offsets = {Timing(): offset_runs(corner, Timing())}
         for kind in stress:
             offsets[STRESS[kind][0]] = offset_runs(corner, STRESS[kind][0])
-        samples, ota_level = run_chain(corner, frames)
+        samples, ota_levels = [], {}
+        for name, frames in chains.items():
+            held_samples, ota_levels[name] = run_chain(corner, name, frames)
+            samples += held_samples
     except (DeckError, ModelError) as error:
         fail(str(error))
 
@@ -274,11 +301,20 @@ def main():
         print("#   " + "  ".join(f"{key} {terms[key] * 1e3:.4f}" for key in BUDGET) + " (mV)")
 
     # O at the end of LSH at +FS
+    ota_level = ota_levels["chain"]
     ota_model = models["plus"][1]["ota_level"]
     ota_error = abs(ota_model - ota_level) * 1e3
     if not math.isfinite(ota_error):
         fail("O's level is not finite")
     print(f"# O at the end of LSH, +FS: transistors {ota_level * 1e3:.3f} mV  model {ota_model * 1e3:.3f} mV")
+    for name in ota_levels:
+        if name != "chain":
+            kind = name.removeprefix("chain_")
+            level, predicted = ota_levels[name], models[f"{kind}_plus"][1]["ota_level"]
+            if not math.isfinite(predicted):
+                fail(f"O's level in the {kind} stress is not finite")
+            print(f"# O at the end of LSH, +FS, {kind} stress: transistors {level * 1e3:.3f} mV"
+                  f"  model {predicted * 1e3:.3f} mV")
 
     # stress runs: the chain's move from the nominal frame against the model's
     stress_figures, too_small = {}, []
@@ -308,10 +344,6 @@ def main():
         stress_figures[f"stress_{kind}_change_pct_fs"] = min(moves)
         stress_figures[f"stress_{kind}_change_error_pct"] = max(errors)
 
-    # every stress line is printed before a run too small to judge stops the bench
-    if too_small:
-        fail(too_small[0])
-
     record["parameters"] = {
         "kelvin": kelvin,
         "vdd": vdd,
@@ -327,9 +359,14 @@ def main():
                         "summing_shift_full_mv": condition.summing.full * 1e3}
                        for timing, condition in conditions.items()],
     }
-    record["ota_level"] = {"chain": ota_level, "model": ota_model}
+    record["ota_level"] = {"chain": ota_level, "model": ota_model,
+                           "stress": {name: level for name, level in ota_levels.items() if name != "chain"}}
     record["cpu_s"] = corner.cpu
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1))
+
+    # every stress line and the record are written before a run too small to judge stops the bench
+    if too_small:
+        fail(too_small[0])
 
     for name, position in record["positions"].items():
         print(f"held_{name}_mv = {position['held'] * 1e3:.5g}")

@@ -66,8 +66,10 @@ def main(folder):
     for name in logs:
         thin_log(folder / f"{name}.log", case / f"{name}.log")
     thin_gain(folder / "ota_dc_gain.dat", case / "ota_dc_gain.dat")
-    cycles = [frame.timing.cycle for frame in bench.frame_plan(stress)]
-    thin_chain(folder / "chain.dat", case / "chain.dat", cycles)
+    for chain, frames in bench.chain_plans(stress).items():
+        if chain != "chain":
+            thin_log(folder / f"{chain}.log", case / f"{chain}.log")
+        thin_chain(folder / f"{chain}.dat", case / f"{chain}.dat", [frame.timing.cycle for frame in frames])
 
 
 if __name__ == "__main__":

@@ -36,8 +36,8 @@ class CannedCorner:
     def bench(self, name, edits=(), cells=None, parameters=None, timeout=3600, run_name=None):
         run = run_name or name
         self.edits[run] = list(edits)
-        for data in ("ota_dc_gain.dat", "chain.dat"):
-            if data.startswith(name):
+        for data in (f"{name}_gain.dat", f"{run}.dat"):
+            if (self.case / data).is_file():
                 shutil.copy(self.case / data, self.folder / data)
         self.cpu[run] = 1.0
         return self.logs[run]
@@ -120,9 +120,13 @@ def test_canned_stress_run(tmp_path, monkeypatch, capsys):
         assert found[f"stress_{kind}_change_error_pct"] >= 0
     assert 0 < found["error_pct_fs"] < 0.1
 
-    # LSH gated low and the fast clock reach the chain, and the offset deck runs at both conditions
+    # LSH is gated low in the nominal chain, the fast clock has a chain of its own at a finer step,
+    # and the offset deck runs at both conditions
     edits = "\n".join(new for _, new in corner.edits["chain"])
-    assert "lsh_gated" in edits and "clock_fast" in edits
+    assert "lsh_gated" in edits and "clock_fast" not in edits and "tran 2n " in edits
+    edits = "\n".join(new for _, new in corner.edits["chain_settling"])
+    assert "clock_fast" in edits and "lsh_gated" not in edits and "tran 0.8n " in edits
+    assert "chain_settling.dat" in edits
     assert {"offset_zero_shift_low", "offset_full_shift_low", "offset_zero_cycle_10n",
             "offset_full_cycle_10n"} <= set(corner.edits)
 
