@@ -398,3 +398,14 @@ def test_th_lag_with_shift_held_low():
     rising = -(estimate.settle(0.6, p.slew, time + 1e-12) - estimate.settle(0.6, p.slew, time - 1e-12)) / 2e-12
     assert rising > 0
     assert terms["th_lag"] == pytest.approx(-2e-9 * rising, rel=1e-4)
+
+
+# O is read 5 ns before the hold, while a slow level shift still returns it to the centre
+def test_ota_level_read_before_the_hold():
+    estimate_loop, shift_loop = fast_single_pole(1e9, 0.15), fast_single_pole(5e6, 0.03)
+    p = parameters(gain=1000.0, estimate=estimate_loop, shift=shift_loop, slew=1e12)
+    _, terms = hubcap.held(p, 0.6)
+    estimate = 0.6 - 0.6 / 150
+    returning = estimate * math.exp(-2 * math.pi * 5e6 * (3 * hubcap.CYCLE - 5e-9))
+    settled = (terms["static"] + 0.6 / 150) / 0.2
+    assert terms["ota_level"] == pytest.approx(settled + returning, rel=1e-3)
