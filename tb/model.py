@@ -364,7 +364,10 @@ def main():
     record["cpu_s"] = corner.cpu
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1))
 
-    # every stress line and the record are written before a run too small to judge stops the bench
+    for name, seconds in corner.cpu.items():
+        print(f"# cpu {name} {seconds:.1f} s")
+
+    # every stress line, the record and the time are written before a run too small to judge stops the bench
     if too_small:
         fail(too_small[0])
 
@@ -384,8 +387,6 @@ def main():
         print(f"{name} = {value:.4g}")
     print(f"ideal_error_pct_fs = {ideal_worst:.4g}")
     print(f"error_pct_fs = {worst:.4g}")
-    for name, seconds in corner.cpu.items():
-        print(f"# cpu {name} {seconds:.1f} s")
     print(f"cpu_s = {sum(corner.cpu.values()):.4g}")
 
 
