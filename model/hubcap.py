@@ -185,8 +185,9 @@ class Parameters:
     """One corner's parameters, each from a block bench at that corner and at the run's timing.
 
     injection, common_mode and summing are whole-core figures: the model bench takes them from
-    the analog core with the sensor at d = 0 and +FS (tb/model_offset.spice), which are positions
-    where the model is judged. The others come from block benches."""
+    the analog core with the sensor at d = 0 and +FS (tb/model_offset.spice), at the nominal timing
+    and at each stress run's, and those are positions where the model is judged. The others come
+    from block benches (ota_dc, loop, slew, th, join), which no clock or LSH setting changes."""
     corner: str
     kelvin: float
     gain: Gain
