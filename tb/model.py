@@ -329,13 +329,13 @@ def main():
                 fail(f"{kind} at {position}: the change is not finite")
             chain_pct, model_pct = chain / FULL_SCALE * 100, model / FULL_SCALE * 100
             whole_core_pct = (model - blocks) / FULL_SCALE * 100
+            off = abs(model - chain) / abs(chain) * 100 if chain else math.inf
             print(f"# {kind} {position:5s}: chain moves {chain_pct:+.4f} % FS, model {model_pct:+.4f} % FS,"
-                  f" of which {whole_core_pct:+.4f} % FS from the whole-core terms,"
-                  f" {abs(model - chain) / abs(chain) * 100:.1f} % off")
+                  f" of which {whole_core_pct:+.4f} % FS from the whole-core terms, {off:.1f} % off")
             if abs(chain_pct) < LEAST_CHANGE_PCT:
                 too_small.append(f"{kind} stress at {position} moves the chain by {chain_pct:+.4f} % FS, less than"
                                  f" {LEAST_CHANGE_PCT} % FS, so it cannot judge the model")
-            errors.append(abs(model - chain) / abs(chain) * 100)
+            errors.append(off)
             moves.append(abs(chain_pct))
             record["stress"][f"{kind}_{position}"] = {"ideal": sample["ideal"], "held": sample["held"],
                                                       "model": value, "chain_change": chain,
