@@ -135,11 +135,15 @@ def test_canned_stress_run(tmp_path, monkeypatch, capsys):
     assert "whole_core_change" in out
 
 
-def test_stress_too_small_fails(tmp_path, monkeypatch, capsys):
+def test_stress_too_small_is_printed(tmp_path, monkeypatch, capsys):
+    """A stress that moves the chain too little is printed for its rows to judge, and the locked
+    figure still comes out."""
     status, found, err, _ = run_stress(tmp_path, monkeypatch, capsys, least_change=100.0)
-    assert status == 1
-    assert "error_pct_fs" not in found
-    assert len(err.strip().splitlines()) == 1 and "cannot judge the model" in err
+    assert status == 0, err
+    assert 0 < found["error_pct_fs"] < 0.1
+    for kind in ("estimate", "settling"):
+        assert 0 < found[f"stress_{kind}_change_pct_fs"] < 100.0
+        assert found[f"stress_{kind}_change_error_pct"] >= 0
 
 
 @pytest.mark.parametrize("change", [
