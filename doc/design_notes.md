@@ -252,3 +252,28 @@ The drawn OTA's supply trunks were single 0.8 um Metal4 wires and its tail 0.6 u
 The differential wiring was not mirror-symmetric (INP/INN 68.9/83.8 fF, fold_n/fold_p 160.0/143.8 fF) because the channel order put the halves of a pair at opposite ends and the trunks went in alphabetical order. The trunks of each pair are now mirror images about the cell's axis and the channel order nests the halves. M3b and M4b carry a dummy on their outer sides and face each other across the axis. M9/M10 have 16 fingers and M9b/M10b 8, all 6.6 um, so the sources array is built of whole ABBA quads and every centroid sits on the axis (M9b/M10b were AABB, with centroids 0.33 pitch either side). The layout script extracts the cell as sign-off does and prints each pair's wiring capacitance, and `make build` fails past 5%: the 14 pairs are within 4.2% (casc_n/casc_p 61.6/59.2 fF, INP/INN 79.7/81.3 fF).
 
 Balancing first put the two halves of several pairs on neighbouring tracks across full-width rows. That raised the INP-INN coupling from 7 to 23 fF and diode_n-diode_p from 3 to 23.5 fF, and with the wider fold nodes the loop's phase margin fell by about 0.6 degrees (62.34 to 61.75 at ss_85C_1v08). Neighbouring tracks of a pair's halves now get 1 um more space, which gives back all but 0.13 degrees (62.21 at ss_85C_1v08, 61.37 at ff_85C_1v32, single runs with `--samples 0`). A 2 um gap gained only 0.02 degrees and took casc_n/casc_p to 4.9% apart, so 1 um stays. The drawn core's own margin (amp_loop) is 0.2 degrees lower than before at every corner, 56.63 degrees at ff_85C_1v32.
+
+## Model: stress runs
+
+The model is judged on two short stress chains beside the nominal one, at ss_85C_1v08 and ff_85C_1v32, where its OTA terms are largest: LSH held low, so the estimate alone sets the held sample, and a 10 ns clock, where the estimate, the level shift and the input common-mode loop are cut short. Each must move the held sample by at least 0.3% FS, and the model must predict that move within 10%. The figures below are from single runs of the model bench on the tree before the T/H, trim node and C_O changes (/tmp runs at each corner, noted with the merge of the model work); the CI run of the datasheet gives the current ones.
+
+| Corner | Stress | Position | Chain moves | Model | Of it, whole-core terms | Off |
+|---|---|---|---|---|---|---|
+| ss_85C_1v08 | LSH held low | +FS | -0.7710 % FS | -0.8774 % FS | +0.0107 % FS | 13.8% |
+| ss_85C_1v08 | LSH held low | -FS | +0.8013 % FS | +0.8781 % FS | -0.0099 % FS | 9.6% |
+| ss_85C_1v08 | 10 ns clock | +FS | +1.0335 % FS | +0.7791 % FS | +0.5240 % FS | 24.6% |
+| ss_85C_1v08 | 10 ns clock | -FS | -0.9658 % FS | -0.8051 % FS | -0.5500 % FS | 16.6% |
+| ff_85C_1v32 | LSH held low | +FS | -0.9835 % FS | -1.0162 % FS | +0.0742 % FS | 3.3% |
+| ff_85C_1v32 | LSH held low | -FS | +1.0144 % FS | +1.0169 % FS | -0.0737 % FS | 0.2% |
+| ff_85C_1v32 | 10 ns clock | +FS | -0.1456 % FS | +0.2996 % FS | -0.1767 % FS | 306% |
+| ff_85C_1v32 | 10 ns clock | -FS | +0.2940 % FS | -0.2982 % FS | +0.1780 % FS | 201% |
+
+With LSH held low the model puts the held +FS sample 0.64 mV below the chain at ss_85C_1v08. The offset deck run with Y, O and S saved shows why: the OTA input moves by 0.764 mV from just before XFER to the hold, which the ota_dc curve at the chain's output common mode reproduces (0.763 mV), but the summing nodes' differential steps by -47 uV between the offset sample and XFER at +FS. Only 0.719 mV of input then counts against the charge, 4.77 mV of shortfall on Y against the model's 5.18 mV. Carrying that position-dependent step as a term from a block bench would remove most of it. That is not done yet.
+
+The 10 ns clock shows three effects the model does not have. The rotor's edge takes about 8 ns, and the summing nodes' common mode is still 30 mV low and rising at the start of LSH, so Y stands 14 mV above its estimate level. At the start of LSH, O falls 182 mV in 2 ns by charge sharing with C_CLS, faster than the slew, so the level shift does not start from the full estimate as the model's two-pole return assumes. At ff_85C_1v32 the clock is a poor stress as well: the held +FS sample of the offset deck moves by -1.07, -0.37 and +1.60 mV at 10, 8 and 7 ns, because the summing-node move and the OTA's settling pull opposite ways. A stress that slows the OTA alone (a load on O, with the loop and slew benches run at that load) would judge the settling terms better. The rows stay open with their figures in the pending list.
+
+The fast clock first ran in the nominal chain after its frames, at 2 ns steps. At a 10 ns cycle those steps moved the held +FS sample of the offset deck by 0.29 mV at ff_85C_1v32, while 0.8 ns came within 15 uV of 0.4 ns. The fast clock now has a short chain of its own with steps of 2 ns times the cycle over 25 ns, because the whole chain at 0.8 ns would cost twice as much. The join deck steps at 0.5 ns instead of 0.05 ns: every level stays within 12 uV of Y of the finer step at tt_27C_1v20 and ff_85C_1v32, under 1 uV of held output, in a third of the time.
+
+The model misses O's level at the end of LSH by 2.6 to 39 mV (23.7 mV at tt_27C_1v20). In the offset deck at tt the join leaves 6.1 mV on Y at +FS against 9.38 mV from the join bench, which drives O from sources behind 200 ohm where the core has the OTA inside its loop. In the held output the difference is divided by 1 + A beta_shift (25.7 there), to 0.13 mV, which is the size of the model's miss at +-FS/2. Putting the OTA in the join bench's loop would fix it; that is open.
+
+The model takes three terms from whole-core runs of the analog core with the sensor (tb/offset.spice): the injection and the CMFB residue at d = 0, and the summing nodes' common-mode move at d = 0 and +FS, each at the nominal timing and at each stress run's timing. The model is judged at those positions too, so its agreement at 0 and +FS is partly by construction; the chain's other five positions are not. Each stress line prints the share of the predicted change that those terms carry.
