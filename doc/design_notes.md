@@ -255,7 +255,7 @@ Balancing first put the two halves of several pairs on neighbouring tracks acros
 
 ## Model: stress runs
 
-The model is judged on two short stress chains beside the nominal one, at ss_85C_1v08 and ff_85C_1v32, where its OTA terms are largest: LSH held low, so the estimate alone sets the held sample, and a 10 ns clock, where the estimate, the level shift and the input common-mode loop are cut short. Each must move the held sample by at least 0.3% FS, and the model must predict that move within 10%. The figures below are from single runs of the model bench on the tree before the T/H, trim node and C_O changes (/tmp runs at each corner, noted with the merge of the model work); the CI run of the datasheet gives the current ones.
+The model is judged on two short stress chains beside the nominal one, at ss_85C_1v08 and ff_85C_1v32, where its OTA terms are largest: LSH held low, so the estimate alone sets the held sample, and a 10 ns clock, where the estimate, the level shift and the input common-mode loop are cut short. Each must move the held sample by at least 0.3% FS, and the model must predict that move within 10%. The figures below are from single runs of `signoff sim signoff/hubcap.toml model` at each corner on commit cec8ad2, before the T/H, trim node and C_O changes. The CI run of the datasheet gives the current ones.
 
 | Corner | Stress | Position | Chain moves | Model | Of it, whole-core terms | Off |
 |---|---|---|---|---|---|---|
