@@ -126,13 +126,13 @@ if $failed > 0 or $runs < 9
 end
 
 let tau_ns = $tau_worst / 1n
-let pedestal_mv = abs($pedestal_worst) / 1m
+let pedestal_worst_mv = abs($pedestal_worst) / 1m
 let pedestal_cm_mv = $pedestal_common / 1m
 let pedestal_zero_mv = abs($pedestal_zero) / 1m
 let droop_mv_us = abs($droop_worst) / 1k
 echo "ron_kohm = $ron_kohm"
 echo "tau_ns = $&tau_ns"
-echo "pedestal_mv = $&pedestal_mv"
+echo "pedestal_worst_mv = $&pedestal_worst_mv"
 echo "pedestal_cm_mv = $&pedestal_cm_mv"
 echo "pedestal_zero_mv = $&pedestal_zero_mv"
 echo "droop_mv_us = $&droop_mv_us"

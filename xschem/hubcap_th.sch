@@ -50,6 +50,18 @@ C {lab_pin.sym} -580 420 0 0 {name=l22 lab=track}
 C {lab_pin.sym} -540 450 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} -540 420 0 1 {name=l24 lab=VSS}
 T {same drive as M4} -520 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 540 0 0 {name=M15 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -540 510 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} -580 540 0 0 {name=l66 lab=track_b}
+C {lab_pin.sym} -540 570 0 1 {name=l67 lab=track_late}
+C {lab_pin.sym} -540 540 0 1 {name=l68 lab=VDD}
+T {falls after track_b has opened the main pMOS, so the pMOS dummies take their charge from the hold side} -520 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 660 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -540 630 0 1 {name=l69 lab=track_late}
+C {lab_pin.sym} -580 660 0 0 {name=l70 lab=track_b}
+C {lab_pin.sym} -540 690 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} -540 660 0 1 {name=l72 lab=VSS}
+T {same drive as M6} -520 650 0 0 0.2 0.2 {}
 
 T {positive side} 0 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=M7 l=0.25u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -72,10 +84,10 @@ C {lab_pin.sym} 20 60 0 1 {name=l36 lab=VSS}
 T {dummy, half of M7, takes back its hold-side charge} 40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=M10 l=0.25u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l37 lab=OUTP}
-C {lab_pin.sym} -20 180 0 0 {name=l38 lab=track}
+C {lab_pin.sym} -20 180 0 0 {name=l38 lab=track_late}
 C {lab_pin.sym} 20 210 0 1 {name=l39 lab=OUTP}
 C {lab_pin.sym} 20 180 0 1 {name=l40 lab=VDD}
-T {dummy, half of M8} 40 170 0 0 0.2 0.2 {}
+T {dummy, half of M8, on track_late} 40 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=C1 model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 290 0 1 {name=l41 lab=OUTP}
 C {lab_pin.sym} 0 350 0 1 {name=l42 lab=VSS}
@@ -106,7 +118,7 @@ C {lab_pin.sym} 620 60 0 1 {name=l56 lab=VSS}
 T {matches M9} 640 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 180 0 0 {name=M14 l=0.25u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 150 0 1 {name=l57 lab=OUTN}
-C {lab_pin.sym} 580 180 0 0 {name=l58 lab=track}
+C {lab_pin.sym} 580 180 0 0 {name=l58 lab=track_late}
 C {lab_pin.sym} 620 210 0 1 {name=l59 lab=OUTN}
 C {lab_pin.sym} 620 180 0 1 {name=l60 lab=VDD}
 T {matches M10} 640 170 0 0 0.2 0.2 {}
