@@ -48,7 +48,7 @@ s.cpara('C2', 1200, 200, 'cref_drive', 'VSS', '30f', 'Cref drive wire')
 # summing nodes
 positive_names = []
 
-def side(x, sum_node, stator, far, free, out_far, load_far, bottom, rname, first):
+def side(x, sum_node, stator, far, free, out_far, load_far, output_cap, rname, first):
     names = []
     def device():
         name = mname()
@@ -88,7 +88,7 @@ def side(x, sum_node, stator, far, free, out_far, load_far, bottom, rname, first
            note('far plate to VOCM, 2.0k worst at ss 0C, only sees VOCM'))
     s.pmos(device(), x + 600, 880, 'VOCM', 'park_b', far, 'VDD', 15, 0.25, 3, note('three times the nMOS, as in the XFER switch'))
     s.cpara(f'C{15 if first else 25}', x + 600, 1020, far, 'VSS', '20f', 'far plate wire' if first else 'matches C15')
-    s.cmim(f'C{16 if first else 26}', x + 600, 1160, out_far, bottom, 31.62,
+    s.cmim(f'C{16 if first else 26}', x + 600, 1160, output_cap, 'VSS', 31.62,
            'C_O, 1.5 pF, loads the output outside XFER, for the SMP loop and its noise' if first else 'matches C16')
     s.cpara(f'C{17 if first else 27}', x + 600, 1300, out_far, 'VSS', '50f', 'output wire' if first else 'matches C17')
 
@@ -96,8 +96,8 @@ def side(x, sum_node, stator, far, free, out_far, load_far, bottom, rname, first
         positive_names.extend(names)
 
 # The Cf and C_LS on SP cross to OUTN, those on SN to OUTP.
-side(-800, 'SP', 'SENP', 'far_p', 'free_p', 'OUTN', 'LOADN', 'bottom_n', 'R1', True)
-side(400, 'SN', 'SENN', 'far_n', 'free_n', 'OUTP', 'LOADP', 'bottom_p', 'R2', False)
+side(-800, 'SP', 'SENP', 'far_p', 'free_p', 'OUTN', 'LOADN', 'output_cap_n', 'R1', True)
+side(400, 'SN', 'SENN', 'far_n', 'free_n', 'OUTP', 'LOADP', 'output_cap_p', 'R2', False)
 
 s.heading('Output short', 1600, 360)
 s.nmos(mname(), 1600, 460, 'OUTP', 'reset', 'OUTN', 'VSS', 12, 0.25, 2,
@@ -200,11 +200,23 @@ level_shift(5200, 'OUTP', 'LOADP', 'plate_p', True)
 level_shift(6000, 'OUTN', 'LOADN', 'plate_n', False)
 
 # Switched C_O
-# The bottom plates of C_O sit at VSS, so plain nMOS switches take C_O out for the transfer. They
-# stay closed outside XFER, so no plate floats in power-down.
+# Transmission gates take C_O's top plate off O for the transfer, and its bottom plate stays at VSS.
+# A switch on the bottom plate would let that plate follow O below VSS in the estimate and forward-bias
+# its junction. The gates stay closed outside XFER, so no plate floats in power-down.
 s.heading('C_O switches', 6800, 360)
-s.nmos(mname(), 6800, 460, 'bottom_p', 'transfer_b', 'VSS', 'VSS', 4, 0.13, 1, '150 ohm at full gate drive')
-s.nmos(mname(), 6800, 600, 'bottom_n', 'transfer_b', 'VSS', 'VSS', 4, 0.13, 1, 'matches the positive side')
+s.nmos(mname(), 6800, 460, 'OUTP', 'output_connect', 'output_cap_p', 'VSS', 10, 0.25, 2,
+       'L 0.25u for low threshold, with the pMOS 1.0k worst at ss 0C near VOCM')
+s.pmos(mname(), 6800, 600, 'output_cap_p', 'output_connect_b', 'OUTP', 'VDD', 30, 0.25, 6,
+       'three times the nMOS, as every output-level gate')
+s.nmos(mname(), 7200, 460, 'OUTN', 'output_connect', 'output_cap_n', 'VSS', 10, 0.25, 2, 'matches the positive side')
+s.pmos(mname(), 7200, 600, 'output_cap_n', 'output_connect_b', 'OUTN', 'VDD', 30, 0.25, 6, 'matches the positive side')
+s.cpara('C60', 6800, 740, 'output_cap_p', 'VSS', '20f', 'C_O plate wire')
+s.cpara('C61', 7200, 740, 'output_cap_n', 'VSS', '20f', 'matches C60')
+
+s.heading('C_O buffers', 6800, -500)
+inverter((mname(), mname()), 6800, -400, 'transfer', 'output_connect', 4, 2, 2, 1,
+         'high outside XFER, a buffer of its own keeps the transfer edge as it was')
+inverter((mname(), mname()), 6800, -160, 'output_connect', 'output_connect_b', 8, 4, 2, 1, 'pMOS gates of both C_O switches')
 
 
 def write(outdir):
