@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
-"""Input common-mode loop gain: opens the loop at the trim node of hubcap_cds and runs tb/icm_loop.spice."""
+"""Input common-mode loop gain and trim level: opens the loop at the trim node of hubcap_cds and runs tb/icm_loop.spice."""
 
+import math
 import sys
 
 from decks import Corner, DeckError
 from decks import figures as deck_figures
 
 POSITIONS = {"plus": 0.25e-12, "minus": -0.25e-12}
+FRAME = "plus"
 MARGINS = ("pm_deg", "pm_smp_deg", "pm_estimate_deg", "pm_shift_deg")
+LEVELS = ("trim_rst_v", "trim_smp_v", "trim_estimate_v", "trim_shift_v")
 
 
 def fail(message):
@@ -44,24 +47,34 @@ def open_loop(netlist):
     return "\n".join(out) + "\n"
 
 
-def figures(log):
+def figures(log, frame=True):
     try:
-        found = {name: value for name, value in deck_figures(log).items() if name in MARGINS}
+        found = {name: value for name, value in deck_figures(log).items() if name in MARGINS + LEVELS}
     except DeckError as error:
         fail(str(error))
-    if "pm_deg" not in found:
-        fail("no phase margin in the ngspice output")
+    for name in ("pm_deg",) + (LEVELS if frame else ()):
+        if name not in found:
+            fail(f"no {name} in the ngspice output")
+    for name, value in found.items():
+        if not math.isfinite(value):
+            fail(f"{name} is {value}")
     return found
 
 
-def worst(runs):
-    """The least of each margin over the positions' runs."""
+def worst(runs, frame):
+    """The least of each margin over the positions' runs, and the trim node's lowest and highest level in the frame run."""
     least = {}
     for key in MARGINS:
         values = [run[key] for run in runs if key in run]
         if len(values) != len(runs) or not values:
             fail(f"{key} missing")
         least[key] = min(values)
+    for key in LEVELS:
+        if key not in frame:
+            fail(f"{key} missing")
+    levels = [frame[key] for key in LEVELS]
+    least["trim_low_v"] = min(levels)
+    least["trim_high_v"] = max(levels)
     return least
 
 
@@ -76,13 +89,15 @@ def main():
 
     runs = []
     for name, position in POSITIONS.items():
+        parameters = {"position_d": position, "frame": 1 if name == FRAME else 0}
         try:
-            output = corner.run(corner.write(body, f"icm_loop_{name}", cells, {"position_d": position}), 1800)
+            output = corner.run(corner.write(body, f"icm_loop_{name}", cells, parameters), 1800)
         except DeckError as error:
             fail(f"{error} at {name}")
-        runs.append(figures(output))
-        print(f"{name}: " + ", ".join(f"{key} {value:.2f}" for key, value in runs[-1].items()))
-    for key, value in worst(runs).items():
+        runs.append(figures(output, name == FRAME))
+        print(f"{name}: " + ", ".join(f"{key} {value:.3f}" for key, value in runs[-1].items()))
+    frame = runs[list(POSITIONS).index(FRAME)]
+    for key, value in worst(runs, frame).items():
         print(f"{key} = {value:.4g}")
 
 

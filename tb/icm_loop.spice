@@ -1,7 +1,8 @@
-HUBCAP icm_loop: loop gain of the input common-mode loop in SMP, the estimate and LSH
+HUBCAP icm_loop: loop gain of the input common-mode loop in SMP, the estimate and LSH, and its trim level
 
 * tb/icm_loop.py puts the sign-off header, the cells with the loop opened at the trim node,
-* and the position parameter position_d ahead of this deck.
+* and the parameters position_d and frame ahead of this deck. The frame's transient runs where
+* frame is 1; the trim node sees only the common mode, which is the same at +d and -d.
 .include spice/hubcap_top.spice
 .include tb/sensor.spice
 
@@ -12,24 +13,26 @@ Lsupply vdd_wire vdd 1n
 Vlevel level 0 {vdd}
 Vposition position 0 {position_d * 1e12}
 
-* phases held at DC, set for each run, starting in RST
+* phases
+* The operating points take the DC values, set for each run and starting in RST. The transient
+* takes the frame from RST onwards, with the sequencer's cycle edges at 40 MHz.
 Vpower power_source 0 {vdd}
 Rpower power_source pd_b 50
 Vinit init_source 0 0
 Rinit init_source init 50
-Vreset reset_source 0 {vdd}
+Vreset reset_source 0 dc {vdd} pwl(0 {vdd} 75n {vdd} 75.5n 0)
 Rreset reset_source rst 50
-Vsample sample_source 0 0
+Vsample sample_source 0 dc 0 pwl(0 0 75n 0 75.5n {vdd} 150n {vdd} 150.5n 0)
 Rsample sample_source smp 50
-Vfar far_source 0 {vdd}
+Vfar far_source 0 dc {vdd} pwl(0 {vdd} 175n {vdd} 175.5n 0)
 Rfar far_source cfv 50
-Vtransfer transfer_source 0 0
+Vtransfer transfer_source 0 dc 0 pwl(0 0 200n 0 200.5n {vdd} 375n {vdd} 375.5n 0)
 Rtransfer transfer_source xfer 50
-Vshift shift_source 0 0
+Vshift shift_source 0 dc 0 pwl(0 0 275n 0 275.5n {vdd} 375n {vdd} 375.5n 0)
 Rshift shift_source lsh 50
-Vtrack track_source 0 0
+Vtrack track_source 0 dc 0 pwl(0 0 200n 0 200.5n {vdd} 350n {vdd} 350.5n 0)
 Rtrack track_source trk 50
-Vexcite excite_source 0 0
+Vexcite excite_source 0 dc 0 pwl(0 0 200n 0 200.5n {vdd} 400n {vdd} 400.5n 0)
 Rexcite excite_source exc 50
 
 * hubcap_core
@@ -44,8 +47,12 @@ Cloadp outp 0 1.5p
 Cloadn outn 0 1.5p
 
 * DC level of the CMFB, held by a servo behind 1 GH
+* The frame's transient joins the servo through 10k as well. Its switched capacitors start from
+* the operating point, not from their state after many frames, and without the servo the output
+* common mode wandered by 15 mV with the time step, and the trim node by twice that.
 Eservo servo 0 value={v(vcmb) + (v(aoutp) + v(aoutn)) / 2 - v(vocm)}
 Lservo servo vcmfb 1g
+Rservo servo vcmfb 1e12
 
 * DC paths
 * Each load node reaches the opposite summing node through 10 Mohm and the shift that Cf and
@@ -56,7 +63,7 @@ Lservo servo vcmfb 1g
 * from the RST operating point), about the share of C_trim in the summing node, and the hold
 * node of its reference follows VICM through 10 Mohm, as sampled in RST. The DC path reads the
 * trim node on the load side of the break, so that both paths are opened together.
-Vhalf half 0 0
+Vhalf half 0 dc 0 pwl(0 0 200n 0 200.5n {vdd * position_d * 1e12} 375n {vdd * position_d * 1e12} 375.5n 0)
 Vpark park 0 0.45
 Rdc_hold vicm x_cds.hold 10meg noisy=0
 Eshift_p shift_p 0 value={v(loadp) - v(vocm) - v(half) + v(vicm) + 0.1 * (v(x_cds.trim_load) - v(park))}
@@ -68,9 +75,51 @@ Rdc_loadp level_p loadp 10meg noisy=0
 Eload_n level_n 0 value={v(aoutn) - v(half)}
 Rdc_loadn level_n loadn 10meg noisy=0
 .option rshunt=1e10
+.csparam frame_run = {frame}
 
 .control
 set num_threads=1
+* trim node through one frame
+* The frame runs ahead of the operating points below, because after an op the transient's own
+* operating point failed at ss_0C_1v08. The loop is closed (both breaks at zero), and the DC
+* paths carry nA against the trim capacitors' 100 fC of swing, so the frame runs on the same
+* netlist.
+if frame_run > 0.5
+  alter Rservo 10k
+  save v(x_cds.trim)
+  tran 1n 380n
+  if length(time) < 10
+    echo "icm_loop: transient did not run"
+    quit 1
+  end
+  foreach phase rst smp estimate shift
+    strcmp is_reset $phase rst
+    strcmp is_sample $phase smp
+    strcmp is_estimate $phase estimate
+    if $is_reset = 0
+      let at = 74n
+    end
+    if $is_sample = 0
+      let at = 149n
+    end
+    if $is_estimate = 0
+      let at = 274n
+    end
+    if $is_reset ne 0 and $is_sample ne 0 and $is_estimate ne 0
+      let at = 374n
+    end
+    let trim_level = -10
+    meas tran trim_level find v(x_cds.trim) at=$&at
+    if trim_level < -9
+      echo "icm_loop: trim node not measured in $phase"
+      quit 1
+    end
+    echo "trim_{$phase}_v = $&trim_level"
+  end
+  alter Rservo 1e12
+  save all
+end
+
 set failed = 0
 set plot_before = $curplot
 op
@@ -86,6 +135,8 @@ if op_good = 0
 end
 let high = v(level)
 set high = $&high
+let half = v(level) * v(position)
+set half = $&half
 let park = v(x_cds.trim)
 alter Vpark $&park
 
@@ -102,8 +153,7 @@ foreach phase smp estimate shift
     alter Vtransfer $high
     alter Vtrack $high
     alter Vexcite $high
-    let half = v(level) * v(position)
-    alter Vhalf $&half
+    alter Vhalf $half
   end
   if $is_shift = 0
     alter Vshift $high
@@ -163,6 +213,7 @@ end
 if $failed > 0
   quit 1
 end
+
 let pm_smp_deg = $pm_smp
 let pm_estimate_deg = $pm_estimate
 let pm_shift_deg = $pm_shift

@@ -28,9 +28,11 @@ def test_trim_capacitors_move_to_the_load_side():
     assert "Iicm_break 0 trim dc 0 ac 0" in cds
 
 
-def test_driver_side_keeps_the_amplifier_and_miller_capacitor():
+def test_driver_side_keeps_the_amplifier_park_and_miller_capacitor():
     cds = subckt(icm_loop.open_loop(CELLS), "hubcap_cds")
-    assert any(line.startswith("XM60 trim ") for line in cds)
+    assert any(line.startswith("XM60 trim_drive ") for line in cds)
+    assert any(line.startswith("XM120 trim_drive reset_b trim ") for line in cds)
+    assert any(line.startswith("XM122 trim reset VOCM ") for line in cds)
     assert any(line.startswith("XC30 loop_first trim ") for line in cds)
     assert any(line.startswith("XC34 trim ") for line in cds)
 
@@ -50,9 +52,31 @@ def test_no_cds_fails():
         icm_loop.open_loop("\n".join(subckt(CELLS, "hubcap_th")))
 
 
+LEVELS = "trim_rst_v = 0.6\ntrim_smp_v = 0.59\ntrim_estimate_v = 0.41\ntrim_shift_v = 0.4\n"
+MARGINS = "pm_deg = 71.5\npm_smp_deg = 80\npm_estimate_deg = 71.5\npm_shift_deg = 75\n"
+
+
+def run(margins, levels):
+    names = icm_loop.MARGINS + icm_loop.LEVELS
+    return dict(zip(names, margins + levels))
+
+
 def test_figures_read_and_worst_taken():
-    log = "smp: loop gain\npm_deg = 71.5\npm_smp_deg = 80\npm_estimate_deg = 71.5\npm_shift_deg = 75\n"
-    assert icm_loop.figures(log) == {"pm_deg": 71.5, "pm_smp_deg": 80.0, "pm_estimate_deg": 71.5, "pm_shift_deg": 75.0}
+    log = "smp: loop gain\nx_cds.trim  0.6\n" + MARGINS + LEVELS
+    assert icm_loop.figures(log) == {"pm_deg": 71.5, "pm_smp_deg": 80.0, "pm_estimate_deg": 71.5, "pm_shift_deg": 75.0,
+                                     "trim_rst_v": 0.6, "trim_smp_v": 0.59, "trim_estimate_v": 0.41, "trim_shift_v": 0.4}
+
+
+def test_missing_trim_level_fails():
+    with pytest.raises(SystemExit):
+        icm_loop.figures(MARGINS + LEVELS.replace("trim_estimate_v = 0.41\n", ""))
+
+
+def test_trim_level_not_a_number_fails():
+    with pytest.raises(SystemExit):
+        icm_loop.figures(MARGINS + LEVELS.replace("trim_smp_v = 0.59", "trim_smp_v = nan"))
+    with pytest.raises(SystemExit):
+        icm_loop.figures(MARGINS + LEVELS.replace("trim_smp_v = 0.59", "trim_smp_v = 0.59V"))
 
 
 def test_garbled_output_fails():
@@ -62,16 +86,40 @@ def test_garbled_output_fails():
         icm_loop.figures("icm_loop: no crossover in smp\n")
 
 
+def test_run_without_the_frame_needs_no_trim_level():
+    assert icm_loop.figures(MARGINS, frame=False) == {"pm_deg": 71.5, "pm_smp_deg": 80.0, "pm_estimate_deg": 71.5,
+                                                      "pm_shift_deg": 75.0}
+    with pytest.raises(SystemExit):
+        icm_loop.figures(MARGINS)
+
+
 def test_worst_is_the_least_in_either_order():
-    low = {"pm_deg": 60.0, "pm_smp_deg": 70.0, "pm_estimate_deg": 60.0, "pm_shift_deg": 65.0}
-    high = {"pm_deg": 62.0, "pm_smp_deg": 66.0, "pm_estimate_deg": 72.0, "pm_shift_deg": 62.0}
-    expected = {"pm_deg": 60.0, "pm_smp_deg": 66.0, "pm_estimate_deg": 60.0, "pm_shift_deg": 62.0}
-    assert icm_loop.worst([low, high]) == expected
-    assert icm_loop.worst([high, low]) == expected
+    low = run([60.0, 70.0, 60.0, 65.0], [0.50, 0.49, 0.30, 0.31])
+    high = run([62.0, 66.0, 72.0, 62.0], [])
+    expected = {"pm_deg": 60.0, "pm_smp_deg": 66.0, "pm_estimate_deg": 60.0, "pm_shift_deg": 62.0,
+                "trim_low_v": 0.30, "trim_high_v": 0.50}
+    assert icm_loop.worst([low, high], low) == expected
+    assert icm_loop.worst([high, low], low) == expected
+
+
+def test_trim_extremes_from_any_phase():
+    frame = run([60.0] * 4, [0.45, 0.20, 0.81, 0.40])
+    least = icm_loop.worst([frame], frame)
+    assert least["trim_low_v"] == 0.20
+    assert least["trim_high_v"] == 0.81
 
 
 def test_a_run_without_a_margin_fails():
-    partial = {"pm_deg": 60.0, "pm_smp_deg": 70.0, "pm_estimate_deg": 60.0}
-    full = {"pm_deg": 62.0, "pm_smp_deg": 66.0, "pm_estimate_deg": 72.0, "pm_shift_deg": 62.0}
+    full = run([62.0, 66.0, 72.0, 62.0], [0.5, 0.5, 0.4, 0.4])
+    partial = dict(full)
+    del partial["pm_shift_deg"]
     with pytest.raises(SystemExit):
-        icm_loop.worst([full, partial])
+        icm_loop.worst([full, partial], full)
+
+
+def test_a_frame_without_a_trim_level_fails():
+    full = run([62.0, 66.0, 72.0, 62.0], [0.5, 0.5, 0.4, 0.4])
+    partial = dict(full)
+    del partial["trim_shift_v"]
+    with pytest.raises(SystemExit):
+        icm_loop.worst([partial, full], partial)

@@ -74,8 +74,8 @@ def side(x, sum_node, stator, far, free, out_far, load_far, output_cap, rname, f
            'Cf, 1.0 pF' if first else 'matches C10')
     s.cmim(f'C{11 if first else 21}', x, 1300, free, out_far, 18.26,
            'C_LS, 0.5 pF, feedback capacitor of the SMP loop' if first else 'matches C11')
-    s.cmim(f'C{12 if first else 22}', x, 1440, sum_node, 'cref_drive', 26.2,
-           'Cref, 1.03 pF, 3 % above the sensor rest capacitance so that the trim node stays in range' if first else 'matches C12')
+    s.cmim(f'C{12 if first else 22}', x, 1440, sum_node, 'cref_drive', 25.8,
+           'Cref, 1.0 pF, the sensor rest capacitance, so the trim node moves as far either way over the cap corners' if first else 'matches C12')
     s.cpara(f'C{13 if first else 23}', x, 1580, sum_node, 'VSS', '50f', 'summing node wire' if first else 'matches C13')
     s.cpara(f'C{14 if first else 24}', x, 1700, free, 'VSS', '20f', 'C_LS free plate wire' if first else 'matches C14')
 
@@ -111,7 +111,7 @@ s.pmos(mname(), 1600, 600, 'OUTN', 'reset_b', 'OUTP', 'VDD', 36, 0.25, 6, 'three
 # two-stage amplifier compares the mean of SP and SN with a copy of VICM taken in RST and drives the trim node,
 # which reaches both sides through equal capacitors, through SMP and XFER. Its own offset only shifts the level
 # it settles to during SMP, so it drops out of the transfer. In RST the second stage is diode-connected, which
-# parks the trim node near 0.45 V and keeps the amplifier out of saturation while S is tied to VICM.
+# keeps the amplifier out of saturation while S is tied to VICM, and the trim node waits at VOCM apart from it.
 s.heading('Input common-mode loop', 2200, -500)
 s.pmos(mname(), 2200, -400, 'loop_tail', 'VBP', 'VDD', 'VDD', 10, 0.5, 2, '20 uA, twice MP2 of the bias')
 s.pmos(mname(), 2200, -260, 'loop_mirror', 'SP', 'loop_tail', 'loop_tail', 4, 1, 1,
@@ -121,19 +121,20 @@ s.pmos(mname(), 2600, -260, 'loop_first', 'hold', 'loop_tail', 'loop_tail', 4, 1
 s.pmos(mname(), 2600, -120, 'loop_first', 'hold', 'loop_tail', 'loop_tail', 4, 1, 1, 'reference half')
 s.nmos(mname(), 2200, 20, 'loop_mirror', 'loop_mirror', 'VSS', 'VSS', 2, 2, 1, 'mirror, 10 uA, long L for gain')
 s.nmos(mname(), 2600, 20, 'loop_first', 'loop_mirror', 'VSS', 'VSS', 2, 2, 1, 'matches the diode')
-s.pmos(mname(), 3000, -400, 'trim', 'VBP', 'VDD', 'VDD', 24, 1, 4,
+s.pmos(mname(), 3000, -400, 'trim_drive', 'VBP', 'VDD', 'VDD', 24, 1, 4,
        'about 30 uA, L 1u for gain with the trim node up to 0.8 V at 1.08 V')
-s.nmos(mname(), 3000, 20, 'trim', 'loop_first', 'VSS', 'VSS', 6, 2, 2,
-       'three times the mirror at the same density, L 2u raises the park level')
-s.cmim('C30', 3000, 160, 'loop_first', 'trim', 12.91, 'Miller, 0.25 pF, loop settles with a 20 ns time constant')
-s.nmos(mname(), 3000, 300, 'trim', 'reset', 'loop_first', 'VSS', 1, 0.13, 1,
+s.nmos(mname(), 3000, 20, 'trim_drive', 'loop_first', 'VSS', 'VSS', 6, 2, 2,
+       'three times the mirror at the same density, L 2u for gain')
+s.cmim('C30', 3000, 160, 'loop_first', 'trim', 12.91,
+       'Miller, 0.25 pF, loop settles with a 20 ns time constant, on the trim side so the RST release does not kick it')
+s.nmos(mname(), 3000, 300, 'trim_drive', 'reset', 'loop_first', 'VSS', 1, 0.13, 1,
        'diode-connects the second stage in RST')
-s.pmos(mname(), 3000, 440, 'loop_first', 'reset_b', 'trim', 'VDD', 2, 0.13, 1,
+s.pmos(mname(), 3000, 440, 'loop_first', 'reset_b', 'trim_drive', 'VDD', 2, 0.13, 1,
        'the nMOS alone hardly conducts near 0.5 V at ss 0C')
 s.nmos(mname(), 2600, 300, 'hold', 'reset', 'VICM', 'VSS', 0.5, 0.13, 1, 'samples VICM in RST')
 s.nmos(mname(), 2600, 440, 'hold', 'reset_b', 'hold', 'VSS', 0.25, 0.13, 1, 'dummy, half of the sampling switch')
 s.cmim('C31', 2600, 580, 'hold', 'VSS', 18.26, 'holds the reference, 0.5 pF against the gate coupling of the pair')
-s.cmim('C32', 2200, 300, 'SP', 'trim', 18.26, 'trim, 0.5 pF, the smallest for which the trim swing stays within 0.24 to 0.80 V at every corner')
+s.cmim('C32', 2200, 300, 'SP', 'trim', 18.26, 'trim, 0.5 pF, the smallest that keeps the trim node between 0.24 V and VDD - 0.28 V')
 s.cmim('C33', 2200, 440, 'SN', 'trim', 18.26, 'matches C32')
 s.cpara('C34', 3000, 580, 'trim', 'VSS', '20f', 'trim node wire')
 
@@ -217,6 +218,19 @@ s.heading('C_O buffers', 6800, -500)
 inverter((mname(), mname()), 6800, -400, 'transfer', 'output_connect', 4, 2, 2, 1,
          'high outside XFER, a buffer of its own keeps the transfer edge as it was')
 inverter((mname(), mname()), 6800, -160, 'output_connect', 'output_connect_b', 8, 4, 2, 1, 'pMOS gates of both C_O switches')
+
+# Trim node park
+# Through RST the trim node waits at VOCM, cut off from the diode-connected second stage so that no
+# current flows into VOCM. The trim node's move at XFER scales with the supply as VOCM does, and with
+# Cref at the sensor's rest capacitance it goes as far down at the fast capacitor corner as up at the
+# slow one.
+s.heading('Trim node park', 7600, 360)
+s.nmos(mname(), 7600, 460, 'trim_drive', 'reset_b', 'trim', 'VSS', 10, 0.25, 2,
+       'joins the second stage to the trim node outside RST, 1k worst, pole with C_trim near 150 MHz')
+s.pmos(mname(), 7600, 600, 'trim', 'reset', 'trim_drive', 'VDD', 30, 0.25, 6, 'three times the nMOS')
+s.nmos(mname(), 8000, 460, 'trim', 'reset', 'VOCM', 'VSS', 2, 0.25, 1, 'holds the trim node at VOCM in RST')
+s.pmos(mname(), 8000, 600, 'VOCM', 'reset_b', 'trim', 'VDD', 6, 0.25, 1, 'three times the nMOS')
+s.cpara('C62', 7600, 740, 'trim_drive', 'VSS', '10f', 'second stage output wire')
 
 
 def write(outdir):
