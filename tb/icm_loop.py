@@ -11,6 +11,11 @@ POSITIONS = {"plus": 0.25e-12, "minus": -0.25e-12}
 FRAME = "plus"
 MARGINS = ("pm_deg", "pm_smp_deg", "pm_estimate_deg", "pm_shift_deg")
 LEVELS = ("trim_rst_v", "trim_smp_v", "trim_estimate_v", "trim_shift_v")
+SUPPLY = "supply_v"
+
+# The trim node's range, from its driver's headroom: 0.24 V above VSS and 0.28 V below VDD
+TRIM_FLOOR = 0.24
+TRIM_CEILING = 0.28
 
 
 def fail(message):
@@ -49,10 +54,10 @@ def open_loop(netlist):
 
 def figures(log, frame=True):
     try:
-        found = {name: value for name, value in deck_figures(log).items() if name in MARGINS + LEVELS}
+        found = {name: value for name, value in deck_figures(log).items() if name in MARGINS + LEVELS + (SUPPLY,)}
     except DeckError as error:
         fail(str(error))
-    for name in ("pm_deg",) + (LEVELS if frame else ()):
+    for name in ("pm_deg",) + (LEVELS + (SUPPLY,) if frame else ()):
         if name not in found:
             fail(f"no {name} in the ngspice output")
     for name, value in found.items():
@@ -69,12 +74,14 @@ def worst(runs, frame):
         if len(values) != len(runs) or not values:
             fail(f"{key} missing")
         least[key] = min(values)
-    for key in LEVELS:
+    for key in LEVELS + (SUPPLY,):
         if key not in frame:
             fail(f"{key} missing")
     levels = [frame[key] for key in LEVELS]
     least["trim_low_v"] = min(levels)
     least["trim_high_v"] = max(levels)
+    room = min(least["trim_low_v"] - TRIM_FLOOR, frame[SUPPLY] - TRIM_CEILING - least["trim_high_v"])
+    least["trim_margin_mv"] = room * 1e3
     return least
 
 

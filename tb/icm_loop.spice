@@ -76,6 +76,7 @@ Eload_n level_n 0 value={v(aoutn) - v(half)}
 Rdc_loadn level_n loadn 10meg noisy=0
 .option rshunt=1e10
 .csparam frame_run = {frame}
+.csparam supply_v = {vdd}
 
 .control
 set num_threads=1
@@ -116,6 +117,7 @@ if frame_run > 0.5
     end
     echo "trim_{$phase}_v = $&trim_level"
   end
+  echo "supply_v = $&supply_v"
   alter Rservo 1e12
   save all
 end

@@ -52,19 +52,23 @@ def test_no_cds_fails():
         icm_loop.open_loop("\n".join(subckt(CELLS, "hubcap_th")))
 
 
-LEVELS = "trim_rst_v = 0.6\ntrim_smp_v = 0.59\ntrim_estimate_v = 0.41\ntrim_shift_v = 0.4\n"
+LEVELS = "trim_rst_v = 0.6\ntrim_smp_v = 0.59\ntrim_estimate_v = 0.41\ntrim_shift_v = 0.4\nsupply_v = 1.2\n"
 MARGINS = "pm_deg = 71.5\npm_smp_deg = 80\npm_estimate_deg = 71.5\npm_shift_deg = 75\n"
 
 
-def run(margins, levels):
+def run(margins, levels, supply=1.2):
     names = icm_loop.MARGINS + icm_loop.LEVELS
-    return dict(zip(names, margins + levels))
+    found = dict(zip(names, margins + levels))
+    if levels:
+        found["supply_v"] = supply
+    return found
 
 
 def test_figures_read_and_worst_taken():
     log = "smp: loop gain\nx_cds.trim  0.6\n" + MARGINS + LEVELS
     assert icm_loop.figures(log) == {"pm_deg": 71.5, "pm_smp_deg": 80.0, "pm_estimate_deg": 71.5, "pm_shift_deg": 75.0,
-                                     "trim_rst_v": 0.6, "trim_smp_v": 0.59, "trim_estimate_v": 0.41, "trim_shift_v": 0.4}
+                                     "trim_rst_v": 0.6, "trim_smp_v": 0.59, "trim_estimate_v": 0.41, "trim_shift_v": 0.4,
+                                     "supply_v": 1.2}
 
 
 def test_missing_trim_level_fails():
@@ -98,8 +102,10 @@ def test_worst_is_the_least_in_either_order():
     high = run([62.0, 66.0, 72.0, 62.0], [])
     expected = {"pm_deg": 60.0, "pm_smp_deg": 66.0, "pm_estimate_deg": 60.0, "pm_shift_deg": 62.0,
                 "trim_low_v": 0.30, "trim_high_v": 0.50}
-    assert icm_loop.worst([low, high], low) == expected
-    assert icm_loop.worst([high, low], low) == expected
+    for runs in ([low, high], [high, low]):
+        least = icm_loop.worst(runs, low)
+        assert least.pop("trim_margin_mv") == pytest.approx(60.0)
+        assert least == expected
 
 
 def test_trim_extremes_from_any_phase():
@@ -107,6 +113,23 @@ def test_trim_extremes_from_any_phase():
     least = icm_loop.worst([frame], frame)
     assert least["trim_low_v"] == 0.20
     assert least["trim_high_v"] == 0.81
+    assert least["trim_margin_mv"] == pytest.approx(-40.0)
+
+
+def test_trim_margin_follows_the_supply():
+    frame = run([60.0] * 4, [0.54, 0.53, 0.74, 0.76], supply=1.08)
+    assert icm_loop.worst([frame], frame)["trim_margin_mv"] == pytest.approx(40.0)
+    high = run([60.0] * 4, [0.66, 0.65, 1.0, 1.0], supply=1.32)
+    assert icm_loop.worst([high], high)["trim_margin_mv"] == pytest.approx(40.0)
+
+
+def test_frame_without_the_supply_fails():
+    with pytest.raises(SystemExit):
+        icm_loop.figures(MARGINS + LEVELS.replace("supply_v = 1.2\n", ""))
+    frame = run([60.0] * 4, [0.5, 0.5, 0.5, 0.5])
+    del frame["supply_v"]
+    with pytest.raises(SystemExit):
+        icm_loop.worst([frame], frame)
 
 
 def test_a_run_without_a_margin_fails():
