@@ -134,7 +134,7 @@ s.pmos(mname(), 3000, 440, 'loop_first', 'reset_b', 'trim_drive', 'VDD', 2, 0.13
 s.nmos(mname(), 2600, 300, 'hold', 'reset', 'VICM', 'VSS', 0.5, 0.13, 1, 'samples VICM in RST')
 s.nmos(mname(), 2600, 440, 'hold', 'reset_b', 'hold', 'VSS', 0.25, 0.13, 1, 'dummy, half of the sampling switch')
 s.cmim('C31', 2600, 580, 'hold', 'VSS', 18.26, 'holds the reference, 0.5 pF against the gate coupling of the pair')
-s.cmim('C32', 2200, 300, 'SP', 'trim', 18.26, 'trim, 0.5 pF, the smallest that keeps the trim node between 0.24 V and VDD - 0.28 V')
+s.cmim('C32', 2200, 300, 'SP', 'trim', 18.26, 'trim, 0.5 pF, keeps the trim node between 0.24 V and VDD - 0.28 V at every corner and crossing')
 s.cmim('C33', 2200, 440, 'SN', 'trim', 18.26, 'matches C32')
 s.cpara('C34', 3000, 580, 'trim', 'VSS', '20f', 'trim node wire')
 
