@@ -48,7 +48,7 @@ s.cpara('C2', 1200, 200, 'cref_drive', 'VSS', '30f', 'Cref drive wire')
 # summing nodes
 positive_names = []
 
-def side(x, sum_node, stator, far, free, out_far, load_far, bottom, rname, first):
+def side(x, sum_node, stator, far, free, out_far, load_far, output_cap, rname, first):
     names = []
     def device():
         name = mname()
@@ -74,8 +74,8 @@ def side(x, sum_node, stator, far, free, out_far, load_far, bottom, rname, first
            'Cf, 1.0 pF' if first else 'matches C10')
     s.cmim(f'C{11 if first else 21}', x, 1300, free, out_far, 18.26,
            'C_LS, 0.5 pF, feedback capacitor of the SMP loop' if first else 'matches C11')
-    s.cmim(f'C{12 if first else 22}', x, 1440, sum_node, 'cref_drive', 26.2,
-           'Cref, 1.03 pF, 3 % above the sensor rest capacitance so that the trim node stays in range' if first else 'matches C12')
+    s.cmim(f'C{12 if first else 22}', x, 1440, sum_node, 'cref_drive', 25.8,
+           'Cref, 1.0 pF, the sensor rest capacitance, so the trim node moves as far either way over the cap corners' if first else 'matches C12')
     s.cpara(f'C{13 if first else 23}', x, 1580, sum_node, 'VSS', '50f', 'summing node wire' if first else 'matches C13')
     s.cpara(f'C{14 if first else 24}', x, 1700, free, 'VSS', '20f', 'C_LS free plate wire' if first else 'matches C14')
 
@@ -88,7 +88,7 @@ def side(x, sum_node, stator, far, free, out_far, load_far, bottom, rname, first
            note('far plate to VOCM, 2.0k worst at ss 0C, only sees VOCM'))
     s.pmos(device(), x + 600, 880, 'VOCM', 'park_b', far, 'VDD', 15, 0.25, 3, note('three times the nMOS, as in the XFER switch'))
     s.cpara(f'C{15 if first else 25}', x + 600, 1020, far, 'VSS', '20f', 'far plate wire' if first else 'matches C15')
-    s.cmim(f'C{16 if first else 26}', x + 600, 1160, out_far, bottom, 31.62,
+    s.cmim(f'C{16 if first else 26}', x + 600, 1160, output_cap, 'VSS', 31.62,
            'C_O, 1.5 pF, loads the output outside XFER, for the SMP loop and its noise' if first else 'matches C16')
     s.cpara(f'C{17 if first else 27}', x + 600, 1300, out_far, 'VSS', '50f', 'output wire' if first else 'matches C17')
 
@@ -96,8 +96,8 @@ def side(x, sum_node, stator, far, free, out_far, load_far, bottom, rname, first
         positive_names.extend(names)
 
 # The Cf and C_LS on SP cross to OUTN, those on SN to OUTP.
-side(-800, 'SP', 'SENP', 'far_p', 'free_p', 'OUTN', 'LOADN', 'bottom_n', 'R1', True)
-side(400, 'SN', 'SENN', 'far_n', 'free_n', 'OUTP', 'LOADP', 'bottom_p', 'R2', False)
+side(-800, 'SP', 'SENP', 'far_p', 'free_p', 'OUTN', 'LOADN', 'output_cap_n', 'R1', True)
+side(400, 'SN', 'SENN', 'far_n', 'free_n', 'OUTP', 'LOADP', 'output_cap_p', 'R2', False)
 
 s.heading('Output short', 1600, 360)
 s.nmos(mname(), 1600, 460, 'OUTP', 'reset', 'OUTN', 'VSS', 12, 0.25, 2,
@@ -111,7 +111,7 @@ s.pmos(mname(), 1600, 600, 'OUTN', 'reset_b', 'OUTP', 'VDD', 36, 0.25, 6, 'three
 # two-stage amplifier compares the mean of SP and SN with a copy of VICM taken in RST and drives the trim node,
 # which reaches both sides through equal capacitors, through SMP and XFER. Its own offset only shifts the level
 # it settles to during SMP, so it drops out of the transfer. In RST the second stage is diode-connected, which
-# parks the trim node near 0.45 V and keeps the amplifier out of saturation while S is tied to VICM.
+# keeps the amplifier out of saturation while S is tied to VICM, and the trim node waits at VOCM apart from it.
 s.heading('Input common-mode loop', 2200, -500)
 s.pmos(mname(), 2200, -400, 'loop_tail', 'VBP', 'VDD', 'VDD', 10, 0.5, 2, '20 uA, twice MP2 of the bias')
 s.pmos(mname(), 2200, -260, 'loop_mirror', 'SP', 'loop_tail', 'loop_tail', 4, 1, 1,
@@ -121,19 +121,20 @@ s.pmos(mname(), 2600, -260, 'loop_first', 'hold', 'loop_tail', 'loop_tail', 4, 1
 s.pmos(mname(), 2600, -120, 'loop_first', 'hold', 'loop_tail', 'loop_tail', 4, 1, 1, 'reference half')
 s.nmos(mname(), 2200, 20, 'loop_mirror', 'loop_mirror', 'VSS', 'VSS', 2, 2, 1, 'mirror, 10 uA, long L for gain')
 s.nmos(mname(), 2600, 20, 'loop_first', 'loop_mirror', 'VSS', 'VSS', 2, 2, 1, 'matches the diode')
-s.pmos(mname(), 3000, -400, 'trim', 'VBP', 'VDD', 'VDD', 24, 1, 4,
+s.pmos(mname(), 3000, -400, 'trim_drive', 'VBP', 'VDD', 'VDD', 24, 1, 4,
        'about 30 uA, L 1u for gain with the trim node up to 0.8 V at 1.08 V')
-s.nmos(mname(), 3000, 20, 'trim', 'loop_first', 'VSS', 'VSS', 6, 2, 2,
-       'three times the mirror at the same density, L 2u raises the park level')
-s.cmim('C30', 3000, 160, 'loop_first', 'trim', 12.91, 'Miller, 0.25 pF, loop settles with a 20 ns time constant')
-s.nmos(mname(), 3000, 300, 'trim', 'reset', 'loop_first', 'VSS', 1, 0.13, 1,
+s.nmos(mname(), 3000, 20, 'trim_drive', 'loop_first', 'VSS', 'VSS', 6, 2, 2,
+       'three times the mirror at the same density, L 2u for gain')
+s.cmim('C30', 3000, 160, 'loop_first', 'trim', 12.91,
+       'Miller, 0.25 pF, loop settles with a 20 ns time constant, on the trim side so the RST release does not kick it')
+s.nmos(mname(), 3000, 300, 'trim_drive', 'reset', 'loop_first', 'VSS', 1, 0.13, 1,
        'diode-connects the second stage in RST')
-s.pmos(mname(), 3000, 440, 'loop_first', 'reset_b', 'trim', 'VDD', 2, 0.13, 1,
+s.pmos(mname(), 3000, 440, 'loop_first', 'reset_b', 'trim_drive', 'VDD', 2, 0.13, 1,
        'the nMOS alone hardly conducts near 0.5 V at ss 0C')
 s.nmos(mname(), 2600, 300, 'hold', 'reset', 'VICM', 'VSS', 0.5, 0.13, 1, 'samples VICM in RST')
 s.nmos(mname(), 2600, 440, 'hold', 'reset_b', 'hold', 'VSS', 0.25, 0.13, 1, 'dummy, half of the sampling switch')
 s.cmim('C31', 2600, 580, 'hold', 'VSS', 18.26, 'holds the reference, 0.5 pF against the gate coupling of the pair')
-s.cmim('C32', 2200, 300, 'SP', 'trim', 18.26, 'trim, 0.5 pF, the smallest for which the trim swing stays within 0.24 to 0.80 V at every corner')
+s.cmim('C32', 2200, 300, 'SP', 'trim', 18.26, 'trim, 0.5 pF, keeps the trim node between 0.24 V and VDD - 0.28 V at every corner and crossing')
 s.cmim('C33', 2200, 440, 'SN', 'trim', 18.26, 'matches C32')
 s.cpara('C34', 3000, 580, 'trim', 'VSS', '20f', 'trim node wire')
 
@@ -200,11 +201,36 @@ level_shift(5200, 'OUTP', 'LOADP', 'plate_p', True)
 level_shift(6000, 'OUTN', 'LOADN', 'plate_n', False)
 
 # Switched C_O
-# The bottom plates of C_O sit at VSS, so plain nMOS switches take C_O out for the transfer. They
-# stay closed outside XFER, so no plate floats in power-down.
+# Transmission gates take C_O's top plate off O for the transfer, and its bottom plate stays at VSS.
+# A switch on the bottom plate would let that plate follow O below VSS in the estimate and forward-bias
+# its junction. The gates stay closed outside XFER, so no plate floats in power-down.
 s.heading('C_O switches', 6800, 360)
-s.nmos(mname(), 6800, 460, 'bottom_p', 'transfer_b', 'VSS', 'VSS', 4, 0.13, 1, '150 ohm at full gate drive')
-s.nmos(mname(), 6800, 600, 'bottom_n', 'transfer_b', 'VSS', 'VSS', 4, 0.13, 1, 'matches the positive side')
+s.nmos(mname(), 6800, 460, 'OUTP', 'output_connect', 'output_cap_p', 'VSS', 10, 0.25, 2,
+       'L 0.25u for low threshold, with the pMOS 1.0k worst at ss 0C near VOCM')
+s.pmos(mname(), 6800, 600, 'output_cap_p', 'output_connect_b', 'OUTP', 'VDD', 30, 0.25, 6,
+       'three times the nMOS, as every output-level gate')
+s.nmos(mname(), 7200, 460, 'OUTN', 'output_connect', 'output_cap_n', 'VSS', 10, 0.25, 2, 'matches the positive side')
+s.pmos(mname(), 7200, 600, 'output_cap_n', 'output_connect_b', 'OUTN', 'VDD', 30, 0.25, 6, 'matches the positive side')
+s.cpara('C60', 6800, 740, 'output_cap_p', 'VSS', '20f', 'C_O plate wire')
+s.cpara('C61', 7200, 740, 'output_cap_n', 'VSS', '20f', 'matches C60')
+
+s.heading('C_O buffers', 6800, -500)
+inverter((mname(), mname()), 6800, -400, 'transfer', 'output_connect', 4, 2, 2, 1,
+         'high outside XFER, a buffer of its own keeps the transfer edge as it was')
+inverter((mname(), mname()), 6800, -160, 'output_connect', 'output_connect_b', 8, 4, 2, 1, 'pMOS gates of both C_O switches')
+
+# Trim node park
+# Through RST the trim node waits at VOCM, cut off from the diode-connected second stage so that no
+# current flows into VOCM. The trim node's move at XFER scales with the supply as VOCM does, and with
+# Cref at the sensor's rest capacitance it goes as far down at the fast capacitor corner as up at the
+# slow one.
+s.heading('Trim node park', 7600, 360)
+s.nmos(mname(), 7600, 460, 'trim_drive', 'reset_b', 'trim', 'VSS', 10, 0.25, 2,
+       'joins the second stage to the trim node outside RST, 1k worst, pole with C_trim near 150 MHz')
+s.pmos(mname(), 7600, 600, 'trim', 'reset', 'trim_drive', 'VDD', 30, 0.25, 6, 'three times the nMOS')
+s.nmos(mname(), 8000, 460, 'trim', 'reset', 'VOCM', 'VSS', 2, 0.25, 1, 'holds the trim node at VOCM in RST')
+s.pmos(mname(), 8000, 600, 'VOCM', 'reset_b', 'trim', 'VDD', 6, 0.25, 1, 'three times the nMOS')
+s.cpara('C62', 7600, 740, 'trim_drive', 'VSS', '10f', 'second stage output wire')
 
 
 def write(outdir):
