@@ -277,3 +277,17 @@ The fast clock first ran in the nominal chain after its frames, at 2 ns steps. A
 The model misses O's level at the end of LSH by 2.6 to 39 mV (23.7 mV at tt_27C_1v20). In the offset deck at tt the join leaves 6.1 mV on Y at +FS against 9.38 mV from the join bench, which drives O from sources behind 200 ohm where the core has the OTA inside its loop. In the held output the difference is divided by 1 + A beta_shift (25.7 there), to 0.13 mV, which is the size of the model's miss at +-FS/2. Putting the OTA in the join bench's loop would fix it; that is open.
 
 The model takes three terms from whole-core runs of the analog core with the sensor (tb/offset.spice): the injection and the CMFB residue at d = 0, and the summing nodes' common-mode move at d = 0 and +FS, each at the nominal timing and at each stress run's timing. The model is judged at those positions too, so its agreement at 0 and +FS is partly by construction; the chain's other five positions are not. Each stress line prints the share of the predicted change that those terms carry.
+
+## T/H dummies switched before their main device opened
+
+The T/H's pMOS dummies switched on `track`, one inverter delay before `track_b` opened the main pMOS, so they drew their charge from Y through a switch that was still closed. The pedestal then followed the signal (0.67 mV at +FS at tt_27C_1v20, 1.21 mV at ff_85C_1v32 in the chain) while the zero-input row saw nothing, because the two halves cancel there. The pMOS dummies now switch on `track_late`, one more inverter a side, after the main pMOS opens. The th bench prints the worst pedestal over its input range, which a gating row bounds at 0.06 mV: single nominal runs on commit ee2c5db gave 0.010 to 0.016 mV at the five corners and at most 0.022 mV at the crossings (ff_0C_1v32_wcs). The zero-input pedestal fell to 0.4 to 0.7 uV, more than a hundred times under its bound, which signoff takes for a figure in the wrong unit, so the th bench lists it as printed. The planted dummy of the wrong size still gives 3.0 mV at tt_27C_1v20 and 4.0 mV at ff_85C_1v32.
+
+## Input common-mode loop out of range at the fast capacitor corner
+
+Cref was 1.03 pF, 3% above the sensor's rest capacitance at typical and about 7% below it at the fast capacitor corner, and the diode-connected second stage parked the trim node near 0.45 V. At ff_85C_1v32 the trim node sat at 0.18 to 0.20 V, under the 0.24 V its driver needs, so the loop left 1.5 mV of a 13 mV disturbance and Y ended 0.94 mV low, which happened to cancel part of the T/H pedestal. Cref is now 1.0 pF, a transmission gate holds the trim node at VOCM through RST, and a second gate cuts the diode-connected stage off from it, so no current flows into VOCM. The trim node's move at XFER then scales with the supply as VOCM does, and it goes about as far down at the fast capacitor corner as up at the slow one. The trim capacitors stay 0.5 pF, so beta, the slew and the icm loop's margin keep their values. Over one frame the trim node stays between 0.313 and 0.906 V at the five corners and seven crossings, with 36 mV of least margin at ss_0C_1v08 (single nominal runs on ee2c5db). The chain's transfer error at ff_85C_1v32 went from 0.139% with the T/H fixed alone to 0.027%, and the summing-node move from 1.48 to 0.50 mV.
+
+icm_loop runs one frame at +d ahead of its operating points and prints the trim node's level at the end of each phase. The CMFB's switched capacitors start from the operating point rather than from their state after many frames, and without help the output common mode wandered by 15 mV with the time step, and the trim node by twice that. During the frame the CMFB servo is therefore joined through 10k, and the levels then agree within 1 mV from 0.05 to 1 ns steps. The frame comes before the operating points, because after an `op` the transient's own operating point failed at ss_0C_1v08. The half output for the estimate and LSH operating points had never been set, because its value came from the previous .ac plot, which ngspice cannot `alter` with. It now comes from the RST operating point, and the margins moved by less than 0.2 degrees. The frame costs about 20 CPU s a corner.
+
+## C_O's bottom plate below VSS
+
+C_O's bottom plates were switched to VSS by nMOS switches that opened for the transfer. In the estimate at +FS a floating plate followed O to -0.31 V, where the switch conducted through a forward-biased junction and C_O stayed partly on O while the OTA slewed. The bottom plates are now tied to VSS, and a transmission gate a side, with its own buffer, takes the top plate off O for the transfer. The gates stay closed outside XFER, so no plate floats in power-down. Slew at ss_85C_1v08 is 62.9 V/us in a single nominal run on ee2c5db.
