@@ -120,7 +120,11 @@ The block is 96.7 um square, with 1497 um2 of cells in the core at 43% utilisati
 
 `model/hubcap.py` predicts the held output of one conversion from the block benches at one corner. The estimate falls short of the ideal transfer by the integral of dV / A(V) over the gain curve of ota_dc, over the feedback factor of the loop bench, and by what its two-pole settling with slewing leaves in three cycles. The level shift starts from that shortfall less the charge that the join and C_CLS plate switches leave on Y as they change over (the join bench), divides the sum by 1 + A beta_shift, with beta_shift the loop bench's feedback factor from O to S through C_CLS, and settles O's return to the centre in its own two poles, which Y follows through k = beta_shift / beta. The T/H adds its pedestal and droop at the held level (th), the offset bench gives the injection at zero input, the output common mode that the CMFB leaves, and the summing nodes' common-mode move from the offset sample to the hold, which the sensor's asymmetry turns into a gain error of -dS / VDD. That move depends on the position, so the offset bench runs at +FS as well, and the model takes it as even in d between the two runs. Noise per event is the noise bench's, spread over the position by the even law a0 + a2 d^2 that the circuit's symmetry allows, and the start time counts the synchroniser, the start count and the two frames that RDY leaves out.
 
-The bench `model` (`tb/model.py`) runs ota_dc, th, join, loop, slew and offset at its corner, then a short chain (two frames at +FS, then +FS, +FS/2, 0 and -FS) through the same header and netlist, and prints `error_pct_fs`, the worst difference between the model and the chain's held samples in % of FS, beside each term of the model's budget at +FS. `make model-records` writes the records too long for CI from a finished run: the transfer over 33 positions, the noise against position, the settling against sample rate and the first ready sample from EN. `tests/test_model.py` checks each term against a case with a known answer.
+The bench `model` (`tb/model.py`) runs ota_dc, th, join, loop, slew and the whole-core offset deck at its corner, then a short chain through the same header and netlist: two frames at +FS that RDY leaves out, then -FS, -3FS/4, -FS/2, 0, +FS/2, +3FS/4 and +FS. It prints `error_pct_fs`, the worst difference between the model and the chain's held samples in % of FS (the locked agreement row), beside `ideal_error_pct_fs`, the same against the ideal transfer alone, each term of the model's budget at +FS, and O's level at the end of LSH against the model's (`ota_level_error_mv`).
+
+Three terms are whole-core figures, not block-bench ones: the injection and the CMFB residue at d = 0, and the summing nodes' common-mode move at d = 0 and +FS, all from the offset deck, which is the analog core with the sensor. Those are positions where the model is judged, so its agreement at 0 and +FS is partly by construction, and the chain's other five positions are not.
+
+At ss_85C_1v08 and ff_85C_1v32, where the OTA's terms are largest, the bench adds two stress runs. In one, LSH is held low, so the estimate alone sets the held sample. In the other, a short chain of its own runs at a 10 ns clock, which cuts the estimate, the level shift and the input common-mode loop short. The offset deck is rerun at each condition. Each stress must move the held sample by at least 0.3% FS from the nominal chain (`stress_estimate_change_pct_fs`, `stress_settling_change_pct_fs`), and the model must predict that move within 10% (`stress_estimate_change_error_pct`, `stress_settling_change_error_pct`); each stress line also prints the share of the predicted move that the whole-core terms carry. These are project rows with goals, and what they miss is listed in `signoff/pending`. `make model-records` writes the records too long for CI from a finished run: the transfer over 33 positions, the noise against position with every event of the noise bench, the settling against sample rate and the first ready sample from EN. `tests/test_model.py` checks each term against a case with a known answer, and `tests/test_model_bench.py` runs the bench on canned logs.
 
 ## Files
 
