@@ -83,9 +83,11 @@ Open loop into 3.5 pF per side (ota_ac), its gain at the peak of the estimate's 
 
 ## Model
 
-The model (`model/hubcap.py`) predicts the held output from block benches run at the same corner: the gain curve of ota_dc, the feedback factors and loop margins of the loop bench, the slew rate, the T/H's pedestal, droop and pole, the charge that the join and C_CLS plate switches leave on Y when LSH starts (join), and from the offset bench the injection at zero input, the common mode that the CMFB leaves and the summing nodes' common-mode move at 0 and +FS, which the sensor's asymmetry turns into a gain error. From the offset bench's run at +FS the model reads only that move and the held level that places it. The model bench compares it with a short chain at +FS, +FS/2, 0 and -FS. The budget columns are the model's terms at +FS, in % of FS.
+The model (`model/hubcap.py`) predicts the held output from block benches run at the same corner: the gain curve of ota_dc, the feedback factors and loop margins of the loop bench, the slew rate, the T/H's pedestal, droop and pole, and the charge that the join and C_CLS plate switches leave on Y when LSH starts (join). Three terms are whole-core figures from the offset bench, which runs the analog core with the sensor: the injection at zero input, the common mode that the CMFB leaves, and the summing nodes' common-mode move at 0 and +FS, which the sensor's asymmetry turns into a gain error. The model is judged at those positions too, so its agreement at 0 and +FS is partly by construction. The model bench compares it with a short chain at -FS, -3FS/4, -FS/2, 0, +FS/2, +3FS/4 and +FS. The ideal column is the chain against the ideal transfer alone, and the budget columns are the model's terms at +FS, all in % of FS.
 
-{{corners model.error_pct_fs:model+against+chain+(%+FS) model.budget_static_pct:finite+gain+and+join model.budget_shift_dynamic_pct:settling model.budget_pedestal_pct:T/H+pedestal model.budget_summing_pct:summing+nodes model.budget_injection_pct:injection}}
+{{corners model.error_pct_fs:model+against+chain model.ideal_error_pct_fs:ideal+against+chain model.budget_static_pct:finite+gain+and+join model.budget_shift_dynamic_pct:settling model.budget_pedestal_pct:T/H+pedestal model.budget_summing_pct:summing+nodes model.budget_injection_pct:injection model.ota_level_error_mv:O+at+end+of+LSH,+model+miss+(mV)}}
+
+At ss_85C_1v08 and ff_85C_1v32 the model is also judged on two stress runs, where its OTA terms dominate. With LSH held low the chain's held sample moves from the nominal chain's by at least {{row model_estimate_move}} (in % of FS), and the model misses that move by at most {{row model_estimate_change}} (in % of the move). At a 10 ns clock the chain moves by at least {{row model_settling_move}}, and the model misses by at most {{row model_settling_change}}. The project asks for a move of 0.3% FS and a miss of 10% at most; the design notes (section Model: stress runs) give the causes of the misses.
 
 The records too long for CI come from the model: the transfer over 33 positions (`doc/model/transfer_*.csv`, drawn with the chain's samples above), the noise against position and the settling against sample rate (`doc/model/`), and the first ready sample from EN (`doc/model/start.csv`).
 
