@@ -88,7 +88,12 @@ set num_threads=1
 if frame_run > 0.5
   alter Rservo 10k
   save v(x_cds.trim)
+  * Gmin stepping left the frame's starting point too loose at ss_0C_1v08_bcs and fs_27C_1v20,
+  * where the first step then failed, so the frame starts from source stepping. The operating
+  * points below go back to the default.
+  option gminsteps=0
   tran 1n 380n
+  option gminsteps=1
   if length(time) < 10
     echo "icm_loop: transient did not run"
     quit 1
