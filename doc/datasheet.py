@@ -76,7 +76,7 @@ def blocks(bench, drawn):
         parts.append(" and ".join(extracted) + " extracted")
     if schematic:
         parts.append(", ".join(schematic) + " schematic")
-    prefix = "model against " if bench["name"] == "model" else ""
+    prefix = "model against " if bench["name"] in ("model", "model_settling") else ""
     return prefix + "; ".join(parts)
 
 

@@ -34,7 +34,10 @@ NOMINAL_FRAMES = (
 # the level shift and the input common-mode loop short of settling. It runs in a short chain of its
 # own from the first frame on, whose two unready frames reach the new clock's steady state, because
 # its time step must shrink with the cycle and would cost too much over the nominal frames.
+# With --settling the bench runs the fast clock alone, beside a nominal chain cut to +-FS, so that
+# neither run takes ten minutes at the stress corners.
 STRESS_CORNERS = ("ss_85C_1v08", "ff_85C_1v32")
+SETTLING_REFERENCE = ((4, None), (4, None), (4, "plus"), (0, "minus"))
 FAST_CYCLE = 10e-9
 STRESS = {
     "estimate": (Timing(shift=False), ((4, "plus"), (0, "minus"))),
@@ -72,10 +75,10 @@ class Frame:
         return self.start + HOLD * self.timing.cycle
 
 
-def chain_plans(stress):
+def chain_plans(stress, nominal_frames=NOMINAL_FRAMES):
     """Every frame of each short chain with its start, as the sequencer counts from EN at 200 ns: the
     nominal chain with the stress runs at the nominal clock, and a chain of each faster clock."""
-    plans = {"chain": [(position, name, Timing()) for position, name in NOMINAL_FRAMES]}
+    plans = {"chain": [(position, name, Timing()) for position, name in nominal_frames]}
     for kind in stress:
         timing, frames = STRESS[kind]
         plan = [(position, name and f"{kind}_{name}", timing) for position, name in frames]
@@ -242,15 +245,22 @@ def change(sample, nominal, value, reference):
     return chain, model
 
 
-def main():
+def main(options=None):
     try:
         corner = Corner(ROOT)
     except DeckError as error:
         fail(str(error))
     vdd = environment_number("SIGNOFF_VDD")
     kelvin = environment_number("SIGNOFF_TEMP") + 273.15
-    stress = tuple(STRESS) if corner.name in STRESS_CORNERS else ()
-    chains = chain_plans(stress)
+    options = sys.argv[1:] if options is None else options
+    if options not in ([], ["--settling"]):
+        fail(f"unknown options {' '.join(options)}")
+    if options:
+        stress, nominal_frames = ("settling",), SETTLING_REFERENCE
+    else:
+        stress = ("estimate",) if corner.name in STRESS_CORNERS else ()
+        nominal_frames = NOMINAL_FRAMES
+    chains = chain_plans(stress, nominal_frames)
 
     try:
         outputs = block_benches(corner)
@@ -287,7 +297,7 @@ def main():
     record = {"corner": corner.name, "positions": {}, "stress": {}}
     worst = ideal_worst = 0.0
     judged = {sample["name"]: sample for sample in samples if sample["name"]}
-    for name in (name for _, name in NOMINAL_FRAMES if name):
+    for name in (name for _, name in nominal_frames if name):
         sample, (value, terms) = judged[name], models[name]
         error = error_pct(value, sample["held"])
         ideal_error = error_pct(sample["ideal"], sample["held"])

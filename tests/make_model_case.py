@@ -1,5 +1,5 @@
-"""Writes tests/cases/model/bench/ (or bench_stress/ from a stress corner) from one corner's folder of the
-model bench, thinned to what it reads."""
+"""Writes tests/cases/model/bench/ (or bench_stress/ from a stress corner, or bench_settling/ from a
+corner's folder of the model_settling bench) from one corner's folder, thinned to what the bench reads."""
 
 import importlib.util
 import re
@@ -57,16 +57,20 @@ def main(folder):
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
 
-    # the folder is named after its corner
-    stress = tuple(bench.STRESS) if folder.name in bench.STRESS_CORNERS else ()
-    case = CASES / ("bench_stress" if stress else "bench")
+    # the folder is named after its corner, under the bench's name
+    if folder.parent.name == "model_settling":
+        stress, frames, case = ("settling",), bench.SETTLING_REFERENCE, CASES / "bench_settling"
+    elif folder.name in bench.STRESS_CORNERS:
+        stress, frames, case = ("estimate",), bench.NOMINAL_FRAMES, CASES / "bench_stress"
+    else:
+        stress, frames, case = (), bench.NOMINAL_FRAMES, CASES / "bench"
     case.mkdir(parents=True, exist_ok=True)
     logs = LOGS + tuple(bench.offset_run_name(position, bench.STRESS[kind][0])
                         for kind in stress for position in (2, 4))
     for name in logs:
         thin_log(folder / f"{name}.log", case / f"{name}.log")
     thin_gain(folder / "ota_dc_gain.dat", case / "ota_dc_gain.dat")
-    for chain, frames in bench.chain_plans(stress).items():
+    for chain, frames in bench.chain_plans(stress, frames).items():
         if chain != "chain":
             thin_log(folder / f"{chain}.log", case / f"{chain}.log")
         thin_chain(folder / f"{chain}.dat", case / f"{chain}.dat", [frame.timing.cycle for frame in frames])

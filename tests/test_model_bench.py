@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # written by tests/make_model_case.py
 CASE = ROOT / "tests" / "cases" / "model" / "bench"
 STRESS_CASE = ROOT / "tests" / "cases" / "model" / "bench_stress"
+SETTLING_CASE = ROOT / "tests" / "cases" / "model" / "bench_settling"
 
 
 def load_bench():
@@ -44,7 +45,7 @@ class CannedCorner:
 
 
 def run(tmp_path, monkeypatch, capsys, change=None, case=CASE, corner="tt_27C_1v20", vdd="1.2", temp="27",
-        least_change=None):
+        least_change=None, options=()):
     """The bench on the canned logs, with `change` = (run, figure, text) giving one figure's line new text."""
     logs = {path.stem: path.read_text() for path in case.glob("*.log")}
     if change:
@@ -60,7 +61,7 @@ def run(tmp_path, monkeypatch, capsys, change=None, case=CASE, corner="tt_27C_1v
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
     monkeypatch.setenv("SIGNOFF_TEMP", temp)
     try:
-        bench.main()
+        bench.main(list(options))
         status = 0
     except SystemExit as exit:
         status = exit.code
@@ -112,27 +113,49 @@ def run_stress(tmp_path, monkeypatch, capsys, **options):
                **options)
 
 
+def run_settling(tmp_path, monkeypatch, capsys, **options):
+    return run(tmp_path, monkeypatch, capsys, case=SETTLING_CASE, corner="ss_85C_1v08", vdd="1.08", temp="85",
+               options=["--settling"], **options)
+
+
 def test_canned_stress_run(tmp_path, monkeypatch, capsys):
     status, found, err, corner = run_stress(tmp_path, monkeypatch, capsys)
     assert status == 0, err
-    for kind in ("estimate", "settling"):
-        assert found[f"stress_{kind}_change_pct_fs"] >= 0.3
-        assert found[f"stress_{kind}_change_error_pct"] >= 0
+    assert found["stress_estimate_change_pct_fs"] >= 0.3
+    assert found["stress_estimate_change_error_pct"] >= 0
+    assert "stress_settling_change_pct_fs" not in found
     assert 0 < found["error_pct_fs"] < 0.1
 
-    # LSH is gated low in the nominal chain, the fast clock has a chain of its own at a finer step,
-    # and the offset deck runs at both conditions
+    # LSH is gated low in the nominal chain, and the offset deck runs at both conditions
     edits = "\n".join(new for _, new in corner.edits["chain"])
     assert "lsh_gated" in edits and "clock_fast" not in edits and "tran 2n " in edits
-    edits = "\n".join(new for _, new in corner.edits["chain_settling"])
-    assert "clock_fast" in edits and "lsh_gated" not in edits and "tran 0.8n " in edits
-    assert "chain_settling.dat" in edits
-    assert {"offset_zero_shift_low", "offset_full_shift_low", "offset_zero_cycle_10n",
-            "offset_full_cycle_10n"} <= set(corner.edits)
+    assert {"offset_zero_shift_low", "offset_full_shift_low"} <= set(corner.edits)
+    assert "chain_settling" not in corner.edits
 
     # every stress line says what the whole-core terms give of the model's change
     out = (tmp_path / "model.json").read_text()
     assert "whole_core_change" in out
+
+
+def test_canned_settling_run(tmp_path, monkeypatch, capsys):
+    status, found, err, corner = run_settling(tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    assert found["stress_settling_change_pct_fs"] >= 0.3
+    assert found["stress_settling_change_error_pct"] >= 0
+    assert "stress_estimate_change_pct_fs" not in found
+
+    # the nominal chain holds only +-FS, and the fast clock has a chain of its own at a finer step
+    edits = "\n".join(new for _, new in corner.edits["chain"])
+    assert "lsh_gated" not in edits and "clock_fast" not in edits and "tran 2n " in edits
+    edits = "\n".join(new for _, new in corner.edits["chain_settling"])
+    assert "clock_fast" in edits and "lsh_gated" not in edits and "tran 0.8n " in edits
+    assert "chain_settling.dat" in edits
+    assert {"offset_zero_cycle_10n", "offset_full_cycle_10n"} <= set(corner.edits)
+
+
+def test_unknown_option_fails(tmp_path, monkeypatch, capsys):
+    status, found, err, _ = run(tmp_path, monkeypatch, capsys, options=["--fast"])
+    assert status == 1 and "unknown options" in err
 
 
 def test_stress_too_small_is_printed(tmp_path, monkeypatch, capsys):
@@ -141,9 +164,8 @@ def test_stress_too_small_is_printed(tmp_path, monkeypatch, capsys):
     status, found, err, _ = run_stress(tmp_path, monkeypatch, capsys, least_change=100.0)
     assert status == 0, err
     assert 0 < found["error_pct_fs"] < 0.1
-    for kind in ("estimate", "settling"):
-        assert 0 < found[f"stress_{kind}_change_pct_fs"] < 100.0
-        assert found[f"stress_{kind}_change_error_pct"] >= 0
+    assert 0 < found["stress_estimate_change_pct_fs"] < 100.0
+    assert found["stress_estimate_change_error_pct"] >= 0
 
 
 @pytest.mark.parametrize("change", [
@@ -151,7 +173,8 @@ def test_stress_too_small_is_printed(tmp_path, monkeypatch, capsys):
     ("offset_zero_shift_low", "offset_mv", "offset_mv = inf"),
 ])
 def test_bad_stress_figure_fails_in_one_line(tmp_path, monkeypatch, capsys, change):
-    status, found, err, _ = run_stress(tmp_path, monkeypatch, capsys, change=change)
+    runner = run_settling if "cycle" in change[0] else run_stress
+    status, found, err, _ = runner(tmp_path, monkeypatch, capsys, change=change)
     assert status == 1
     assert "error_pct_fs" not in found
     assert len(err.strip().splitlines()) == 1 and err.startswith("model: ")
