@@ -124,7 +124,7 @@ The bench `model` (`tb/model.py`) runs ota_dc, th, join, loop, slew and the whol
 
 Three terms are whole-core figures, not block-bench ones: the injection and the CMFB residue at d = 0, and the summing nodes' common-mode move at d = 0 and +FS, all from the offset deck, which is the analog core with the sensor. Those are positions where the model is judged, so its agreement at 0 and +FS is partly by construction, and the chain's other five positions are not.
 
-At ss_85C_1v08 and ff_85C_1v32, where the OTA's terms are largest, the bench adds two stress runs. In one, LSH is held low, so the estimate alone sets the held sample. In the other, a short chain of its own runs at a 10 ns clock, which cuts the estimate, the level shift and the input common-mode loop short. The offset deck is rerun at each condition. Each stress must move the held sample by at least 0.3% FS from the nominal chain (`stress_estimate_change_pct_fs`, `stress_settling_change_pct_fs`), and the model must predict that move within 10% (`stress_estimate_change_error_pct`, `stress_settling_change_error_pct`); each stress line also prints the share of the predicted move that the whole-core terms carry. These are project rows with goals, and what they miss is listed in `signoff/pending`. `make model-records` writes the records too long for CI from a finished run: the transfer over 33 positions, the noise against position with every event of the noise bench, the settling against sample rate and the first ready sample from EN. `tests/test_model.py` checks each term against a case with a known answer, and `tests/test_model_bench.py` runs the bench on canned logs.
+At ss_85C_1v08 and ff_85C_1v32, where the OTA's terms are largest, the bench adds two stress runs. In one, LSH is held low, so the estimate alone sets the held sample. In the other, a short chain of its own runs at a 10 ns clock, which cuts the estimate, the level shift and the input common-mode loop short. That one is a bench of its own, `model_settling` (`tb/model.py --settling`), with a nominal chain cut to +-FS for its reference, so that neither run takes ten minutes. The offset deck is rerun at each condition. Each stress must move the held sample by at least 0.3% FS from the nominal chain (`stress_estimate_change_pct_fs`, `stress_settling_change_pct_fs`), and the model must predict that move within 10% (`stress_estimate_change_error_pct`, `stress_settling_change_error_pct`); each stress line also prints the share of the predicted move that the whole-core terms carry. These are project rows with goals, and what they miss is listed in `signoff/pending`. `make model-records` writes the records too long for CI from a finished run: the transfer over 33 positions, the noise against position with every event of the noise bench, the settling against sample rate and the first ready sample from EN. `tests/test_model.py` checks each term against a case with a known answer, and `tests/test_model_bench.py` runs the bench on canned logs.
 
 ## Files
 
