@@ -83,6 +83,10 @@ Rdc_loadn level_n loadn 10meg noisy=0
 Vpark park 0 0.45
 Rdc_hold vicm x_cds.hold 10meg noisy=0
 .option rshunt=1e10
+* The DC paths put the trim node near the top of its range in LSH, where the operating point
+* at +FS failed to converge at ss_0C_1v08 from ngspice's own start. A nodeset there gives
+* the same figures at the other corners.
+.nodeset v(x_cds.trim)={vdd - 0.3} v(x_cds.trim_drive)={vdd - 0.3}
 
 * charge kept on S when SMP falls, as the output error it causes in XFER
 * The error at OUTP - OUTN is k (SP - SN) + (far plate to Y+) - (far plate to Y-), where
