@@ -297,3 +297,7 @@ C_O's bottom plates were switched to VSS by nMOS switches that opened for the tr
 `make crossings` on 08ed0c7 ran the bias, slew, noise, start-up, loop, T/H and chain benches at the seven crossings (doc/crossings.md has every row at every crossing). Every row of the specification holds there. The least margin is the transfer error at ss_85C_1v08_bcs, 0.46% against 0.5% (0.28% at ff_85C_1v08_bcs), where it was at most 0.15% before the trim node's park moved to VOCM. At those slow-passive crossings Cref is below the sensor's rest capacitance, the trim node falls from VOCM to about 0.32 V at XFER, and the summing nodes' common mode moves by 4.3 mV by the hold, growing over the first frames, so the trim stage has little gain left at that level at 85 C. At the five sign-off corners the transfer error is 0.004 to 0.09%. The OTA's tail runs from 254 uA at ff_85C_1v32_wcs to 441 uA at ss_0C_1v08_bcs, outside the project's bound of 306 to 414 uA, which holds at the five corners only; that is listed in the pending list with its figures.
 
 In that run the icm_loop frame stopped on its first time step at ss_0C_1v08_bcs and fs_27C_1v20: gmin stepping had left the frame's starting point too loose. The frame now starts from source stepping and the operating points after it go back to gmin stepping. At ss_0C_1v08 the phase margin moved from 74.93 to 74.94 degrees and the trim node's margin from 35.9 to 36.7 mV; at ss_0C_1v08_bcs the bench gives 75.8 degrees and 78.1 mV.
+
+## Noise operating point at ss_0C_1v08
+
+The first CI run after the T/H, trim node, C_O and layout changes (d42fcfa) stopped on the noise bench at ss_0C_1v08: the operating point of the LSH event at +FS did not converge, through gmin stepping, source stepping and ngspice's transient start alike. Each change alone had run there (277.5 and 281.1 uV). A DC sweep of the held output showed the bench's DC paths put the trim node at 0.79 V in that phase, 10 mV from the top of its range, where its driver has little gain left. A nodeset at VDD - 0.3 V on the trim node and its driver lets the operating point converge (278.5 uV at ss_0C_1v08) and leaves the figures at tt_27C_1v20 and ff_85C_1v32 as they were (299.507 and 335.484 uV).
