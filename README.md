@@ -29,7 +29,7 @@ The datasheet, `doc/datasheet.md`, gives the figures of one run with their sourc
 <!-- specification tables: written by doc/datasheet.py -->
 <!-- end of specification tables -->
 
-The rows from the second reading's S1 on are the project's own: three bounds from the second reading of the plan (S1 to S3), the offset's mean and 3 sigma, the gate-level sequencer's one judged conversion, the design review's headroom rule for the output stack, the input common-mode loop's margin, the bias's tail current and the T/H's pedestal at zero input. The summing-node bound and the headroom rule are missed and listed in `signoff/pending`. The corner crossings (`make crossings`, doc/crossings.md) and a 10-sample mismatch run of the chain (`make mismatch`, design notes) are run outside CI.
+Rows marked as project rows are the project's own: three bounds from the second reading of the plan (S1 to S3), the offset's mean and 3 sigma, the gate-level sequencer's one judged conversion, the design review's headroom rule for the output stack, the input common-mode loop's margin and its trim node's range, the bias's tail current, the T/H's pedestal at zero input and its worst pedestal over the input range, and the model's stress runs and O's level. What they miss is listed in `signoff/pending` with its figure: the summing-node move at ff_85C_1v32, the headroom rule, and the model's stress and O-level rows. The corner crossings (`make crossings`, doc/crossings.md), the drawn core's wire resistance (`make amp-rc`, doc/amp_rc.md) and a 10-sample mismatch run of the chain (`make mismatch`, design notes) are run outside CI.
 
 ![Layout of the OTA (left) and CMFB (right)](doc/hubcap_amp_layout.png)
 
