@@ -233,7 +233,7 @@ def readme_tables(run, amp_run, name, ci=None):
         runs = run_seconds(run.folder)
         runs.update({f"hubcap_amp {bench}": seconds for bench, seconds in run_seconds(amp_run.folder).items()})
         total = sum(sum(seconds) for seconds in runs.values())
-        parts += [f"The whole `.ci/run` of {name} took {cpu:.0f} CPU seconds (user and system, from "
+        parts += [f"That whole `.ci/run` took {cpu:.0f} CPU seconds (user and system, from "
                   f"`/usr/bin/time -v`) and {wall / 60:.1f} minutes. The seconds of each bench's runs below run "
                   "from the first to the last write in each run's folder. Every run but seq_flow (OpenROAD on "
                   "two threads) is one single-threaded process at a time (the model and icm_loop benches run "

@@ -27,6 +27,85 @@ The amplifier is the single-stage multi-path OTA of Yavari and Moosazadeh ("A si
 The datasheet, `doc/datasheet.md`, gives the figures of one run with their sources, the plots and the model's records. The tables below and the datasheet's are written by the same code (`doc/datasheet.py`) from the same run folders, so they cannot disagree. Each row is judged at tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32 unless it names its corner. The worst value of a row is the one with the least margin to its limits, and the Blocks column says which blocks its bench simulates extracted (the OTA and CMFB, from Magic with capacitance only) and which from their schematics, with estimated wire loads and the kit's junction areas. signoff words every status of the readout as "on the schematic" because part of each netlist is. The sequencer's rows come from Icarus (RTL and gate netlist) and the stock OpenROAD flow, and the model's rows compare the model with a short chain at each corner.
 
 <!-- specification tables: written by doc/datasheet.py -->
+
+The readout, from the CI run of e5c563b, .ci/run on a clean clone with an empty HOME on 26 December 2026:
+
+| Row | Limit | Worst | Where | Least | Greatest | Margin | Blocks | Status |
+|---|---|---|---|---|---|---|---|---|
+| Enable to a held sample within 0.1% of its final value | at most 2 us | 1.805 us | tt_27C_1v20 | 1.805 | 1.805 | 0.195 us | OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Error against the ideal charge transfer at the end of the transfer phase, % of FS | at most 0.5 % | 0.1099 % | ff_85C_1v32 | 0.001568 | 0.1099 | 0.3901 % | OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Closed-loop phase margin at the real feedback factor | at least 55 deg | 61.22 deg | ss_0C_1v08 | 61.22 | 63.65 | 6.221 deg | OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Cross-coupled load latched after start-up (1 = latched) | at most 0 | 0 | tt_27C_1v20 | 0 | 0 | 0 | OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Cross-coupled load latched after start-up, 30 mismatch samples | at most 0 | 0 | tt_27C_1v20 sample 1 | 0 | 0 | 0 | OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Differential slew rate | at least 60 V/us | 63.87 V/us | ss_85C_1v08 | 63.87 | 106.1 | 3.874 V/us | OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Output noise per sample after double sampling, rms, from .noise and sampled kT/C | at most 400 uV | 335.5 uV | ff_85C_1v32 | 278.5 | 335.5 | 64.52 uV | OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Active supply current, sequencer included | at most 0.8 mA | 0.7746 mA | tt_27C_1v20 | 0.7746 | 0.7746 | 0.0254 mA | OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Power-down supply current, sequencer included, clock running | at most 5 uA | 1.706 uA | ff_85C_1v32 | 1.706 | 1.706 | 3.294 uA | OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Open-loop DC gain | at least 66 dB | 61.24 dB | ss_85C_1v08 | 61.24 | 64.18 | -4.758 dB | OTA extracted; bias schematic | missed (stretch) |
+| Closed-loop phase margin, stretch | at least 62 deg | 61.22 deg | ss_0C_1v08 | 61.22 | 63.65 | -0.7795 deg | OTA and CMFB extracted; bias, CDS, T/H schematic | missed (stretch) |
+| Differential output offset after double sampling, no trim, sigma of 30 mismatch samples | reported | 0.6638 mV | tt_27C_1v20, sigma of 30 samples | 0.6638 | 0.6638 |  | OTA and CMFB extracted; bias, CDS, T/H schematic | reported (stretch) |
+| Worst held-sample error over the position sweep, typical corner | at most 2 % | 0.06034 % | tt_27C_1v20 | 0.06034 | 0.06034 | 1.94 % | OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Worst held-sample error over the position sweep | at most 2 % | 0.1099 % | ff_85C_1v32 | 0.01137 | 0.1099 | 1.89 % | OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Common-mode feedback loop phase margin | at least 55 deg | 66.43 deg | ss_0C_1v08 | 66.43 | 81.82 | 11.43 deg | OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Enable to every bias current within 2% of its final value | at most 1 us | 0.6986 us | ss_85C_1v08 | 0.5639 | 0.6986 | 0.3014 us | OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Model against transistors, settled held output, % of FS | at most 0.1 % | 0.08833 % | ff_85C_1v32 | 0.016 | 0.08833 | 0.01167 % | model against OTA and CMFB extracted; bias, CDS, T/H schematic | met |
+| Self-checking sequencer bench, failed checks | at most 0 | 0 | tt_27C_1v20 | 0 | 0 | 0 | RTL and gate netlist, Icarus | met |
+| Outputs unknown after reset | at most 0 | 0 | tt_27C_1v20 | 0 | 0 | 0 | RTL and gate netlist, Icarus | met |
+| Worst setup slack, slow and fast corners | at least 0 ns | 4.585 ns | tt_27C_1v20 | 4.585 | 4.585 | 4.585 ns | routed block, OpenROAD | met |
+| Worst hold slack, slow and fast corners | at least 0 ns | 0.1526 ns | tt_27C_1v20 | 0.1526 | 0.1526 | 0.1526 ns | routed block, OpenROAD | met |
+| Violations after detailed routing | at most 0 | 0 | tt_27C_1v20 | 0 | 0 | 0 | routed block, OpenROAD | met |
+| Project bound, second reading S1: move of the summing nodes' common mode at XFER | at most 0.6 mV | 0.8448 mV | ff_85C_1v32 | 0.04679 | 0.8448 | -0.2448 mV | OTA and CMFB extracted; bias, CDS, T/H schematic | missed (project row) |
+| Project bound, second reading S3: samples marked by RDY before the chain has settled | at most 0 | 0 | tt_27C_1v20 | 0 | 0 | 0 | OTA and CMFB extracted; bias, CDS, T/H schematic | met (project row) |
+| Project bound, second reading S2: time constant of the track-and-hold | at most 7 ns | 2.763 ns | ss_0C_1v08 | 1.123 | 2.763 | 4.237 ns | T/H schematic | met (project row) |
+| Project row: differential output offset after double sampling, mean of 30 mismatch samples | reported | -0.1745 mV | tt_27C_1v20, mean of 30 samples | -0.1745 | -0.1745 |  | OTA and CMFB extracted; bias, CDS, T/H schematic | reported (project row) |
+| Project row: differential output offset after double sampling, 3 sigma of 30 mismatch samples | reported | -2.166 mV | tt_27C_1v20, 3sigma of 30 samples | -2.166 | 1.817 |  | OTA and CMFB extracted; bias, CDS, T/H schematic | reported (project row) |
+| Project bound: held-sample error of the gate-level sequencer's first frame, % of FS | at most 0.5 % | 0.01793 % | tt_27C_1v20 | 0.01793 | 0.01793 | 0.4821 % | OTA and CMFB extracted; bias, CDS, T/H schematic | met (project row) |
+| Project rule: least vds in the output stack at the peak swing, less 4 Ut + 20 mV | at least 0 mV | -78.8 mV | ss_85C_1v08 | -78.8 | 19.54 | -78.8 mV | OTA extracted; bias schematic | missed (project row) |
+| Project bound: phase margin of the input common-mode loop, SMP and XFER at +-FS | at least 55 deg | 72.48 deg | ff_85C_1v32 | 72.48 | 74.94 | 17.48 deg | OTA and CMFB extracted; bias, CDS, T/H schematic | met (project row) |
+| Project bound: OTA tail current from the bias generator, 360 uA within 15% | at least 306 and at most 414 uA | 339 uA | ss_85C_1v08 | 339 | 362.6 | 33.01 uA | OTA extracted; bias schematic | met (project row) |
+| Project bound: differential pedestal of the track-and-hold at zero input | at most 0.06 mV | 0.00069 mV | ss_0C_1v08 | 0.000379 | 0.00069 | 0.05931 mV | T/H schematic | met (project row) |
+| Project row: move of the held sample with LSH held low, % of FS | at least 0.3 % | 0.6466 % | ss_85C_1v08 | 0.6466 | 0.8955 | 0.3466 % | model against OTA and CMFB extracted; bias, CDS, T/H schematic | met (project row) |
+| Project row: model against transistors, change of the held sample with LSH held low, % of the change | at most 10 % | 45.25 % | ff_85C_1v32 | 33.49 | 45.25 | -35.25 % | model against OTA and CMFB extracted; bias, CDS, T/H schematic | missed (project row) |
+| Project row: move of the held sample at a 10 ns clock, % of FS | at least 0.3 % | 0.4281 % | ff_85C_1v32 | 0.4281 | 0.8179 | 0.1281 % | model against OTA and CMFB extracted; bias, CDS, T/H schematic | met (project row) |
+| Project row: model against transistors, change of the held sample at a 10 ns clock, % of the change | at most 10 % | 145.8 % | ff_85C_1v32 | 27.47 | 145.8 | -135.8 % | model against OTA and CMFB extracted; bias, CDS, T/H schematic | missed (project row) |
+| Project row: model against transistors, O's level at the end of LSH at +FS | at most 10 mV | 32.27 mV | ff_0C_1v32 | 7.096 | 32.27 | -22.27 mV | model against OTA and CMFB extracted; bias, CDS, T/H schematic | missed (project row) |
+| Project bound: worst differential pedestal of the track-and-hold over its input range | at most 0.06 mV | 0.0155 mV | ff_0C_1v32 | 0.0101 | 0.0155 | 0.0445 mV | T/H schematic | met (project row) |
+| Project bound: least margin of the trim node to 0.24 V and VDD - 0.28 V through one frame at +FS | at least 0 mV | 36.73 mV | ss_0C_1v08 | 36.73 | 299.2 | 36.73 mV | OTA and CMFB extracted; bias, CDS, T/H schematic | met (project row) |
+
+The drawn core alone, extracted:
+
+| Row | Limit | Worst | Where | Least | Greatest | Margin | Blocks | Status |
+|---|---|---|---|---|---|---|---|---|
+| Phase margin of the drawn OTA and CMFB at the real feedback factor | at least 55 deg | 56.63 deg | ff_85C_1v32 | 56.63 | 61.13 | 1.63 deg | OTA and CMFB extracted; bias schematic | met |
+
+That whole `.ci/run` took 7613 CPU seconds (user and system, from `/usr/bin/time -v`) and 21.5 minutes. The seconds of each bench's runs below run from the first to the last write in each run's folder. Every run but seq_flow (OpenROAD on two threads) is one single-threaded process at a time (the model and icm_loop benches run their decks one after another), so a run's seconds bound its CPU seconds from above and equal them where it had a core to itself. They add up to 7592 s, against the 7613 CPU seconds of the whole run with its builds, layout and tests.
+
+| Bench | Runs | Each run (s) | All runs (s) |
+|---|---|---|---|
+| model | 5 | 342 to 436 | 1941 |
+| chain | 5 | 190 to 216 | 1035 |
+| model_settling | 2 | 422 to 452 | 874 |
+| noise | 5 | 118 to 160 | 697 |
+| offset | 30 | 18 to 24 | 566 |
+| startup | 35 | 11 to 16 | 456 |
+| pdown | 1 | 444 | 444 |
+| icm_loop | 5 | 52 to 58 | 274 |
+| power | 1 | 259 | 259 |
+| slew | 5 | 47 to 52 | 249 |
+| loop | 5 | 21 to 44 | 138 |
+| cm_loop | 5 | 19 to 40 | 137 |
+| bias | 5 | 25 to 28 | 129 |
+| ota_dc | 5 | 15 to 23 | 86 |
+| th | 5 | 15 to 16 | 79 |
+| faults/th_dummy_full_size/run/spec/th | 5 | 15 to 15 | 76 |
+| faults/cross_coupled_strong/run/spec/startup | 5 | 12 to 14 | 64 |
+| seq_flow | 1 | 46 | 46 |
+| ota_ac | 5 | 3 to 8 | 24 |
+| hubcap_amp amp_loop | 5 | 3 to 4 | 18 |
+| faults/rdy_released_early/run/spec/seq_bench | 1 | 1 | 1 |
+| seq_bench | 1 | 1 | 1 |
+| seq_reset | 1 | 0 | 0 |
+
 <!-- end of specification tables -->
 
 Rows marked as project rows are the project's own: three bounds from the second reading of the plan (S1 to S3), the offset's mean and 3 sigma, the gate-level sequencer's one judged conversion, the design review's headroom rule for the output stack, the input common-mode loop's margin and its trim node's range, the bias's tail current, the T/H's pedestal at zero input and its worst pedestal over the input range, and the model's stress runs and O's level. What they miss is listed in `signoff/pending` with its figure: the summing-node move at ff_85C_1v32, the headroom rule, and the model's stress and O-level rows. The corner crossings (`make crossings`, doc/crossings.md), the drawn core's wire resistance (`make amp-rc`, doc/amp_rc.md) and a 10-sample mismatch run of the chain (`make mismatch`, design notes) are run outside CI.
