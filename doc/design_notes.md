@@ -245,6 +245,8 @@ The start-up deck steps at 2 ns at most. On the nominal run and the first three 
 
 The power and power-down benches run the gate-level sequencer, where no step change of the analog decks helps. The power bench must average a frame after the bias has settled (within 2% only 0.52 to 0.58 us after EN), so its start count stays at 40 MHz and its frame at 705 ns. A run with the start count at 80 MHz put the frame at 380 ns, before the bias had settled, and moved the first held error from 0.067 to 0.090% FS, so it was dropped. Its steps went from 0.5 to 1 ns at most instead: at tt_27C_1v20 the active current moved from 0.77355 to 0.77357 mA and the held error from 0.0666 to 0.0669% FS, in 265 CPU s. The power-down bench measures the current after EN falls, which the first frames only have to reach, so its start count runs at 80 MHz, EN falls at 1.165 us in the second frame, and the run ends at 2.175 us. At ff_85C_1v32 it gave 1.6313 uA against 1.6304 uA in the landed run of 290a235, in 437 CPU s against 808 s of wall time there.
 
+The additions of the same work were costed before they landed. The input common-mode loop's frame adds about 20 CPU s a corner to icm_loop. The model's stress runs first sat in one bench, which took 602 CPU s at ff_85C_1v32 in the CI run of d42fcfa, past the ten minutes one run may take. The fast-clock stress is now a bench of its own, model_settling, with a nominal chain cut to +-FS for its reference, which costs about 550 CPU s more over the two stress corners and keeps every run under 460 s. The CI run of e5c563b took 7,613 CPU s and 21.5 minutes on 8 cores (12,866 s and 39 minutes before), and its longest runs were model_settling at ff_85C_1v32 (452 s) and pdown (444 s). That leaves about 390 CPU s under the 8,000 s budget, less than the drawn CDS network is expected to add (about a third more devices in every chain-level bench), so its landing must cut further, for example the model bench's own copies of ota_dc, th, loop and slew, which repeat the stand-alone benches at the same corners (about 85 s a corner).
+
 ## Drawn core: supply wiring and differential symmetry
 
 The drawn OTA's supply trunks were single 0.8 um Metal4 wires and its tail 0.6 um, and an RC extraction lowered the closed-loop crossover by 2.7%. The VDD and VSS trunks and channel tracks are now 3 um wide, each trunk is strapped in Metal5 along its length, and the via2 of a wide track runs across it so that every finger sees several cuts. The tail is 1.2 um and the fold nodes 0.8 um. The fold width mattered: with the fold nodes at 0.3 um the RC run still moved the crossover by -1.17 to -1.38%. `make amp-rc`, outside CI, compares amp_loop with and without wire resistance at every corner and gave -0.73 to -0.81% (doc/amp_rc.md, commit da5482c).
