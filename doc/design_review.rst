@@ -221,3 +221,108 @@ Second reading of the revised plan
      - minor
      - Its current is kept. The source of the residue is known: the far-plate VOCM switches kick the summing nodes' common mode by about 0.9 mV at tt_27C_1v20 when they open at the start of cycle 7, and the move is taken from cycle 7.5. Half-size dummies on those switches cut it to 0.20 mV there but raised it to 1.37 mV at ff_85C_1v32, where the kick has the other sign, so they were not kept. Still open (listed).
      - ``chain`` (``summing_shift_mv``, listed), ``icm_loop``.
+
+Review at the landing of the corners, the drawn core and the model
+------------------------------------------------------------------
+
+The tree with level shifting, the constant-current bias, the drawn OTA and CMFB, the model and the sequencer's benches was read as netlists, layout scripts and code, and its benches were run again at single corners with internal nodes saved (G1 to G13). The fixes were then read against the specification by hand arithmetic before the work began (H1 to H5). Figures are from the CI run of e5c563b, whose tables HUBCAP (the project's front page) carries in its section Results, unless a single run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - G1
+     - Sign-off cost 12,866 CPU seconds and 39 minutes on 8 cores, too much for a 2-core machine within a CI run's two hours.
+     - blocking
+     - Each deck steps as its figure needs, each change compared side by side in the design notes (section Sign-off cost: time steps by figure): the offset deck at the chain's setting, the slew deck at 0.5 ns, the start-up deck at 2 ns, power at 1 ns, power-down with an 80 MHz start count and a shorter run. The model bench runs only the decks its terms need, the join deck at 0.5 ns. The model's fast-clock stress runs as a bench of its own (model_settling) so that no run takes ten minutes. The CI run of e5c563b took 7,613 CPU seconds and 21.5 minutes on 8 cores, its longest run 452 s (model_settling at ff_85C_1v32).
+     - The README's bench-time table and the CPU time of the whole ``.ci/run``, written by ``doc/datasheet.py`` from that run.
+   * - G2
+     - The T/H's pMOS dummies switched on ``track``, before their main device opened, so the pedestal followed the signal (1.21 mV at ff_85C_1v32 in the chain).
+     - serious
+     - The pMOS dummies switch on ``track_late``, one inverter after the main pMOS opens. The th bench prints the worst pedestal over its input range. The worst pedestal is 0.010 to 0.016 mV at the five corners (CI run of e5c563b) and at most 0.022 mV at the crossings, against a bound of 0.06 mV; the zero-input pedestal fell to under 1 uV, so the th bench takes it as printed. The planted full-size dummy still gives 3.0 mV at tt_27C_1v20.
+     - ``th`` at every corner, project row ``th_worst_pedestal`` (gating); the planted fault ``th_dummy_full_size`` against ``th_zero_pedestal``; ``chain``.
+   * - G3
+     - The trim node of the input common-mode loop sat at 0.175 to 0.198 V at ff_85C_1v32, under the range the device list claims, and its residue cancelled the T/H pedestal of G2.
+     - serious
+     - Cref re-centred at the sensor's 1.0 pF rest capacitance, and the trim node parked at VOCM through RST by a transmission gate, with the second stage cut off from it; the trim capacitors stay 0.5 pF, so beta, the slew and the icm loop's margin keep their values (H5). The trim node stays between 0.31 and 0.91 V at the five corners and the seven crossings, with 36.7 mV of least margin at ss_0C_1v08 (CI run of e5c563b). The transfer error at ff_85C_1v32 went from 0.139% with the T/H fixed alone to 0.027% (single runs before the layout merge) and is 0.11% in the CI run with the new drawn core.
+     - ``icm_loop`` at every corner (``trim_margin_mv``, project row ``icm_trim_range`` and its goal), ``make crossings``, ``chain``.
+   * - G4
+     - The summing-node row read S at cycle 7.5, inside the step of the far-plate switches, which does not scale the transfer.
+     - serious
+     - The move is read from 7.9 cycles before the hold, after SMP opens, to the hold; chain_post's tests place a known step at each instant. Still open: 0.05 to 0.33 mV at four corners and 0.84 mV at ff_85C_1v32 against the project's 0.6 mV, a gain error of 0.064% FS at most that the model carries; the pending reason is rewritten from that run.
+     - ``chain`` (``summing_shift_mv``, project row ``summing_shift``), tests of the chain post script.
+   * - G5
+     - The bias holds its tail only where the corners pair the resistor with the threshold: +25% and -29% at the crossings, which tb/crossings.toml did not run.
+     - serious
+     - The kit resistor stays (H1, H2). The crossings of fast transistors with slow passives and the reverse, at 0 and 85 C, run the bias, slew, noise, start-up and chain benches. Every specification row holds at the crossings (doc/crossings.md); the least margin is the transfer error at ss_85C_1v08_bcs, 0.46% against 0.5%. The tail runs from 254 to 441 uA there, outside the project's bound, which is listed in the pending list with its figures.
+     - ``make crossings`` (doc/crossings.md, every row at every crossing, the tail beside its bound); ``bias_tail`` and its goal at the five corners.
+   * - G6
+     - C_O's bottom plate followed O below VSS in the estimate, where its nMOS switch and drain junction conducted.
+     - minor
+     - C_O's top plate is switched off O by a transmission gate for the transfer, and its bottom plate is tied to VSS. Slew at ss_85C_1v08 is 63.9 V/us in the CI run of e5c563b, and the bottom plate is VSS itself.
+     - ``chain`` and ``slew`` at every corner.
+   * - G7
+     - The model row would pass a model that leaves out the OTA: its terms are smaller than the model's own error.
+     - serious
+     - Two stress chains at ss_85C_1v08 and ff_85C_1v32, LSH held low and a 10 ns clock, with the offset deck rerun at each condition; the model must predict each move within 10%, and each must move the held sample by 0.3% FS. O's level at the end of LSH is judged, and the ideal-only error is printed beside error_pct_fs. Both stresses move the held sample by more than 0.3% FS, but the model misses the moves by 28 to 146%, and O's level by up to 32 mV: the rows stay open in the pending list with their figures, and the design notes give the causes (the summing nodes' differential step, the late common mode at a fast clock, the join charge with the OTA in its loop).
+     - ``model`` (project rows ``model_estimate_move``, ``model_estimate_change``, ``model_settling_move``, ``model_settling_change``, ``model_ota_level`` and their goals; the locked ``model_agreement``).
+   * - G8
+     - Three model terms came from whole-core runs at the positions where the model is judged, and four positions could not show which term had the wrong shape.
+     - serious
+     - The short chain is judged at +-FS, +-3FS/4, +-FS/2 and 0. No block bench for the summing-node move was built: the model, the README and the datasheet say which terms are whole-core figures, and each stress line prints the share they carry.
+     - ``model``; design notes, section Model: stress runs.
+   * - G9
+     - Non-finite figures passed as zero, and seven of eight one-line mutations of the model passed its tests.
+     - serious
+     - Non-finite or garbled figures fail with one line in the deck runner and the model bench. Known-answer tests for every term. In a run of 17 one-line mutations of the model on a scratch copy (the hypot in Loop.roots dropped, the common-mode shift ignored, the slew hand-over doubled, the sign of the lag or droop flipped and others), each failed at least one test.
+     - ``tests/test_model.py``, ``tests/test_model_bench.py`` (canned logs of runs at tt_27C_1v20 and ss_85C_1v08).
+   * - G10
+     - The model's noise record dropped other_uv.
+     - minor
+     - Every event of the noise bench is carried: 302.28 uV against the bench's 302.22 uV at +FS at tt_27C_1v20.
+     - ``tests/test_model.py``; ``make model-records``.
+   * - G11
+     - The README and the datasheet disagreed on a two-sided row, 1.805 us printed as 1.8 us, every bench was stamped as extracting the OTA, R8 said the model came later, and the sequencer's KLayout DRC named no run.
+     - minor
+     - Both tables are written by one function of ``doc/datasheet.py`` from the same run, the worst of a row is the one with the least margin, figures print to four digits, and each row names the blocks its bench extracts. R8, R10 and S3 name their benches, and the README names the DRC run.
+     - ``tests/test_datasheet.py``; read.
+   * - G12
+     - The drawn OTA's rails were 0.8 um and its tail 0.6 um, and RC extraction lowered the crossover by 2.7%.
+     - serious
+     - 3 um rails strapped in Metal5, a 1.2 um tail and 0.8 um fold nodes. ``make amp-rc`` gives a crossover shift of -0.73 to -0.81% at the five corners (doc/amp_rc.md, commit da5482c).
+     - ``make amp-rc``, outside CI, which fails past 1%.
+   * - G13
+     - The differential wiring was not mirror-symmetric, M3b/M4b had no dummies and M9b/M10b were AABB.
+     - serious
+     - Mirrored trunks with nested channel order, a 1 um gap between neighbouring halves, dummies beside M3b/M4b, and whole ABBA quads for M9/M10/M9b/M10b. The 14 pairs are within 4.2%.
+     - ``make layout-balance`` (part of ``make build``, fails past 5%); LVS and DRC in ``signoff/hubcap_amp.toml``; the layout fault ``m2a_drain_wrong_net``.
+   * - H1
+     - A switched-capacitor bias resistor has no DC operating point in the decks that take one.
+     - blocking
+     - The kit resistor stays (G5).
+     - ``bias`` at every corner, ``make crossings``.
+   * - H2
+     - A switched-capacitor reference's current would follow Vgs times C, out of the 15% bound at the locked corners.
+     - serious
+     - As H1.
+     - As H1.
+   * - H3
+     - The named cuts alone left about 7,500 CPU s, and the additions would take it to about 9,700.
+     - serious
+     - Each addition was costed (design notes, section Sign-off cost). The cuts brought the readout to about 6,700 CPU s before the model split, which added about 550 s; 7,613 s for the whole CI run leaves about 390 s for the drawn CDS network.
+     - As G1.
+   * - H4
+     - A tenth of the chain's deviation cannot discriminate, and a 40 MHz bench cannot feed an 80 MHz stress.
+     - serious
+     - As G7: the predicted change within 10% of the chain's, a move of at least 0.3% FS, and the offset deck rerun at each stress condition.
+     - As G7.
+   * - H5
+     - Larger trim capacitors lower beta by 6.6 to 8.8% and cost slew and the icm loop's margin.
+     - serious
+     - Not needed: Cref and the park level were re-centred and the trim capacitors stay 0.5 pF (G3).
+     - ``slew``, ``icm_loop`` at every corner.
