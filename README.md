@@ -118,7 +118,7 @@ A conversion frame is 16 cycles of the 40 MHz clock. During RST the summing node
 
 XFER has two parts. In the estimate (cycles 8 to 10) each load node Y is joined to its OTA output O, and the level-shift capacitor C_CLS (0.5 pF a side) holds Y - VOCM. In LSH (cycles 11 to 14) the join opens and the bottom plate of C_CLS moves from VOCM to O, so Y keeps the estimate while the loop, still closed through Cf, drives O back near VOCM. The estimate's error is then divided by 1 + k A beta, with k = C_CLS / (C_CLS + C_Y), and the OTA ends the transfer in the middle of its range, where its gain is highest. The CDS block makes the estimate phase as the break-before-make complement of LSH, and a half-size dummy on the Y side of each join switch takes back its channel charge. The track-and-hold (0.5 pF plus the 1.5 pF next stage a side) follows Y from cycle 8 and holds at the end of cycle 13.
 
-Cref, 1.03 pF per side and driven opposite to the rotor, takes back the common-mode charge of the sensor's rest capacitance. Cref is a MIM capacitor and follows the capacitor corner while the sensor does not, so an input common-mode loop in the CDS network compares the mean of the summing nodes with a copy of VICM and drives two 0.5 pF trim capacitors through SMP and XFER. It takes its current from the bias line VBP, a port the CDS block has beyond the plan's table.
+Cref, 1.0 pF per side and driven opposite to the rotor, takes back the common-mode charge of the sensor's rest capacitance. Cref is a MIM capacitor and follows the capacitor corner while the sensor does not, so an input common-mode loop in the CDS network compares the mean of the summing nodes with a copy of VICM and drives two 0.5 pF trim capacitors through SMP and XFER. The trim node waits at VOCM through RST, cut off from its driver, and with Cref at the sensor's rest capacitance it moves about as far down at the fast capacitor corner as up at the slow one. It takes its current from the bias line VBP, a port the CDS block has beyond the plan's table.
 
 | Cycle | 0-2 | 3-5 | 6 | 7 | 8-10 | 11-13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|

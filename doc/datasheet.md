@@ -203,13 +203,15 @@ The CDS network, the T/H and the CMFB, from their schematics:
 |---|---|---|---|
 | hubcap_cds | Cf | 25.8 um square MIM, 1.0 pF | sets the gain, VDD (C1 - C2) / Cf |
 | hubcap_cds | C_LS | 18.26 um square MIM, 0.5 pF | feedback capacitor of the offset-sampling loop |
-| hubcap_cds | Cref | 26.2 um square MIM, 1.03 pF | takes back the common-mode charge of the sensor's 1 pF rest capacitance |
+| hubcap_cds | Cref | 25.8 um square MIM, 1.0 pF | takes back the common-mode charge of the sensor's 1 pF rest capacitance, centred so that the trim node moves as far either way over the capacitor corners |
 | hubcap_cds | C_CLS | 18.26 um square MIM, 0.5 pF | level-shift capacitor, k = 0.1 against about 4.5 pF on Y, small for slew |
-| hubcap_cds | C_O | 31.62 um square MIM, 1.5 pF | loads the output outside the transfer, for the SMP loop and its noise |
+| hubcap_cds | C_O | 31.62 um square MIM, 1.5 pF | loads the output outside the transfer, for the SMP loop and its noise; bottom plate on VSS |
+| hubcap_cds | C_O switch | nMOS 10/0.25, pMOS 30/0.25 | takes C_O's top plate off O for the transfer |
+| hubcap_cds | trim park | nMOS 2/0.25, pMOS 6/0.25 to VOCM, nMOS 10/0.25, pMOS 30/0.25 to the driver | holds the trim node at VOCM through RST, with its driver cut off |
 | hubcap_cds | S to VICM | nMOS 2/0.13 | 1.5 kohm at ss 0C, about 5 ns with the summing node's load |
 | hubcap_cds | Cf far plate | nMOS 10/0.25, pMOS 30/0.25 | 1.0 kohm worst at ss 0C, a pole above 200 MHz |
 | hubcap_cds | C_CLS plate | nMOS 10/0.25, pMOS 30/0.25 | 1.0 kohm worst, pole with C_CLS above 150 MHz |
 | hubcap_th | switch | nMOS 10/0.25, pMOS 20/0.25 | 0.44 kohm, a 1.5 ns pole with the hold and next-stage load |
-| hubcap_th | dummies | half of each switch | take back the hold side's half of the channel charge |
+| hubcap_th | dummies | half of each switch | take back the hold side's half of the channel charge; the pMOS dummies switch on track_late, after the main pMOS opens |
 | hubcap_th | hold capacitor | 18.26 um square MIM, 0.5 pF | band-limits the OTA's noise in the transfer |
 | hubcap_cmfb | Cc | 12.9 um square MIM, 0.25 pF | senses the output common mode |
