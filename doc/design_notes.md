@@ -296,7 +296,7 @@ C_O's bottom plates were switched to VSS by nMOS switches that opened for the tr
 
 ## Crossings after the trim node's re-centring
 
-`make crossings` on 08ed0c7 ran the bias, slew, noise, start-up, loop, T/H and chain benches at the seven crossings (doc/crossings.md has every row at every crossing). Every row of the specification holds there. The least margin is the transfer error at ss_85C_1v08_bcs, 0.46% against 0.5% (0.28% at ff_85C_1v08_bcs), where it was at most 0.15% before the trim node's park moved to VOCM. At those slow-passive crossings Cref is below the sensor's rest capacitance, the trim node falls from VOCM to about 0.32 V at XFER, and the summing nodes' common mode moves by 4.3 mV by the hold, growing over the first frames, so the trim stage has little gain left at that level at 85 C. At the five sign-off corners the transfer error is 0.004 to 0.09%. The OTA's tail runs from 254 uA at ff_85C_1v32_wcs to 441 uA at ss_0C_1v08_bcs, outside the project's bound of 306 to 414 uA, which holds at the five corners only; that is listed in the pending list with its figures.
+`make crossings` on 08ed0c7, and again on e5c563b with the icm_loop fix below, ran the bias, slew, noise, start-up, loop, T/H, icm_loop and chain benches at the seven crossings (doc/crossings.md, from the run on e5c563b, has every row at every crossing). Every row of the specification holds there, and the trim node keeps at least 72 mV of margin. The least margin is the transfer error at ss_85C_1v08_bcs, 0.46% against 0.5% (0.28% at ff_85C_1v08_bcs), where it was at most 0.15% before the trim node's park moved to VOCM. At those slow-passive crossings Cref is below the sensor's rest capacitance, the trim node falls from VOCM to about 0.32 V at XFER, and the summing nodes' common mode moves by 4.3 mV by the hold, growing over the first frames, so the trim stage has little gain left at that level at 85 C. At the five sign-off corners the transfer error is 0.004 to 0.09%. The OTA's tail runs from 254 uA at ff_85C_1v32_wcs to 441 uA at ss_0C_1v08_bcs, outside the project's bound of 306 to 414 uA, which holds at the five corners only; that is listed in the pending list with its figures.
 
 In that run the icm_loop frame stopped on its first time step at ss_0C_1v08_bcs and fs_27C_1v20: gmin stepping had left the frame's starting point too loose. The frame now starts from source stepping and the operating points after it go back to gmin stepping. At ss_0C_1v08 the phase margin moved from 74.93 to 74.94 degrees and the trim node's margin from 35.9 to 36.7 mV; at ss_0C_1v08_bcs the bench gives 75.8 degrees and 78.1 mV.
 
