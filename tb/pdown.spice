@@ -13,10 +13,9 @@ Rlogic logic_source logic_wire 1
 Llogic logic_wire vddd 1n
 
 * clock running throughout
-* EN rises at 50 ns, so the start count ends and the first frame starts at 380 ns. It falls at
-* 1.165 us, in cycle 15 of the second frame, with that frame's +FS sample on the T/H.
-* The start count runs at 80 MHz, so the first frame comes at 380 ns rather than 705 ns, and the
-* 40 MHz clock takes over in the low phase before its second cycle.
+* The start count runs at 80 MHz, so with EN rising at 50 ns the first frame comes at 380 ns
+* rather than 705 ns; the 40 MHz clock takes over in the low phase before its second cycle. EN
+* falls at 1.165 us, in cycle 15 of the second frame, with that frame's +FS sample on the T/H.
 Vclock_fast clock_fast 0 pulse(0 {vdd} 5n 0.5n 0.5n 5.75n 12.5n)
 Vclock_frame clock_frame 0 pulse(0 {vdd} 405n 0.5n 0.5n 12n 25n)
 Bclock clock_source 0 v = time < 390n ? v(clock_fast) : v(clock_frame)
