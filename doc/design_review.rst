@@ -245,7 +245,7 @@ The tree with level shifting, the constant-current bias, the drawn OTA and CMFB,
      - The T/H's pMOS dummies switched on ``track``, before their main device opened, so the pedestal followed the signal (1.21 mV at ff_85C_1v32 in the chain).
      - serious
      - The pMOS dummies switch on ``track_late``, one inverter after the main pMOS opens. The th bench prints the worst pedestal over its input range. The worst pedestal is 0.010 to 0.016 mV at the five corners (CI run of e5c563b) and at most 0.022 mV at the crossings, against a bound of 0.06 mV; the zero-input pedestal fell to under 1 uV, so the th bench takes it as printed. The planted full-size dummy still gives 3.0 mV at tt_27C_1v20.
-     - ``th`` at every corner, project row ``th_worst_pedestal`` (gating); the planted fault ``th_dummy_full_size`` against ``th_zero_pedestal``; ``chain``.
+     - ``th`` at every corner, project row ``th_pedestal`` (gating); the planted fault ``th_dummy_full_size`` against ``th_zero_pedestal``; ``chain``.
    * - G3
      - The trim node of the input common-mode loop sat at 0.175 to 0.198 V at ff_85C_1v32, under the range the device list claims, and its residue cancelled the T/H pedestal of G2.
      - serious
@@ -270,7 +270,7 @@ The tree with level shifting, the constant-current bias, the drawn OTA and CMFB,
      - The model row would pass a model that leaves out the OTA: its terms are smaller than the model's own error.
      - serious
      - Two stress chains at ss_85C_1v08 and ff_85C_1v32, LSH held low and a 10 ns clock, with the offset deck rerun at each condition; the model must predict each move within 10%, and each must move the held sample by 0.3% FS. O's level at the end of LSH is judged, and the ideal-only error is printed beside error_pct_fs. Both stresses move the held sample by more than 0.3% FS, but the model misses the moves by 28 to 146%, and O's level by up to 32 mV: the rows stay open in the pending list with their figures, and the design notes give the causes (the summing nodes' differential step, the late common mode at a fast clock, the join charge with the OTA in its loop).
-     - ``model`` (project rows ``model_estimate_move``, ``model_estimate_change``, ``model_settling_move``, ``model_settling_change``, ``model_ota_level`` and their goals; the locked ``model_agreement``).
+     - ``model`` and ``model_settling`` (project rows ``model_estimate_move``, ``model_estimate_change``, ``model_settling_move``, ``model_settling_change``, ``model_ota_level`` and their goals; the locked ``model_agreement``).
    * - G8
      - Three model terms came from whole-core runs at the positions where the model is judged, and four positions could not show which term had the wrong shape.
      - serious
@@ -280,7 +280,7 @@ The tree with level shifting, the constant-current bias, the drawn OTA and CMFB,
      - Non-finite figures passed as zero, and seven of eight one-line mutations of the model passed its tests.
      - serious
      - Non-finite or garbled figures fail with one line in the deck runner and the model bench. Known-answer tests for every term. In a run of 17 one-line mutations of the model on a scratch copy (the hypot in Loop.roots dropped, the common-mode shift ignored, the slew hand-over doubled, the sign of the lag or droop flipped and others), each failed at least one test.
-     - ``tests/test_model.py``, ``tests/test_model_bench.py`` (canned logs of runs at tt_27C_1v20 and ss_85C_1v08).
+     - ``tests/test_model.py``, ``tests/test_model_bench.py`` (canned logs of runs of ``model`` at tt_27C_1v20 and ss_85C_1v08 and of ``model_settling`` at ss_85C_1v08).
    * - G10
      - The model's noise record dropped other_uv.
      - minor
