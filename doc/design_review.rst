@@ -326,3 +326,8 @@ The tree with level shifting, the constant-current bias, the drawn OTA and CMFB,
      - serious
      - Not needed: Cref and the park level were re-centred and the trim capacitors stay 0.5 pF (G3).
      - ``slew``, ``icm_loop`` at every corner.
+   * - I1
+     - EN high while VDD rises leaves the flops in any state, so the first RDY can come before the bias has settled.
+     - serious
+     - The README and datasheet require EN low while VDD rises.
+     - Read.

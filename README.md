@@ -131,7 +131,7 @@ Cref, 1.0 pF per side and driven opposite to the rotor, takes back the common-mo
 | EXC | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 1 |
 | RDY | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
 
-EN gates the clock through one sg13g2_and2_1 ahead of every flop and clears every flop when low. After two cycles of synchronisation the sequencer raises PD_B and holds RST and INIT for a 24-cycle start count, during which the bias settles and the CMFB is preset. RDY stays low in the first two frames after each enable, so its first pulse marks a settled sample.
+EN gates the clock through one sg13g2_and2_1 ahead of every flop and clears every flop when low. After two cycles of synchronisation the sequencer raises PD_B and holds RST and INIT for a 24-cycle start count, during which the bias settles and the CMFB is preset. RDY stays low in the first two frames after each enable, so its first pulse marks a settled sample. The flops have no power-on reset, so EN must be held low until VDD is within its range. RDY marks settled samples only after a rising edge of EN.
 
 The bias is a constant-current reference: a self-biased loop forces the gate-source voltage of a device held near its zero-drift density across an rppd resistor, so the slow corner raises threshold and sheet resistance together. The OTA's tail stays within -4% and +3% of its typical 360 uA over the five corners.
 
@@ -141,7 +141,7 @@ The bias is a constant-current reference: a self-biased loop forces the gate-sou
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, analog and logic (the benches feed the logic through its own branch, VDDD) |
 | CLK | input | 40 MHz frame clock |
-| EN | input | enable; low is power-down with the clock running |
+| EN | input | enable; low is power-down with the clock running, and EN must be low while VDD rises |
 | SENP, SENN | inout | sensor stators, C1 on SENP |
 | ROT | output | sensor rotor drive |
 | OUTP, OUTN | output | held differential output, each side around VOCM |

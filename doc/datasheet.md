@@ -21,7 +21,7 @@ HUBCAP is the readout of the capacitive position sensor of a MEMS tilt mirror, o
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, analog and logic |
 | CLK | input | 40 MHz clock |
-| EN | input | enable, asynchronous; low powers the IP down with CLK running |
+| EN | input | enable, asynchronous; low powers the IP down with CLK running, and EN must be low while VDD rises |
 | SENP, SENN | analog | sensor stators C1 and C2 |
 | ROT | analog output | rotor drive, steps from VSS to VDD at the transfer |
 | OUTP, OUTN | analog output | held differential output, from the start of cycle 14 until the T/H tracks again in cycle 8 of the next frame |
@@ -29,7 +29,7 @@ HUBCAP is the readout of the capacitive position sensor of a MEMS tilt mirror, o
 
 ## Timing
 
-The sequencer registers every phase. EN is synchronised in two cycles, a 24-cycle start count holds the reset and presets the CMFB, and frames of 16 cycles follow. RDY stays low in the first two frames after each enable, so the first sample that RDY marks is held 1.80 us after EN.
+The sequencer registers every phase. EN is synchronised in two cycles, a 24-cycle start count holds the reset and presets the CMFB, and frames of 16 cycles follow. RDY stays low in the first two frames after each enable, so the first sample that RDY marks is held 1.80 us after EN. The flops have no power-on reset, so EN must be held low until VDD is within its range. RDY marks settled samples only after a rising edge of EN.
 
 | Cycle | 0-2 | 3-5 | 6 | 7 | 8-10 | 11-13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
