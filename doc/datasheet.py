@@ -327,7 +327,13 @@ def fill(template, run, amp, amp_run, name):
             found = worst(run, row) if row else None
             if found is None:
                 raise DataError(f"no value of row {argument}")
-            return f"{number(abs(found[1]))} {row.get('unit', '')}".rstrip()
+            return f"{number(found[1])} {row.get('unit', '')}".rstrip()
+        if key == "span":
+            values = [item[1] for item in run.values.get(argument, [])]
+            if argument not in run.rows or not values:
+                raise DataError(f"no value of row {argument}")
+            unit = run.rows[argument].get("unit", "")
+            return f"{number(min(values))} to {number(max(values))} {unit}".rstrip()
         if key == "row":
             row = run.rows.get(argument)
             found = worst(run, row) if row else None

@@ -62,6 +62,22 @@ def test_blocks_of_a_bench():
     assert datasheet.blocks(benches["seq_flow"], drawn) == "routed block, OpenROAD"
 
 
+# the offset's mean keeps its sign, and its 3 sigma is the range of both ends
+def test_offset_sentence(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value\n"
+        "offset_mean,\"tt_27C_1v20, mean of 30 samples\",-0.17453\n"
+        "offset,\"tt_27C_1v20, sigma of 30 samples\",0.66381\n"
+        "offset_3sigma,\"tt_27C_1v20, 3sigma of 30 samples\",-2.1660\n"
+        "offset_3sigma,\"tt_27C_1v20, 3sigma of 30 samples\",1.8170\n")
+    run = datasheet.Run(tmp_path)
+    template = "{{level offset_mean}}, {{level offset}}, {{span offset_3sigma}}"
+    assert datasheet.fill(template, run, {}, None, "run") == "-0.1745 mV, 0.6638 mV, -2.166 to 1.817 mV"
+    with pytest.raises(datasheet.DataError):
+        datasheet.fill("{{span offset_missing}}", run, {}, None, "run")
+
+
 def test_readme_without_markers_fails(tmp_path):
     readme = tmp_path / "README.md"
     readme.write_text("# HUBCAP\n\nno tables here\n")

@@ -123,7 +123,7 @@ The output noise per sample is an estimate from .noise with each sampling event 
 
 ## Offset
 
-After double sampling and with no trim, 30 mismatch samples at tt_27C_1v20 give a mean of 0.1745 mV, a sigma of 0.6638 mV and a 3 sigma spread of plus or minus 2.166 mV.
+After double sampling and with no trim, 30 mismatch samples at tt_27C_1v20 give a mean of -0.1745 mV, a sigma of 0.6638 mV and a 3 sigma range of -2.166 to 1.817 mV.
 
 ## OTA
 

@@ -71,7 +71,7 @@ The output noise per sample is an estimate from .noise with each sampling event 
 
 ## Offset
 
-After double sampling and with no trim, 30 mismatch samples at tt_27C_1v20 give a mean of {{level offset_mean}}, a sigma of {{level offset}} and a 3 sigma spread of plus or minus {{level offset_3sigma}}.
+After double sampling and with no trim, 30 mismatch samples at tt_27C_1v20 give a mean of {{level offset_mean}}, a sigma of {{level offset}} and a 3 sigma range of {{span offset_3sigma}}.
 
 ## OTA
 
